@@ -1,5 +1,5 @@
 # inv_stage: the matched inverter stage of the rings.
-# Parameters (um): wn, wp, l, nf. One column: nfet above the VSS rail, pfet
+# Parameters (um): wn, wp (per finger), l, nf. One column: nfet above the VSS rail, pfet
 # below the VDD rail, one poly gate through both with its input pad in the
 # gap on the source side, the drains joined by one met1 strap on the other.
 # Own taps: p+ tap under VSS, n+ tap in the n-well under VDD.

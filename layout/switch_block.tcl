@@ -24,7 +24,6 @@ set l    [tf::param sw_l 0.35]
 set wsel [tf::param sw_wsel 0.84]
 
 # vertical plan of one half (um from its VSS rail)
-set H      4.08                 ;# half height, VSS rail to VDD rail
 set y_t1   0.51                 ;# met1 line for the right pad of a row
 set y_pad  0.85                 ;# gate-pad row
 set nbot   [expr {$y_pad + 0.085 + 0.19}]     ;# pad contact to ndiff: 0.19
@@ -33,9 +32,9 @@ set pbot   [expr {$ntop + 0.70}]              ;# the gap: 0.34 from ndiff to the
 set ptop   [expr {$pbot + $wp}]
 set yp_pad [expr {$ptop + 0.235 + 0.085}]     ;# pad contact to pdiff: 0.235
 set yp_t1  [expr {$yp_pad + 0.13 + 0.14 + 0.07}]
-if {$yp_t1 + 0.13 + 0.14 > $H - 0.24} {
-    error "switch_block: devices of $wn/$wp um do not fit a half of $H um"
-}
+# half height, VSS rail to VDD rail: the via pad on the top line keeps 0.14
+# to the rail; 4.08 um for the default devices, on a 0.34 um grid
+set H [expr {max(4.08, ceil(($yp_t1 + 0.13 + 0.14 + 0.24) / 0.34 - 1e-9) * 0.34)}]
 set y_via  [expr {($ntop + $pbot) / 2.0}]     ;# in_b / in_t vias in the gap
 
 # horizontal plan of the lower half; the upper half is its image about xm
@@ -94,6 +93,9 @@ proc half {mux} {
     # select buffer: sel -> sel_b (column 1) -> sel_t (column 2), its
     # pfets level with the mux's, so one n-well edge serves the half
     set nb [expr {$pbot - 0.70 - $wsel}]
+    if {$nb < 0.44} {
+        error "switch_block: a select buffer of $wsel um does not fit under its pfet (ndiff at $nb um, 0.44 needed)"
+    }
     set c1 [tf::stage_column ${mux}_selb $wsel $wsel $l 1 $x_buf $nb $H]
     set c2 [tf::stage_column ${mux}_selt $wsel $wsel $l 1 [expr {$x_buf + $wcol}] $nb $H]
     set yg [dict get $c1 yg]

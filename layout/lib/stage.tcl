@@ -58,8 +58,8 @@ proc tf::stage_column {prefix wn wp l nf x0 {ndiff_bot ""} {height ""}} {
         error "tf::stage_column: $prefix needs a height of $need um, given $height"
     }
 
-    tf::mos nfet ${prefix}_n $wn $l $xc $yn
-    tf::mos pfet ${prefix}_p $wp $l $xc $yp
+    tf::mos nfet ${prefix}_n $wn $l $xc $yn 0 0 $nf
+    tf::mos pfet ${prefix}_p $wp $l $xc $yp 0 0 $nf
 
     # gates: poly from each nfet finger's end-cap up to the pfet's, and a bar
     # in the gap to the input pad above the first source

@@ -59,7 +59,21 @@ Reports that are kept (the review table, the study, the datasheet) are in
 | `benches/` | ngspice decks with their control scripts, and their post scripts |
 | `signoff/` | the sign-off configuration, the specification, and `pending` |
 | `tests/` | the tests; their inputs in `tests/cases/`, the fault patches in `tests/faults/` |
-| `docs/` | reports: `docs/review.md`, the review table |
+| `docs/` | reports: `docs/review.md`, the review table; `docs/switch_skew.md`, the skew row by point and the layouts tried |
+
+## Listed misses of the tests
+
+Test cases that fail stay in as expected misses (pytest xfail, with the
+reason printed by `make test`); none of them fails CI:
+
+- `test_bench_errors.py::test_broken_deck[garbled_junk]`: a deck line that
+  starts with `@` stops ngspice on "incomplete or empty netlist", and
+  signoff's message does not name the line.
+- `test_bench_errors.py::test_broken_deck[garbled_param]`: a stray `w=` on
+  an instance; the run log names the line by its number in the generated
+  `run.sp`, signoff's message says only "fatal error in ngspice".
+- `test_kit.py::test_nokit_value_named`: signoff refuses the kit `nokit`
+  and lists the kits it knows, but does not repeat the value it refused.
 
 `build/` holds all that is built (layouts, GDS, netlists, runs) and is never
 committed; `make clean` removes it.
