@@ -12,6 +12,8 @@ LIB_TCL  := $(wildcard layout/lib/*.tcl)
 MAGS     := $(CELLS:%=build/mag/%.mag)
 
 .PHONY: all layouts signoff test clean
+# a generator that fails after writing its .mag must not leave it up to date
+.DELETE_ON_ERROR:
 all: layouts
 
 layouts: $(MAGS)
