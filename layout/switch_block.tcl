@@ -32,9 +32,9 @@ set pbot   [expr {$ntop + 0.70}]              ;# the gap: 0.34 from ndiff to the
 set ptop   [expr {$pbot + $wp}]
 set yp_pad [expr {$ptop + 0.235 + 0.085}]     ;# pad contact to pdiff: 0.235
 set yp_t1  [expr {$yp_pad + 0.13 + 0.14 + 0.07}]
-# half height, VSS rail to VDD rail: the via pad on the top line keeps 0.14
-# to the rail; 4.08 um for the default devices, on a 0.34 um grid
-set H [expr {max(4.08, ceil(($yp_t1 + 0.13 + 0.14 + 0.24) / 0.34 - 1e-9) * 0.34)}]
+# half height, VSS rail to VDD rail, on a 0.34 um grid: the via pad on the
+# top line keeps 0.14 to the rail (4.08 um for the default devices)
+set H [expr {ceil(($yp_t1 + 0.13 + 0.14 + 0.24) / 0.34 - 1e-9) * 0.34}]
 set y_via  [expr {($ntop + $pbot) / 2.0}]     ;# in_b / in_t vias in the gap
 
 # horizontal plan of the lower half; the upper half is its image about xm
