@@ -20,7 +20,7 @@ bench. A row moves on only when its test or run exists and has been run.
 | L3 | reset too short at ss, 125 C, and the challenge set after it | a bench case that runs one challenge twice after different predecessors and must give the same T_BR within the step, at ss and 125 C | not yet: step 6 of the order of work |
 | L4 | the offset bisection probes the latch's metastable point | `arbiter_offset` at nine points, with the decision read at 0.8 VDD apart and capped at 20 ns; the 1 fF case of O2 | not yet: step 8 of the order of work |
 | L5 | convergence misjudged for a last BR edge near 100 ns | a post-script test with a last edge at 99.9 ns and at 100.1 ns | not yet: step 6 of the order of work |
-| B1 | `cfpuf_mc` cost 2.5 times its budget | the timed CI run on two cores (`taskset -c 0,1`), in the closing note of each issue that adds a bench | not yet for `cfpuf_mc` (step 6). Step 1: `.ci/run` on a clean clone, `taskset -c 0,1`, empty HOME, took 35 s in all (layouts 5 s, tests 16 s, `signoff run` 13 s), on 2026-12-24 |
+| B1 | `cfpuf_mc` cost 2.5 times its budget | the timed CI run on two cores (`taskset -c 0,1`), in the closing note of each issue that adds a bench | not yet for `cfpuf_mc` (step 6). Step 1: `.ci/run` on a clean clone, `taskset -c 0,1`, empty HOME, took 42 s in all (layouts 2 s, tests 19 s, `signoff run` 14 s), on 2026-12-24 |
 | B2 | the bias fault runs last, on one core, under a 60-minute cap | the same timed CI run; the `make characterise` results in the datasheet | the locked specification runs the mismatch rows at tt, 27 C in CI and says so in its conditions and in the reason of each 20-sample row; the timed run: not yet, step 7 of the order of work (the bias fault); `make characterise`: not yet, step 12 |
 | B3 | `cfpuf_noise` passes a run's 30-minute limit | the timed run recorded with the bench | not yet: step 11 of the order of work |
 | B4 | three steps of the first order of work were each several issues | the issues as filed | the order of work has thirteen steps (the architecture, section 8); steps 1 to 3 are filed as one issue each |
