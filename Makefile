@@ -1,25 +1,36 @@
-# taffeta-ring: build every layout from its generator, then sign off.
-# make layouts   Magic generators -> build/mag/*.mag, build/gds/*.gds
-# make signoff   signoff run signoff/taffeta.toml (builds layouts first)
-# make test      the tests (the README's test command)
-
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON   ?= python3
+PYTHON3  ?= python3
+VENV     := build/venv
+NUMPY    := 2.4.6
+PACKAGES := $(VENV)/installed-numpy-$(NUMPY)
 
 CELLS    := inv_stage switch_block
 LIB_TCL  := $(wildcard layout/lib/*.tcl)
 MAGS     := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all layouts signoff test clean
-# a generator that fails after writing its .mag must not leave it up to date
+.PHONY: all layouts signoff test setup clean
 .DELETE_ON_ERROR:
 all: layouts
 
+# debian packages, installed only where a probe fails
+setup:
+	@if ! echo 'package require tcltest 2.5; package require csv' | tclsh >/dev/null 2>&1 \
+	    || ! $(PYTHON3) -c 'import ensurepip, venv' >/dev/null 2>&1; then \
+	    echo "setup: installing tcl, tcllib and python3-venv"; \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl tcllib python3-venv; \
+	fi
+
+# python packages, pinned, in a venv of the build so that HOME plays no part
+$(PACKAGES): | setup
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy==$(NUMPY)
+	touch $@
+
+# layouts
 layouts: $(MAGS)
 
-# One generator a cell; a cell is remade when its generator or a helper changes.
-# The .mag and .gds are written by tf::save in build/mag and build/gds.
 build/mag/%.mag: layout/%.tcl $(LIB_TCL)
 	@test -n "$(PDK_ROOT)" || { echo "layout $*: PDK_ROOT is not set (the folder that holds the sky130A kit)"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "layout $*: no Magic rc file at $(MAGICRC)"; exit 1; }
@@ -30,11 +41,11 @@ build/mag/%.mag: layout/%.tcl $(LIB_TCL)
 	    grep -E "tf::save|Error|error" build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout $*: $@ was not written"; exit 1; }
 
-signoff: layouts
+signoff: setup $(PACKAGES) layouts
 	signoff run signoff/taffeta.toml
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: setup $(PACKAGES)
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build

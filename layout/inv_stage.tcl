@@ -1,11 +1,7 @@
-# inv_stage: the matched inverter stage of the rings.
-# Parameters (um): wn, wp (per finger), l, nf. One column: nfet above the VSS rail, pfet
-# below the VDD rail, one poly gate through both with its input pad in the
-# gap on the source side, the drains joined by one met1 strap on the other.
-# Own taps: p+ tap under VSS, n+ tap in the n-well under VDD.
 source [file join [file dirname [info script]] lib taffeta.tcl]
 source [file join [file dirname [info script]] lib stage.tcl]
 
+# parameters (um), widths per finger
 set wn [tf::param wn 0.42]
 set wp [tf::param wp 0.42]
 set l  [tf::param l 0.35]
@@ -14,6 +10,7 @@ set nf [tf::param nf 1]
 tf::new_cell inv_stage
 set g [tf::stage_column inv_stage $wn $wp $l $nf 0.0]
 tf::stage_rails [dict get $g width] [dict get $g height] [dict get $g nwell_y]
+# ports
 tf::pin a m1 {*}[dict get $g in_pad] 1
 tf::pin y m1 {*}[dict get $g out_strap] 2
 tf::pin VDD m1 0 [expr {[dict get $g height] - 0.24}] [dict get $g width] [expr {[dict get $g height] + 0.24}] 3 power

@@ -1,17 +1,12 @@
-# Shared layout helpers for the taffeta-ring generators (Magic Tcl, sky130A).
-# Coordinates are given in um and painted on Magic's internal grid
-# (magscale 1 2: 5 nm). Devices come from the kit's Magic device generators;
-# everything else (wells, taps, wiring, labels) is painted here.
-
 namespace eval tf {
-    # sky130 rules used by the generators (um)
+    # sky130 rules (um)
     variable licon   0.17   ;# licon / mcon cut
     variable via1    0.15   ;# via1 cut
     variable m1w     0.14   ;# met1 minimum width
     variable rail_w  0.48   ;# supply rail width (met1)
     variable tap_h   0.34   ;# tap stripe height under a rail
-    variable mirror_y ""    ;# "" or M: paint y as M - y (a row drawn upside down)
-    variable mirror_x ""    ;# "" or M: paint x as M - x (with mirror_y: turned 180 deg)
+    variable mirror_y ""    ;# M paints y as M - y, "" is off
+    variable mirror_x ""    ;# M paints x as M - x, "" is off
 }
 
 # x as painted
@@ -20,13 +15,13 @@ proc tf::mx {x} {
     return [expr {$tf::mirror_x - $x}]
 }
 
-# y as painted: mirrored about M/2 while tf::mirror_y is M
+# y as painted
 proc tf::my {y} {
     if {$tf::mirror_y eq ""} { return $y }
     return [expr {$tf::mirror_y - $y}]
 }
 
-# A box (x1 y1 x2 y2) as painted, ordered
+# box as painted, ordered
 proc tf::mbox {x1 y1 x2 y2} {
     set a [tf::my $y1]
     set b [tf::my $y2]
@@ -37,33 +32,31 @@ proc tf::mbox {x1 y1 x2 y2} {
     return [list $c $a $d $b]
 }
 
-# um -> internal units (5 nm)
+# um to internal units (5 nm)
 proc tf::u {um} {
     return [expr {int(round($um / 0.005))}]
 }
 
-# Paint one layer over a box given in um.
+# paint one layer
 proc tf::rect {layer x1 y1 x2 y2} {
     lassign [tf::mbox $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [tf::u $x1] [tf::u $y1] [tf::u $x2] [tf::u $y2]
     paint $layer
 }
 
-# Start a new cell from nothing: the generators own their cells whole.
+# new empty cell
 proc tf::new_cell {name} {
     drc off
     snap internal
-    # never paint over an earlier build of the cell
+    # an earlier .mag is deleted first, to avoid painting over an old build.
     file delete -force $name.mag
     load $name
     box values 0 0 0 0
 }
 
-# Place a kit device from the kit's generator with its centre at (x, y) um.
-# kind: nfet or pfet (the lvt devices, the only kinds of the kit).
-# The generator draws diffusion, gate, and S/D contacts with li and met1
-# (full_metal); gate contacts are left to the caller (topc/botc 0) so that
-# the gate can be wired in poly.
+# kit lvt device centred at (x, y)
+# gate contacts are left off (topc and botc 0) so that the caller can wire the
+# gate in poly.
 proc tf::mos {kind inst w l x y {topc 0} {botc 0} {nf 1}} {
     set y [tf::my $y]
     set x [tf::mx $x]
@@ -78,33 +71,31 @@ proc tf::mos {kind inst w l x y {topc 0} {botc 0} {nf 1}} {
     magic::gencell sky130::$dev $inst {*}$p
     select cell $inst
     lassign [box values] x1 y1 x2 y2
-    # the device cell is centred on its origin: put its box's corner so
+    # corner placed to centre the device at (x, y)
     move to [expr {[tf::u $x] - ($x2 - $x1) / 2}] [expr {[tf::u $y] - ($y2 - $y1) / 2}]
     select clear
     return $inst
 }
 
-# A via1 with met1 and met2 pads centred at (x, y). Magic draws via1 at
-# 0.26 um (the 0.15 cut with its 0.055 enclosure); met1 goes 0.03 further
-# in x and met2 in y, for the 0.085 end enclosure.
+# via1 with met1 and met2 pads
+# Magic draws via1 as 0.26 um (the 0.15 cut and its 0.055 enclosure). met1 is
+# extended 0.03 in x and met2 in y for the 0.085 end enclosure.
 proc tf::via1 {x y} {
     tf::rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     tf::rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     tf::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# A via2 with met2 and met3 pads centred at (x, y): Magic draws via2 at
-# 0.28 um (the 0.2 cut with 0.04 of met2); met2 goes 0.045 further in y for
-# the 0.085 end enclosure, met3 encloses by 0.065.
+# via2 with met2 and met3 pads
+# Magic draws via2 as 0.28 um (the 0.2 cut and 0.04 of met2). met2 is extended
+# 0.045 in y for the 0.085 end enclosure, and met3 encloses by 0.065.
 proc tf::via2 {x y} {
     tf::rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     tf::rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     tf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# A supply rail with its tap stripe under it, centred on y, from x1 to x2.
-# kind ptap: p+ substrate tap (VSS); ntap: n+ well tap (VDD), in n-well.
-# Contacts every 0.36 um, li and mcon stacked, met1 rail 0.48 um wide.
+# supply rail over its tap stripe
 proc tf::rail {kind x1 x2 y} {
     set tap [expr {$tf::tap_h / 2.0}]
     set rail [expr {$tf::rail_w / 2.0}]
@@ -116,7 +107,7 @@ proc tf::rail {kind x1 x2 y} {
     tf::rect $diff $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
     tf::rect li $x1 [expr {$y - $tap + 0.04}] $x2 [expr {$y + $tap - 0.04}]
     tf::rect m1 $x1 [expr {$y - $rail}] $x2 [expr {$y + $rail}]
-    # contacts on a 0.36 um pitch (mcon spacing 0.19), 0.12 um inside the tap's ends
+    # contacts on a 0.36 um pitch (mcon spacing 0.19), 0.12 inside the tap ends
     set h [expr {$tf::licon / 2.0}]
     set n [expr {int(floor(($x2 - $x1 - 0.24 - 0.17) / 0.36)) + 1}]
     if {$n < 1} { error "tf::rail: $kind from $x1 to $x2 um is too short for a contact" }
@@ -129,7 +120,7 @@ proc tf::rail {kind x1 x2 y} {
     }
 }
 
-# A port: a label on met1 (or met2) over the box, made a port in order.
+# labelled port
 proc tf::pin {name layer x1 y1 x2 y2 index {use signal} {class inout}} {
     lassign [tf::mbox $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [tf::u $x1] [tf::u $y1] [tf::u $x2] [tf::u $y2]
@@ -139,8 +130,9 @@ proc tf::pin {name layer x1 y1 x2 y2 index {use signal} {class inout}} {
     port class $class
 }
 
-# Write the cell and the generated device cells under it into the working
-# folder (build/mag), its GDS to ../gds, and report Magic's full DRC count.
+# write mag and GDS, report DRC
+# the Makefile checks the DRC count line printed here, so its wording must
+# not change.
 proc tf::save {name} {
     load $name
     select top cell

@@ -1,5 +1,4 @@
-# The project's library, with the switch_skew bench read from the deck that
-# -D deck=PATH names: the broken decks of tests/cases run through this.
+# switch_skew read from the deck that -D deck=PATH names
 include = "signoff/taffeta.limits.toml"
 
 [vars]
@@ -7,7 +6,7 @@ deck = "tests/cases/skew_small.sp"
 
 [library]
 cells = ["inv_stage", "switch_block"]
-layout = ""              # the schematics only: these runs never read a layout
+layout = ""
 schematic = "cells/{cell}.spice"
 
 [[bench]]

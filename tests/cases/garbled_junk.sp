@@ -1,5 +1,4 @@
 * garbled_junk: a line of noise between two element lines
-* (skew_small.sp with one line changed or added; a test checks that)
 vdd VDD 0 {vdd}
 vss VSS 0 0
 @@ garbled ~~ line

@@ -1,5 +1,4 @@
 * garbled_source: the edge source line is garbled
-* (skew_small.sp with one line changed or added; a test checks that)
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vsrc src 0 pw#l(0 0 0.2n 0 ~~0.25n {vdd})

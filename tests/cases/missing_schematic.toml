@@ -1,11 +1,9 @@
-# The project's library and switch_skew bench, with the schematic of
-# switch_block pointed at a netlist that does not exist
-# (tests/cases/absent/ is never created).
+# switch_block pointed at a schematic that does not exist
 include = "signoff/taffeta.limits.toml"
 
 [library]
 cells = ["inv_stage", "switch_block"]
-layout = ""              # the schematics only: these runs never read a layout
+layout = ""
 schematic = "cells/{cell}.spice"
 
 [[cell]]

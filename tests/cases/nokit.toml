@@ -1,7 +1,4 @@
-# A configuration that is whole but for its kit, which does not exist:
-# signoff validate must refuse it and say that the kit is wrong. The test
-# also validates a copy with the kit of the project's specification, to show
-# that the kit is the only fault.
+# whole but for its kit
 kind = "analog"
 kit = "nokit"
 
@@ -25,7 +22,7 @@ temp = -40
 
 [library]
 cells = ["inv_stage", "switch_block"]
-layout = ""              # the schematics only: these runs never read a layout
+layout = ""
 schematic = "cells/{cell}.spice"
 
 [[bench]]

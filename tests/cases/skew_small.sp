@@ -1,7 +1,4 @@
-* skew_small: the control for the broken decks beside it. One rising edge
-* through two inv_stage drivers into switch_block, straight; skew_ps is the
-* difference of the two output delays. Each broken deck is this one with a
-* single line changed, so a broken deck fails only for that line.
+* skew_small: one edge through switch_block, straight, the control for the broken decks
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vsrc src 0 pwl(0 0 0.2n 0 0.25n {vdd})

@@ -1,5 +1,4 @@
 * skew_unknown_load: the load on out_b is a cell that no netlist defines
-* (skew_small.sp with one line changed or added; a test checks that)
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vsrc src 0 pwl(0 0 0.2n 0 0.25n {vdd})

@@ -1,0 +1,400 @@
+Design review
+=============
+
+For each finding of a review of the plan (taffeta-ring: architecture), this
+table gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A finding stays open until its test or
+run exists and has been run, and the last column names the step of the order
+of work (taffeta-ring: architecture, section 8) that builds it, or what is
+already in place. Severity is high when a binding row of the specification is
+voided or failed, when every Monte Carlo run is void or when CI runs past its
+hour, and medium for a stretch row, a fault check that may miss or a fault of
+planning.
+
+Design review of the first plan
+-------------------------------
+
+Three reviewers read the requirements and the first plan side by side, each
+looking for one kind of failure (O for ordinary operation, L for limits,
+errors and mode changes, B for budgets), and ran small experiments on
+schematic stand-ins, a NAND2 latch, d_cosim modules and toy decks, because the
+project's own cells did not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Where it stands
+   * - O1
+     - A Verilated model that calls ``$fwrite`` kills ngspice 45 with a
+       double free, and ``$finish`` hangs it. The d_cosim controller cannot
+       write its records, so every Monte Carlo run would be void.
+     - high
+     - The controller writes no file and never calls ``$finish``. It prints
+       one ``$display`` line a bit (``crp,...``) to the run's log, a form
+       that signoff does not judge as a figure, and the post script parses
+       the log. The deck ends the transient on ``done`` with ``stop when``
+       (taffeta-ring: architecture, section 4.1).
+     - A CI test that builds the controller and runs it in a small deck, and
+       a post-script test on a garbled and on a truncated log.
+     - Not built (step 6 of the order of work).
+   * - O2
+     - The arbiter latch's outputs are loaded unequally. With two lvt NAND2
+       at tt and a 14-step bisection, 1 fF more on Q than on Q-bar gave
+       10.7 ps of offset and 2 fF gave 20.9 ps, against the 3 ps limit of
+       ``arbiter_offset``.
+     - high
+     - Identical output buffers on Q and Q-bar inside ``arbiter_latch``, the
+       Q-bar buffer loaded like the Q buffer. The bench loads the cell as
+       ``arbpuf_core`` does (taffeta-ring: architecture, sections 3 and 4).
+     - ``arbiter_offset`` at nine points on the extracted cell, and a bench
+       case with 1 fF added on one side that must show about 10 ps, on
+       either side.
+     - Not built (step 8 of the order of work).
+   * - O3
+     - The CI budget is three times too small (see B1 and B2).
+     - high
+     - As B1 and B2.
+     - As B1 and B2.
+     - As B1 and B2.
+   * - O4
+     - The response law (Coin Flipping PUF paper, Sec. IV-B, Eq. (3)) took
+       the wrong time origin, and bridge delays shift every time stamp. The
+       RO tap is low in reset and first rises about three stage delays after
+       release, not T_RO/2 after it. The default adc_bridge delay is 1 ns and
+       the dac ramp 1 ns. With the release as origin about 1/3 of bits agree
+       (stretch row ``law_agreement``).
+     - medium
+     - The origin is t0 = first RO rise - T_RO/2. Both taps are stamped
+       through bridges of one model with about 1 ps of delay. The study also
+       reports the bits with the paper's origin and explains the difference
+       (taffeta-ring: architecture, sections 4.1 and 4.2).
+     - A post-script test against hand-computed bits, with edges just before
+       and just past a half-period boundary, and the law row on extracted
+       runs.
+     - Not built (step 6 of the order of work for the bridges, step 7 for
+       the law).
+   * - L1
+     - The bias half of the switch-nfet fault may not be caught. A modest
+       widening leaves p1 near 0.5. A large one makes every sample print the
+       same, which signoff takes as an error ("nothing shows that mismatch
+       acts"), and k/16 lies in 0.4 to 0.6 for 55 % of 16-bit sets.
+     - medium
+     - ``cfpuf_mc`` and ``arbpuf_mc`` also print an analog figure (mean
+       T_BR, mean delay difference), so samples never print alike. The
+       device and width of the fault come from a recorded sweep. If no
+       single nfet takes p1 out of 0.4 to 0.6, the entry stays and its miss
+       is listed (taffeta-ring: architecture, sections 4 and 6).
+     - The two ``[[fault]]`` entries in every CI run, and the recorded sweep
+       in the repository.
+     - Not built (step 7 of the order of work). In a schematic stand-in of
+       the review of the first change, the straight nfet of mux t in S_1
+       widened from 0.42 to 2.1 um took p1 over 320 bits to 0.625 against
+       0.516, but the catch depends on the width and the challenge list.
+   * - L2
+     - The fault patches never reach the built layout. The signoff command
+       copies the project and its build, so a patch to a generator with no
+       ``build`` leaves the old GDS. LVS then fails for the wrong reason and
+       the skew is unchanged (a fault check that may miss).
+     - medium
+     - Each ``[[fault]]`` has ``build = "make layouts"``. ``make
+       check-layout`` depends on the GDS, and the GDS on its generator
+       (taffeta-ring: architecture, section 6).
+     - The faults check in every CI run.
+     - Not built (step 4 of the order of work, the first ``[[fault]]``
+       entries). In place since step 1: ``make layouts`` remakes a cell's
+       layout when its generator or a helper in ``layout/lib`` changes, and
+       each generator starts from an empty cell.
+   * - L3
+     - Reset is too short at ss, and the challenge is set after it. The
+       slowest settling path (parity, S_8, B_1, S_1 to S_3) takes about 2 ns
+       at ss, 125 C. An unsettled crossing gives the BR four boundaries and
+       makes each bit depend on the previous challenge (voids the
+       convergence and bias rows).
+     - high
+     - The challenge is set while reset is asserted. Reset is held for
+       ``t_rst_min`` and then until both taps are at their reset levels, and
+       a tap not there after 10 ns more fails the record (taffeta-ring:
+       architecture, sections 2 and 4.1).
+     - A bench case that runs one challenge twice after different
+       predecessors and must give the same T_BR within the step, at ss and
+       125 C.
+     - Not built (step 6 of the order of work).
+   * - L4
+     - The offset bisection probes the latch's metastable point. At ss,
+       -40 C both outputs sat at 0.61 V 4 ns after equal edges and parted
+       only by 10 ns. A decision read early is a failed measure or a guess
+       that steers the search (voids the ``arbiter_offset`` row).
+     - high
+     - Each decision is read when the outputs differ by 0.8 VDD (``stop
+       when``), capped at 20 ns, and the bisection starts from an asymmetric
+       bracket (taffeta-ring: architecture, section 4). The record also
+       lists the measure in ``may_fail``, which the plan does not state.
+     - ``arbiter_offset`` at nine points, and the 1 fF case of O2.
+     - Not built (step 8 of the order of work).
+   * - L5
+     - Convergence is misjudged near 100 ns. A BR whose last edge falls
+       within Q before 100 ns did converge, but a run cut at 100 ns cannot
+       see it quiet. At ss, 125 C the row would measure convergence within
+       about 92 ns (the binding ``convergence`` row is judged on the wrong
+       window).
+     - high
+     - Watching goes on to 100 ns + Q, and a bit is converged when its last
+       BR edge is at or before 100 ns after release (taffeta-ring:
+       architecture, section 4.1).
+     - A post-script test with a last edge at 99.9 ns and at 100.1 ns.
+     - Not built (step 6 of the order of work).
+   * - B1
+     - ``cfpuf_mc`` costs 2.5 times its budget. With every ring node loaded,
+       T_RO is 5.3 ns and the median T_BR about 27 ns at tt. A two-core
+       sample ran 480 ns in 82 s, and a two-core deck costs about 2.7 times a
+       one-core deck.
+     - high
+     - ``cfpuf_mc`` holds one core a sample (20 samples, 20 instances), and
+       the inter-instance distance has its own two-core bench,
+       ``cfpuf_pair``. Q is 0.75 T_RO, only the taps, ``done`` and
+       ``i(VDD)`` are saved, and the budget is to be redone from a timed
+       extracted run (taffeta-ring: architecture, sections 4, 4.1 and 7).
+     - The timed CI run on two cores (``taskset -c 0,1``), reported in the
+       closing note of each issue that adds a bench.
+     - In place: the timed two-core CI run of step 1 (``.ci/run`` on a clean
+       clone with an empty HOME) took 42 s (layouts 2 s, tests 19 s,
+       ``signoff run`` 14 s). ``cfpuf_mc`` is not built (step 6 of the order
+       of work).
+   * - B2
+     - The bias fault runs last, on one core, with a 60-minute cap. The
+       signoff command plants faults after all checks, each with cores /
+       faults cores, and the bias entry reruns every ``cfpuf_mc`` sample in
+       series. Three points of 10 two-core samples took about 73 minutes.
+     - high
+     - The mismatch rows run in CI at tt, 27 C only (20 samples). The 3 x 3
+       grid with mismatch is run by ``make characterise``, and its misses
+       stand in ``signoff/pending`` with the run. The locked specification
+       says so in its conditions and in the reason of each 20-sample row
+       (taffeta-ring: architecture, sections 4.3 and 7).
+     - The same timed CI run, and the ``make characterise`` results in the
+       datasheet.
+     - In place: the locked specification runs the mismatch rows at tt, 27 C
+       in CI. The timed run with the bias fault is not built (step 7 of the
+       order of work), nor is ``make characterise`` (step 12).
+   * - B3
+     - ``cfpuf_noise`` passes a run's 30-minute limit. Seventeen trnoise
+       sources at NT 10 ps made a deck five times slower (90,015 against
+       10,236 time points), and 80 evaluations a run came to about
+       33 minutes (stretch row ``flip_rate``).
+     - medium
+     - NT is taken from the .noise bandwidth, each challenge is evaluated
+       once clean and once with noise, few challenges are run, and the
+       bench's ``minutes`` is set from a timed run (taffeta-ring:
+       architecture, section 4).
+     - The timed run recorded with the bench.
+     - Not built (step 11 of the order of work).
+   * - B4
+     - Three steps of the first order of work were each several issues.
+       Step 2 held four generators, the check and the whole core, step 4 the
+       controller, the bench, the law and the fault, and step 6 about 14
+       core-hours of flow runs (a planning fault).
+     - medium
+     - The order of work is thirteen steps of about three hours each
+       (taffeta-ring: architecture, section 8).
+     - The issues as filed.
+     - In place: the order of work has thirteen steps, plus a fourteenth for
+       views.
+   * - B5
+     - ``cfpuf_crp`` costs 2.4 times its budget, and 1.3 GB a run. A run of
+       128 one-core evaluations of about 48 ns took about 6.5 minutes, and
+       82,000 time points took 476 MB (stretch row ``lms_accuracy``, two
+       samples in CI).
+     - medium
+     - Two samples in CI and 60 in ``make study``, and only the taps,
+       ``done`` and ``i(VDD)`` are saved (taffeta-ring: architecture,
+       sections 4.3 and 7).
+     - The timed CI run.
+     - Not built (step 10 of the order of work).
+   * - B6
+     - The 20 ps step itself changes some bits. Against 5 ps, 3 of 60
+       evaluations moved T_BR by 2 to 3 ns and 2 of 60 law bits changed (a
+       few bits move, no row shown to fail).
+     - medium
+     - The step is chosen from a recorded comparison of bits at 20, 10 and
+       5 ps on the extracted core, and 20 ps stands until then
+       (taffeta-ring: architecture, section 7).
+     - The recorded comparison, with the bench.
+     - Not built (step 6 of the order of work).
+
+Second review of the plan
+-------------------------
+
+The second review read the plan alone and gave three cases, each a failing
+case with the rule that answers it, which led to one reset port with an
+internal splitter, a minimum reset time, and internal tap buffers with
+separate port buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Where it stands
+   * - 1
+     - Reset is released before every ring node has settled (positions 3
+       and 7 of the BR need four stage delays), so a bit depends on the
+       evaluation before it (voids the convergence and bias rows).
+     - high
+     - The minimum reset time ``t_rst_min`` is the longest settling of every
+       ring node and ``parity7`` after reset and a new challenge are applied
+       together, measured on the extracted core at ss, 125 C and ss, -40 C,
+       plus half again, rounded up to a whole ns. It is stated in the
+       datasheet, and the controller holds reset for it and then until the
+       taps are at their reset levels (taffeta-ring: architecture, sections 2
+       and 4.1).
+     - The stated minimum reset time, with the core's settling at ss,
+       125 C, and the repeated-challenge case of L3.
+     - Not built (step 5 of the order of work for ``t_rst_min``, step 6 for
+       the controller). Held open by ``kit:case:reset_min_time`` and
+       ``kit:run:t_rst_min``.
+   * - 2
+     - With separate ``rst`` and ``rst_n`` ports, skew between them moves
+       the BR's starting spacing. A skew of 0.1 ns moves a T_BR of 27 ns by
+       about 2.3 ns, nearly an RO half-period, and a skew of more than four
+       stage delays leaves the BR with no boundary, so ``resp`` is stuck
+       at 0.
+     - high
+     - The core has one reset port, ``rst``. Inside it, ``reset_split``
+       makes the NOR stages' ``rst`` and the NAND stages' ``rst_n`` through
+       one common input stage, and the project row ``reset_release_skew``
+       holds the reset stages' outputs within 10 ps of each other after
+       release (taffeta-ring: architecture, section 2).
+     - The extracted core benches, driven through the one reset port.
+     - Not built (steps 4 and 5 of the order of work). Held open by
+       ``kit:case:one_reset_port`` and ``kit:cell:reset_split``.
+   * - 3
+     - The user's load on ``br_tap`` slows the clock of the capture
+       flip-flop. A minimum buffer driving 100 fF needs about 2.4 ns and
+       25 uA by the case's estimate, longer than the BR tap's first high
+       pulse, so a port wired straight to the flip-flop's clock loses edges
+       (the captured bit then depends on the user's wiring).
+     - high
+     - Each tapped node drives a ``tap_buffer``, which clocks
+       ``capture_dff`` and feeds a ``port_buffer``, and only the
+       ``port_buffer`` drives ``br_tap`` or ``ro_tap``. The maximum port
+       load is 10 fF each, and every core bench applies it (taffeta-ring:
+       architecture, sections 2 and 4).
+     - The core benches, with the stated maximum load on ``br_tap`` and
+       ``ro_tap``.
+     - Not built (step 4 of the order of work for the buffers, step 5 for
+       the core benches). Held open by ``kit:case:tap_port_buffers``,
+       ``kit:cell:tap_buffer`` and ``kit:cell:port_buffer``. The case's
+       figures hold for ``inv_stage`` as a minimum buffer: a schematic
+       ngspice run at tt, 27 C, driving 100 fF from a 50 ps input edge, took
+       2.59 ns between the 0.6 V crossings of input and output, with about
+       24 uA of average supply current in the first 0.2 ns.
+
+Review of the first change to the plan
+--------------------------------------
+
+One reviewer read the requirements and the plan as changed after the second
+review and ran schematic stand-ins with ngspice and the kit's lvt models, and
+C5 came from a Monte Carlo run in the same round of a stand-in of the whole
+core (20 instances, 16 challenges, 20 ps step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Where it stands
+   * - C1
+     - The release-skew row measured the reset inputs, not what sets the
+       BR's start. A stand-in splitter matched at the reset inputs at tt
+       left the four reset stages' outputs 77 ps apart (142 ps at ss,
+       -40 C). One matched at the outputs failed an input row by 56 to
+       142 ps. Over the nine points either tuning spread 40 to 54 ps.
+     - high
+     - ``reset_release_skew`` is the largest difference between the first
+       0.6 V crossings of the outputs of T_4, B_4, T_8 and B_8 after
+       release, 10 ps at most at nine points. The splitter and the reset
+       stages' series devices are sized together on the schematic at the
+       nine points before layout (taffeta-ring: architecture, sections 2
+       and 4).
+     - ``reset_skew`` on the extracted core at nine points, with both
+       ``rst`` edges, and a schematic sweep recorded before layout.
+     - Not built (step 4 of the order of work for the splitter and its
+       sweep, step 5 for ``reset_skew``). Held open by
+       ``kit:row:reset_release_skew`` and ``kit:cell:reset_split``.
+   * - C2
+     - A 50 fF port load breaks the supply-current row. A stand-in at ff,
+       -40 C with the BR toggling drew 69 uA from the rings and 132 uA with
+       50 fF on both ports (by hand, 28 uA for the BR port, 12.5 uA for the
+       RO port and 22 uA in the buffers). Scaled to the plan's faster rings
+       that is about 170 to 200 uA, against 150 uA.
+     - high
+     - The stated port load is 10 fF each, about 13 uA. The supply-current
+       budget names ff, -40 C with the slowest-converging challenge as the
+       worst case (taffeta-ring: architecture, sections 2 and 7).
+     - ``cfpuf_idd`` at nine points with 10 fF on each port and a challenge
+       whose BR converges last.
+     - Not built (steps 4 and 5 of the order of work). Held open by
+       ``taffeta:spec:supply_current``.
+   * - C3
+     - The release skew depends on the edge rate of ``rst``. Splitter paths
+       with different first stages gave 0 ps at tt with a 50 ps fall and
+       -38 ps with a 1 ns fall (-62 ps at ss, 125 C), and the dac_bridge's
+       default edge is 1 ns. With a shared first stage the edge moves it by
+       5 to 7 ps.
+     - medium
+     - ``reset_split`` has one common input stage. The port table allows
+       ``rst`` transitions of 1 ns or faster, and the benches and the
+       controller drive 1 ns edges (taffeta-ring: architecture, sections 2
+       and 4).
+     - ``reset_skew`` with a 50 ps and a 1 ns fall.
+     - Not built (step 4 of the order of work for ``reset_split``, step 5
+       for ``reset_skew``). Held open by ``kit:row:reset_release_skew`` and
+       ``kit:cell:reset_split``.
+   * - C4
+     - ``signoff sim`` refuses corners that the configuration does not
+       declare. ``signoff sim ... --corner sf`` on a configuration with tt,
+       ss and ff ends in SIGNOFF ERROR, and declaring sf and fs in the
+       project's configuration would gate CI on them.
+     - medium
+     - ``signoff/characterise.toml`` includes the project's configuration
+       and adds sf and fs at -40 and 125 C, and only ``make characterise``
+       uses it (taffeta-ring: architecture, section 4.3).
+     - The crossing runs of ``make characterise``, recorded in the
+       datasheet.
+     - Not built (step 12 of the order of work). Held open by
+       ``kit:run:characterise``.
+   * - C5
+     - Loading every ring node leaves no convergence margin at the slow
+       corner. With a minimum-inverter load on every ring node, tt, 27 C gave
+       a median T_BR of 28 ns with 97.5 % converged within 100 ns, and
+       ss, 125 C a median of 38 ns, a 95th percentile of 109 ns and 95.0 %
+       converged, at the limit before extraction adds its delay. With loads
+       on T_1 and B_1b alone, ss, 125 C gave a median of 23 ns, a 95th
+       percentile of 56 ns, 99.4 % converged, p1 0.51 and T_RO 6.0 ns, and
+       tt, 27 C a median of 16.5 ns, a 95th percentile of 39 ns, all
+       converged (longest 87.5 ns), p1 0.52 and T_RO 4.2 ns.
+     - high
+     - Only the two tapped nodes, both at position 1, carry a
+       ``tap_buffer``, so the two inputs of every switch block stay equally
+       loaded (taffeta-ring: architecture, section 2).
+     - ``cfpuf_mc`` at tt in CI, the convergence row at ss, 125 C in ``make
+       characterise``, and the stand-in's figures reproduced on the
+       project's schematic core before layout.
+     - Not built (step 4 of the order of work for the schematic core, step 6
+       for ``cfpuf_mc``, step 12 for ``make characterise``). Held open by
+       ``kit:run:schematic_convergence``, the schematic core's convergence
+       margin over 20 instances at tt, 27 C and ss, 125 C.

@@ -1,0 +1,91 @@
+package require csv
+
+namespace eval tf {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable misses [dict create]
+}
+
+# signoff resolves every path of a configuration from where it starts
+cd $tf::root
+
+# a case that fails today and stays in: run, printed, not counted as failed
+proc tf::listed_miss {name reason} {
+    dict set tf::misses $name $reason
+}
+
+# run signoff in the root; returns {exit-code output}
+proc tf::signoff {args} {
+    set exe [auto_execok signoff]
+    if {$exe eq ""} {
+        error "signoff is not on PATH: the tests need the sign-off command"
+    }
+    if {[catch {exec {*}$exe {*}$args < /dev/null 2>@1} out options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $out
+        }
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+
+# an empty run folder of the test's own, relative to the root
+proc tf::run_dir {name} {
+    set dir [file join build tests [regsub -all {[^A-Za-z0-9_.-]+} $name _]]
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    return $dir
+}
+
+# the rows of a run's spec/values.csv for one specification row, as a list
+# of {where value}; a missing file, header or number is an error
+proc tf::figures {dir row} {
+    set path [file join $dir spec values.csv]
+    if {![file exists $path]} {
+        error "tf::figures: $path does not exist"
+    }
+    set f [open $path]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set header [lindex $lines 0]
+    if {$header ne "row,where,value,unit,netlist"} {
+        error "tf::figures: $path line 1 is not the header row,where,value,unit,netlist: '$header'"
+    }
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "tf::figures: $path line $number has [llength $fields] fields, not 5: '$line'"
+        }
+        lassign $fields name where value
+        if {![string is double -strict $value]} {
+            error "tf::figures: $path line $number: value '$value' is not a number"
+        }
+        if {$name eq $row} {
+            lappend found [list $where $value]
+        }
+    }
+    return $found
+}
+
+# whether a run left any figure of ROW (a run that failed may leave no file)
+proc tf::has_figure {dir row} {
+    if {![file exists [file join $dir spec values.csv]]} {
+        return 0
+    }
+    return [expr {[llength [tf::figures $dir $row]] > 0}]
+}
+
+# a point as values.csv names it ("tt dly_t_ps=10.0 temp=27.0") as a dict,
+# the corner under the key corner
+proc tf::point {where} {
+    set point [dict create corner [lindex $where 0]]
+    foreach item [lrange $where 1 end] {
+        lassign [split $item =] key value
+        dict set point $key $value
+    }
+    return $point
+}

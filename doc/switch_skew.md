@@ -1,14 +1,16 @@
 # switch_skew: the skew row of switch_block
 
-The `skew` row (systematic skew between the two paths of one switch block,
-no mismatch, 2 ps at most) on the extracted `switch_block`, from
+The `skew` row holds the systematic skew between the two paths of one
+switch block, with no mismatch, to 2 ps. The bench applies one edge to both
+inputs through identical `inv_stage` drivers, with an `inv_stage` load on
+each output, and reports the worst absolute difference of the out_t and
+out_b 50 % crossings over four edges: straight at 1 and 3 ns, crossed at 6
+and 8 ns. The table below is the extracted `switch_block`, from
 
     signoff sim signoff/taffeta.toml switch_skew
 
-(run on 2026-12-24 with the layouts of this commit; `signoff run` gave the
-same 0 ps at all nine points). Times are the 50 % crossings of the outputs
-after the source edges at 1, 3 (straight) and 6, 8 ns (crossed); `skew_ps`
-is the worst absolute difference of out_t and out_b over the four edges.
+run on 2026-12-24 with the layouts of this commit. `signoff run` gave the
+same 0 ps at all nine points.
 
 | corner | temp (C) | straight, outputs fall (ns) | straight, rise (ns) | crossed, fall (ns) | crossed, rise (ns) | skew_ps |
 |---|---|---|---|---|---|---|
@@ -22,22 +24,22 @@ is the worst absolute difference of out_t and out_b over the four edges.
 | ff | 27 | 1.1674 | 3.2519 | 6.1683 | 8.2515 | 0 |
 | ff | 125 | 1.1966 | 3.2577 | 6.1973 | 8.2573 | 0 |
 
-out_t and out_b cross at the same time to the bench's print precision: the
-upper half of the layout is the lower half turned by 180 degrees, so
-Magic's extraction gives both paths the same devices and the same wiring
-capacitance (in_b and in_t, out_b and out_t each equal to the aF).
+The outputs cross at the same time to the bench's print precision. The
+upper half of the layout is the lower half turned by 180 degrees, so Magic
+extracts the same devices and the same wiring capacitance for both paths
+(in_b and in_t, out_b and out_t each equal to the aF).
 
 ## Sense and scale
 
-The bench is not blind to a skew: with one driver's input delayed by
-10 ps (`--at dly_t_ps=10` or `dly_b_ps=10`, tt, 27 C) it reports 10.03 ps
-on the schematics (`make test`, `tests/test_switch_skew_bench.py`, both
-orders) and 9.68 ps on the extracted netlists
-(`signoff sim signoff/taffeta.toml switch_skew --corner tt --at dly_t_ps=10 --at temp=27`).
-The few tenths of a ps are real cross-talk between the two paths when their
-edges are not simultaneous.
+With one driver's input delayed by 10 ps (`--at dly_t_ps=10` or
+`dly_b_ps=10`, tt, 27 C) the bench reports 10.03 ps on the schematics, with
+either input late (`make test`, cases skew-1.1 and skew-1.2 of
+`tests/switch_skew_bench.test`), and 9.68 ps on the extracted netlists
+(`signoff sim signoff/taffeta.toml switch_skew --corner tt --at dly_t_ps=10 --at temp=27`,
+run again on 2026-12-24). The few tenths of a ps are cross-talk between the
+two paths when their edges are not simultaneous.
 
-## The layouts tried
+## Layouts tried
 
 | layout | worst skew (extracted) | what it showed |
 |---|---|---|
