@@ -15,7 +15,7 @@ all: layouts
 
 # debian packages, installed only where a probe fails
 setup:
-	@if ! echo 'package require tcltest 2.5; package require csv' | tclsh >/dev/null 2>&1 \
+	@if ! echo 'exit [catch {package require tcltest 2.5; package require csv}]' | tclsh >/dev/null 2>&1 \
 	    || ! $(PYTHON3) -c 'import ensurepip, venv' >/dev/null 2>&1; then \
 	    echo "setup: installing tcl, tcllib and python3-venv"; \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl tcllib python3-venv; \
