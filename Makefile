@@ -15,11 +15,12 @@ all: layouts
 
 # debian packages, installed only where a probe fails
 setup:
-	@if ! echo 'exit [catch {package require tcltest 2.5; package require csv}]' | tclsh >/dev/null 2>&1 \
-	    || ! $(PYTHON3) -c 'import ensurepip, venv' >/dev/null 2>&1; then \
-	    echo "setup: installing tcl, tcllib and python3-venv"; \
-	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl tcllib python3-venv; \
-	fi
+	@echo 'exit [catch {package require tcltest 2.5; package require csv}]' | tclsh >/dev/null 2>&1 || { \
+	    echo "setup: installing tcl and tcllib"; \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl tcllib; }
+	@$(PYTHON3) -c 'import ensurepip, venv' >/dev/null 2>&1 || { \
+	    echo "setup: installing python3-venv"; \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv; }
 
 # python packages, pinned, in a venv of the build so that HOME plays no part
 $(PACKAGES): | setup
