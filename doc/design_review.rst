@@ -162,10 +162,10 @@ project's own cells did not exist yet.
        extracted run (taffeta-ring: architecture, sections 4, 4.1 and 7).
      - The timed CI run on two cores (``taskset -c 0,1``), reported in the
        closing note of each issue that adds a bench.
-     - In place: the timed two-core CI run of step 1 (``.ci/run`` on a clean
-       clone with an empty HOME) took 42 s (layouts 2 s, tests 19 s,
-       ``signoff run`` 14 s). ``cfpuf_mc`` is not built (step 6 of the order
-       of work).
+     - In place: ``.ci/run`` on a clean clone with an empty HOME, under
+       ``taskset -c 0,1``, took 59 s on 2026-12-24 (``make test`` 36 s with
+       the venv set up, ``make signoff`` 23 s). ``cfpuf_mc`` is not built
+       (step 6 of the order of work).
    * - B2
      - The bias fault runs last, on one core, with a 60-minute cap. The
        signoff command plants faults after all checks, each with cores /
@@ -338,7 +338,7 @@ core (20 instances, 16 challenges, 20 ps step).
    * - C2
      - A 50 fF port load breaks the supply-current row. A stand-in at ff,
        -40 C with the BR toggling drew 69 uA from the rings and 132 uA with
-       50 fF on both ports (by hand, 28 uA for the BR port, 12.5 uA for the
+       50 fF on both ports (calculated: 28 uA for the BR port, 12.5 uA for the
        RO port and 22 uA in the buffers). Scaled to the plan's faster rings
        that is about 170 to 200 uA, against 150 uA.
      - high

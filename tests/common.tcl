@@ -2,7 +2,10 @@ package require csv
 
 namespace eval tf {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable misses [dict create]
+    # each test file sources this again
+    if {![info exists misses]} {
+        variable misses [dict create]
+    }
 }
 
 # signoff resolves every path of a configuration from where it starts

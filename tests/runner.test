@@ -23,8 +23,9 @@ test runner-1.1 {a failure fails the suite, a listed miss does not count} -body 
 
 test runner-1.2 {listed misses alone leave the suite passing} -body {
     lassign [run_suite runner_clean] code last out
-    list $code $last [string match "*listed miss now passes, take it off the list: clean-3*" $out]
-} -result {0 {2 passed, 0 failed} 1}
+    list $code $last [string match "*listed miss: clean-2: fails, and is listed*" $out] \
+        [string match "*listed miss now passes, take it off the list: clean-3*" $out]
+} -result {0 {3 passed, 0 failed} 1 1}
 
 test runner-1.3 {a test file that stops with an error fails the suite} -body {
     lassign [run_suite runner_broken] code last out
