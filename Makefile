@@ -5,12 +5,18 @@ VENV     := build/venv
 NUMPY    := 2.4.6
 PACKAGES := $(VENV)/installed-numpy-$(NUMPY)
 
-CELLS    := inv_stage switch_block
+CELLS    := inv_stage switch_block reset_nor reset_nand dummy_end
 LIB_TCL  := $(wildcard layout/lib/*.tcl)
 MAGS     := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all layouts signoff test setup clean
+# blocks that hold matched rows, checked by check-layout
+CHECKED_BLOCKS :=
+
+.PHONY: all layouts check-layout signoff test setup clean
 .DELETE_ON_ERROR:
+# every generator writes the kit's device cells into build/mag, and two at
+# once can overwrite each other's
+.NOTPARALLEL:
 all: layouts
 
 # debian packages, installed only where a probe fails
@@ -41,6 +47,14 @@ build/mag/%.mag: layout/%.tcl $(LIB_TCL)
 	  { echo "layout $*: Magic generator failed or left DRC errors; see build/log/$*.magic.log"; \
 	    grep -E "tf::save|Error|error" build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout $*: $@ was not written"; exit 1; }
+
+# dummies at the row ends and a closed guard ring, on each block's GDS
+check-layout: $(CHECKED_BLOCKS:%=build/mag/%.mag)
+	@test -n "$(strip $(CHECKED_BLOCKS))" || { echo "check-layout: no block is listed in CHECKED_BLOCKS"; exit 1; }
+	@command -v klayout >/dev/null || { echo "check-layout: klayout is not on PATH"; exit 1; }
+	@status=0; for block in $(CHECKED_BLOCKS); do \
+	    klayout -b -r layout/check_layout.py -rd block=$$block -rd gds=build/gds/$$block.gds || status=1; \
+	done; exit $$status
 
 signoff: setup $(PACKAGES) layouts
 	signoff run signoff/taffeta.toml

@@ -1,8 +1,8 @@
 Design review
 =============
 
-For each finding of a review of the plan (taffeta-ring: architecture), this
-table gives the failing case, its severity, the fix or the reason for none,
+For each finding of a review of the plan (taffeta-ring: architecture), and
+each failing case found while a step was built, this table gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A finding stays open until its test or
 run exists and has been run, and the last column names the step of the order
 of work (taffeta-ring: architecture, section 8) that builds it, or what is
@@ -398,3 +398,84 @@ core (20 instances, 16 challenges, 20 ps step).
        for ``cfpuf_mc``, step 12 for ``make characterise``). Held open by
        ``kit:run:schematic_convergence``, the schematic core's convergence
        margin over 20 instances at tt, 27 C and ss, 125 C.
+
+Cases found while building the ring primitives
+----------------------------------------------
+
+These came up in steps 2 and 3 of the order of work, in the runs recorded in
+``doc/stage_balance.md`` and in the arrays of ``tests/check_layout.test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Where it stands
+   * - R1
+     - A reset stage balanced to ``inv_stage`` at tt, 27 C was 35 ps off at
+       ss, 125 C, because its delays move differently from the inverter's
+       across the corners. Every instance would see the same unbalance at a
+       given corner.
+     - high
+     - The reset device at the rail is made as wide as the row allows and
+       the ring-input devices small, which narrows the spread. The sizes
+       keep the largest difference at the nine points as small as possible:
+       17.7 ps for ``reset_nor``, 13.4 ps for ``reset_nand``.
+     - The stretch rows ``nor_rise_balance``, ``nor_fall_balance``,
+       ``nand_rise_balance`` and ``nand_fall_balance`` in every
+       ``signoff run``, and ``tests/stage_balance.test`` for the bench's
+       sense.
+     - Open. The remaining spread is held by
+       ``kit:case:reset_stage_balance`` until the reset path is sized again
+       with ``reset_split`` (step 4).
+   * - R2
+     - The stage before a reset stage is slower for a rising edge at the
+       reset stage's input than for a falling one, by 18 to 27 ps before
+       ``reset_nor`` and 1 to 6 ps before ``reset_nand`` at the nine
+       points. Positions 4 and 8 see the same edge, so every pulse of the
+       bistable ring is stretched or shrunk by both in each revolution.
+     - high
+     - None in the reset stage. A smaller ring-input device lowers the
+       load but slows the stage itself. The delay of the whole position
+       (the stage before, the switch block and the reset stage) is to be
+       balanced when the reset path is sized with ``reset_split``.
+     - ``stage_balance`` prints the load figures
+       (``nor_load_rise_ps`` and the others) at every run.
+     - Open (step 4). Held by ``kit:case:reset_stage_balance``.
+   * - R3
+     - Cells of different widths in rows that share a rail put their rail
+       contacts at different places, and cells whose n-wells start at
+       different heights break the n-well to ndiff spacing where they
+       abut. An array of four rows of inverters and reset stages had 71
+       Magic DRC errors.
+     - high
+     - Every stage cell has its ndiff top at 1.80 um and its pdiff bottom
+       at 2.50 um, so the n-well edge is common, and stage widths and rail
+       contacts are on a 0.36 um grid.
+     - ``check-layout-1.7``: rows of ``reset_nand``, ``inv_stage`` and
+       ``reset_nor``, the upper one flipped and mirrored, with a ring, are
+       clean in Magic's full rules and pass the layout check.
+     - Fixed.
+   * - R4
+     - A reset stage whose input pad lay outside its outer gates left the
+       end dummy more than one pitch from the row's end gate, so the layout
+       check would fail any row ending in it.
+     - medium
+     - Both pads of a reset stage sit inside the cell, between its gates
+       and the sides, with the gates 0.72 um from the sides and 1.44 um
+       apart, as in ``inv_stage``.
+     - ``check-layout-1.7``.
+     - Fixed.
+   * - R5
+     - Two Magic generators run at once in ``build/mag`` overwrite the
+       kit's device cells that they share. One extraction then read gates
+       of 0.34 um for 0.35 um.
+     - medium
+     - The Makefile runs one target at a time (``.NOTPARALLEL``).
+     - No test. The build that showed it ran two generators from different
+       sessions in the same folder.
+     - Fixed in the Makefile.

@@ -15,5 +15,6 @@ tf::pin a m1 {*}[dict get $g in_pad] 1
 tf::pin y m1 {*}[dict get $g out_strap] 2
 tf::pin VDD m1 0 [expr {[dict get $g height] - 0.24}] [dict get $g width] [expr {[dict get $g height] + 0.24}] 3 power
 tf::pin VSS m1 0 -0.24 [dict get $g width] 0.24 4 ground
+tf::abutment [dict get $g width] [dict get $g height]
 tf::save inv_stage
 quit -noprompt

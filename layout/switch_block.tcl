@@ -151,5 +151,6 @@ tf::pin out_t m1 [expr {$xm - 0.115}] [expr {2 * $H - $yo - 0.1}] [expr {$xm + 0
 tf::pin out_b m1 [expr {$xm - 0.115}] [expr {$yo - 0.1}] [expr {$xm + 0.115}] [expr {$yo + 0.1}] 5
 tf::pin VDD m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] 6 power
 tf::pin VSS m1 0 -0.24 $W 0.24 7 ground
+tf::abutment $W [expr {2 * $H}] VSS VSS
 tf::save switch_block
 quit -noprompt

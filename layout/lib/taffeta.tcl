@@ -96,7 +96,9 @@ proc tf::via2 {x y} {
 }
 
 # supply rail over its tap stripe
-proc tf::rail {kind x1 x2 y} {
+# with grid, the contacts sit at grid/2 + k * grid from x1, so that rows that
+# share a rail put them in the same places; otherwise they are centred.
+proc tf::rail {kind x1 x2 y {grid ""}} {
     set tap [expr {$tf::tap_h / 2.0}]
     set rail [expr {$tf::rail_w / 2.0}]
     switch $kind {
@@ -104,17 +106,30 @@ proc tf::rail {kind x1 x2 y} {
         ntap { set diff nsd; set cont nsc }
         default { error "tf::rail: unknown tap kind '$kind' (ptap or ntap)" }
     }
-    tf::rect $diff $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
+    # on a grid the stripe reaches 0.03 past the ends, to keep the end contacts'
+    # 0.12 enclosure in a lone cell
+    set over [expr {$grid eq "" ? 0.0 : 0.03}]
+    tf::rect $diff [expr {$x1 - $over}] [expr {$y - $tap}] [expr {$x2 + $over}] [expr {$y + $tap}]
     tf::rect li $x1 [expr {$y - $tap + 0.04}] $x2 [expr {$y + $tap - 0.04}]
     tf::rect m1 $x1 [expr {$y - $rail}] $x2 [expr {$y + $rail}]
-    # contacts on a 0.36 um pitch (mcon spacing 0.19), 0.12 inside the tap ends
-    set h [expr {$tf::licon / 2.0}]
-    set n [expr {int(floor(($x2 - $x1 - 0.24 - 0.17) / 0.36)) + 1}]
+    if {$grid eq ""} {
+        # 0.36 um pitch (mcon spacing 0.19), 0.12 inside the tap ends
+        set n [expr {int(floor(($x2 - $x1 - 0.24 - 0.17) / 0.36)) + 1}]
+        set pitch 0.36
+        set xs [expr {($x1 + $x2) / 2.0 - ($n - 1) * 0.18}]
+    } else {
+        set cells [expr {($x2 - $x1) / $grid}]
+        if {abs($cells - round($cells)) > 1e-6} {
+            error "tf::rail: $kind from $x1 to $x2 um is not a whole number of $grid um steps"
+        }
+        set n [expr {int(round($cells))}]
+        set pitch $grid
+        set xs [expr {$x1 + $grid / 2.0}]
+    }
     if {$n < 1} { error "tf::rail: $kind from $x1 to $x2 um is too short for a contact" }
-    set span [expr {($n - 1) * 0.36}]
-    set xs [expr {($x1 + $x2) / 2.0 - $span / 2.0}]
+    set h [expr {$tf::licon / 2.0}]
     for {set i 0} {$i < $n} {incr i} {
-        set xc [expr {$xs + $i * 0.36}]
+        set xc [expr {$xs + $i * $pitch}]
         tf::rect $cont [expr {$xc - $h}] [expr {$y - $h}] [expr {$xc + $h}] [expr {$y + $h}]
         tf::rect viali [expr {$xc - $h}] [expr {$y - $h}] [expr {$xc + $h}] [expr {$y + $h}]
     }
@@ -128,6 +143,14 @@ proc tf::pin {name layer x1 y1 x2 y2 index {use signal} {class inout}} {
     port make $index
     port use $use
     port class $class
+}
+
+# abutment box (um) and the supplies of its bottom and top rails
+# the row arrayer reads both from the .mag. Magic's FIXED_BBOX is not used
+# because Magic writes it to the GDS as a prBoundary shape.
+proc tf::abutment {width height {bottom VSS} {top VDD}} {
+    property TF_ABUTMENT [format "0 0 %.3f %.3f" $width $height]
+    property TF_RAILS [list $bottom $top]
 }
 
 # write mag and GDS, report DRC

@@ -1,0 +1,254 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set array_script [file join $tf::root tests cases check_layout_array.tcl]
+
+# a program's {exit-code output}, run in the root
+proc run_program {args} {
+    if {[catch {exec {*}$args < /dev/null 2>@1} out options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $out
+        }
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+
+proc magic_command {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} {
+        error "no Magic rc file at $rc"
+    }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on PATH"
+    }
+    return [list {*}$magic -dnull -noconsole -rcfile $rc]
+}
+
+# inv_stage and dummy_end from their generators, then an array case of
+# check_layout_array.tcl, all in the test's own folder; returns the GDS path
+# and what the array script printed
+proc build_array {name case {generators {inv_stage dummy_end}}} {
+    set dir [tf::run_dir $name]
+    set cells [file normalize [file join $dir cells]]
+    file mkdir $cells
+    cd $cells
+    foreach cell $generators {
+        set generator [file join $tf::root layout $cell.tcl]
+        catch {exec {*}[magic_command] $generator < /dev/null 2>@1} out
+        if {![string match "*tf::save: $cell: Magic full DRC errors: 0*" $out]} {
+            cd $tf::root
+            error "the $cell generator failed in $cells:\n[join [lrange [split $out \n] end-10 end] \n]"
+        }
+    }
+
+    cd [file join $tf::root $dir]
+    set ::env(CHECK_CASE) $case
+    set ::env(CHECK_CELLS) $cells
+    set failed [catch {exec {*}[magic_command] $::array_script < /dev/null 2>@1} out]
+    cd $tf::root
+    unset ::env(CHECK_CASE) ::env(CHECK_CELLS)
+    set gds [file join $dir check_array.gds]
+    if {$failed || ![file exists $gds]} {
+        error "array case $case did not build $gds:\n$out"
+    }
+    return [list $gds $out]
+}
+
+proc check_layout {gds args} {
+    set klayout [auto_execok klayout]
+    if {$klayout eq ""} {
+        error "klayout is not on PATH"
+    }
+    run_program {*}$klayout -b -r layout/check_layout.py \
+        -rd block=check_array -rd gds=$gds -rd cells=inv_stage {*}$args
+}
+
+# the check's finding lines and its last line
+proc findings {out} {
+    set lines [lsearch -all -inline [split $out \n] "check_layout: *"]
+    return [list [lrange $lines 0 end-1] [lindex $lines end]]
+}
+
+# what the array script printed: a box of the bottom row or an instance
+proc printed {out key} {
+    if {![regexp -line "^$key (\\S+) (\\S+) (\\S+) (\\S+)\$" $out -> x1 y1 x2 y2]} {
+        error "the array script printed no '$key'"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# the bottom row's instances as the array script printed them, left to right
+proc instances {out} {
+    regexp -all -inline -line {^instance \S+ \S+ \S+ \S+ \S+$} $out
+}
+
+# a missing dummy or one too far: the bottom row's nfet and pfet rows are
+# named, at the end gate of their first or last cell (its centre), and the
+# y range of each lies in the bottom row
+proc row_miss {out side} {
+    lassign [findings $out] lines last
+    lassign [printed $out "row 1 box"] - row_y1 - row_y2
+    set placed [instances $out]
+    lassign [lindex $placed [expr {$side eq "left" ? 1 : "end-1"}]] - - x1 - x2 -
+    set end [format %.3f [expr {($x1 + $x2) / 2.0}]]
+    set pitch [format %.3f [expr {$x2 - $x1}]]
+    set kinds {}
+    foreach line $lines {
+        if {[regexp {: (nfet|pfet) row y (\S+) to (\S+) um, (left|right) end gate at x (\S+) um: no dummy_end gate within the pitch of (\S+) um} \
+                $line -> kind y1 y2 at x within]
+                && $at eq $side && $x eq $end && $within eq $pitch && $y1 >= $row_y1 && $y2 <= $row_y2} {
+            lappend kinds $kind
+        }
+    }
+    list [llength $lines] [lsort $kinds] [string match "*: fail (*" $last]
+}
+
+# findings that put the nearest dummy one grid step past the pitch
+proc one_step_past {out} {
+    lassign [lindex [instances $out] 1] - - x1 - x2 -
+    set past [format %.3f [expr {$x2 - $x1 + 0.005}]]
+    llength [lsearch -all [lindex [findings $out] 0] "*(the nearest is $past um past it)"]
+}
+
+# an open ring: the side is named, with the slice's place along it and the
+# ring's centre line across it (the slice spans the ring by 0.01 both ways)
+proc ring_miss {out side} {
+    lassign [findings $out] lines last
+    lassign [printed $out slice] x1 y1 x2 y2
+    if {$side in {bottom top}} {
+        set where [format "x %s to %s, y %.3f um" $x1 $x2 [expr {($y1 + $y2) / 2.0}]]
+    } else {
+        set where [format "x %.3f, y %s to %s um" [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    list [llength $lines] \
+        [string match "*: guard ring: tap open on the $side side at $where (gap of 0.005 um)" [lindex $lines 0]] \
+        [string match "*: fail (*" $last]
+}
+
+test check-layout-1.1 {a clean array with its dummies at one pitch passes} -body {
+    lassign [build_array check-layout-1.1 clean] gds
+    lassign [check_layout $gds] code out
+    lassign [findings $out] lines last
+    list $code [llength $lines] [string match "check_layout: check_array: pass (4 rows, * gates)" $last]
+} -result {0 0 1}
+
+test check-layout-1.7 {rows of reset stages and inverters, the upper one flipped and mirrored, are clean in Magic's rules and pass} -body {
+    lassign [build_array check-layout-1.7 mixed {inv_stage reset_nor reset_nand dummy_end}] gds printed
+    set klayout [auto_execok klayout]
+    lassign [run_program {*}$klayout -b -r layout/check_layout.py -rd block=check_array -rd gds=$gds] code out
+    lassign [findings $out] lines last
+    list [regexp -line {^array DRC errors: 0$} $printed] $code [llength $lines] \
+        [string match "check_layout: check_array: pass (4 rows, * gates)" $last]
+} -result {1 0 0 1}
+
+test check-layout-1.2 {an array without its left dummy fails on that end} -body {
+    lassign [build_array check-layout-1.2 no_dummy_left] gds printed
+    lassign [check_layout $gds] code out
+    list $code [row_miss $printed\n$out left]
+} -result {1 {2 {nfet pfet} 1}}
+
+test check-layout-1.3 {an array without its right dummy fails on that end} -body {
+    lassign [build_array check-layout-1.3 no_dummy_right] gds printed
+    lassign [check_layout $gds] code out
+    list $code [row_miss $printed\n$out right]
+} -result {1 {2 {nfet pfet} 1}}
+
+test check-layout-1.4 {a left dummy one grid step past the pitch fails} -body {
+    lassign [build_array check-layout-1.4 dummy_far_left] gds printed
+    lassign [check_layout $gds] code out
+    list $code [row_miss $printed\n$out left] [one_step_past $printed\n$out]
+} -result {1 {2 {nfet pfet} 1} 2}
+
+test check-layout-1.5 {a right dummy one grid step past the pitch fails} -body {
+    lassign [build_array check-layout-1.5 dummy_far_right] gds printed
+    lassign [check_layout $gds] code out
+    list $code [row_miss $printed\n$out right] [one_step_past $printed\n$out]
+} -result {1 {2 {nfet pfet} 1} 2}
+
+test check-layout-1.6 {rows of a single instance fail with an undefined pitch} -body {
+    lassign [build_array check-layout-1.6 single] gds
+    lassign [check_layout $gds] code out
+    list $code [regexp -all {row y \S+ to \S+ um: a single instance \(\S+, inv_stage\), the pitch is undefined} $out]
+} -result {1 4}
+
+foreach {number side} {1 bottom 2 top 3 left 4 right} {
+    test check-layout-2.$number "a ring with a gap of one grid step on the $side side fails there" -body {
+        lassign [build_array check-layout-2.$number gap_$side] gds printed
+        lassign [check_layout $gds] code out
+        list $code [ring_miss $printed\n$out $side]
+    } -result {1 {1 1 1}}
+}
+
+test check-layout-2.5 {a ring side without licon and mcon fails naming the side} -body {
+    lassign [build_array check-layout-2.5 no_contacts_left] gds
+    lassign [check_layout $gds] code out
+    list $code [lindex [findings $out] 0]
+} -result {1 {{check_layout: check_array: guard ring: no licon on the tap on the left side} {check_layout: check_array: guard ring: no mcon on the tap on the left side}}}
+
+test check-layout-2.6 {a ring side without met1 fails naming the side} -body {
+    lassign [build_array check-layout-2.6 no_metal_left] gds printed
+    lassign [check_layout $gds] code out
+    lassign [printed $printed "erased m1 from"] - y1 - y2
+    lassign [findings $out] lines
+    list $code [llength $lines] \
+        [string match "*: guard ring: met1 over the tap open on the left side at x *, y $y1 to $y2 um*" [lindex $lines 0]] \
+        [string match "*: guard ring: no mcon on the tap on the left side" [lindex $lines 1]]
+} -result {1 2 1 1}
+
+test check-layout-3.1 {a missing GDS is an error naming it} -body {
+    set gds [file join [tf::run_dir check-layout-3.1] check_array.gds]
+    lassign [check_layout $gds] code out
+    list $code [string match "*error: no GDS file at $gds*" $out]
+} -result {2 1}
+
+test check-layout-3.2 {a junk file is an error naming it} -body {
+    set junk tests/cases/garbled_layout.txt
+    lassign [check_layout $junk] code out
+    list $code [string match "*error: $junk is not a GDS file*" $out]
+} -result {2 1}
+
+test check-layout-3.3 {a truncated GDS is an error naming it} -body {
+    lassign [build_array check-layout-3.3 clean] gds
+    set f [open $gds rb]
+    set data [read $f]
+    close $f
+    set cut [file join [file dirname $gds] truncated.gds]
+    set f [open $cut wb]
+    puts -nonewline $f [string range $data 0 [expr {[string length $data] / 2}]]
+    close $f
+    lassign [check_layout $cut] code out
+    list $code [string match "*error: $cut cannot be read as GDS*" $out]
+} -result {2 1}
+
+test check-layout-3.4 {a row cell not in the GDS is an error naming it} -body {
+    lassign [build_array check-layout-3.4 clean] gds
+    lassign [check_layout $gds -rd cells=inv_stage,nocell] code out
+    list $code [string match "*error: row cell nocell is not in $gds*" $out]
+} -result {2 1}
+
+test check-layout-3.5 {a block not in the GDS is an error naming it} -body {
+    lassign [build_array check-layout-3.5 clean] gds
+    lassign [check_layout $gds -rd block=nocell] code out
+    list $code [string match "*error: block cell nocell is not in $gds*" $out]
+} -result {2 1}
+
+test check-layout-3.6 {a block with no devices is an error} -body {
+    lassign [build_array check-layout-3.6 ring_only] gds
+    lassign [check_layout $gds] code out
+    list $code [string match "*error: block check_array in $gds has no devices*" $out]
+} -result {2 1}
+
+test check-layout-4.1 {make check-layout with no block listed fails saying so} -body {
+    lassign [run_program make --no-print-directory check-layout CHECKED_BLOCKS=] code out
+    list [expr {$code != 0}] [string match "*check-layout: no block is listed in CHECKED_BLOCKS*" $out]
+} -result {1 1}
+
+cleanupTests

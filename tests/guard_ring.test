@@ -1,0 +1,121 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set ring_dir [tf::run_dir guard_ring]
+set ring_outputs [dict create]
+
+# the built cells that the cases place, made up to date
+proc ring_cells {} {
+    set make [auto_execok make]
+    if {$make eq ""} {
+        error "make is not on PATH"
+    }
+    set targets {build/mag/inv_stage.mag build/mag/dummy_end.mag build/mag/switch_block.mag}
+    if {[catch {exec {*}$make -s {*}$targets < /dev/null 2>@1} out]} {
+        error "make could not build $targets: $out"
+    }
+}
+
+# output of the Magic case tests/cases/NAME.tcl, run once in the ring folder
+proc ring_case {name} {
+    if {[dict exists $::ring_outputs $name]} {
+        return [dict get $::ring_outputs $name]
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} {
+        error "no Magic rc file at $rc"
+    }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on PATH"
+    }
+    ring_cells
+    set work [file join $::ring_dir mag]
+    file mkdir $work
+    cd $work
+    catch {exec {*}$magic -dnull -noconsole -rcfile $rc [file join $tf::root tests cases $name.tcl] < /dev/null 2>@1} out
+    cd $tf::root
+    dict set ::ring_outputs $name $out
+    return $out
+}
+
+# the arrayer in an interpreter of its own, cells from DIR; returns its error
+proc ring_refusal {dir rows} {
+    set child [interp create]
+    $child eval [list source [file join $tf::root layout lib taffeta.tcl]]
+    $child eval [list source [file join $tf::root layout lib row_array.tcl]]
+    $child eval [list set tf::cell_dir $dir]
+    set code [catch {$child eval [list tf::row_array $rows]} message]
+    interp delete $child
+    if {!$code} {
+        return "no error"
+    }
+    return $message
+}
+
+# guard ring alone
+test guard_ring-1.1 {the ring round an empty box is clean in Magic's full DRC} -body {
+    set out [ring_case ring_box]
+    list [string match "*tf::save: ring_box: Magic full DRC errors: 0*" $out] \
+        [file exists [file join $ring_dir gds ring_box.gds]]
+} -result {1 1}
+
+test guard_ring-1.2 {the ring round one inv_stage, its rails tied, is clean in Magic's full DRC} -body {
+    set out [ring_case ring_inv]
+    list [string match "*tf::save: ring_inv: Magic full DRC errors: 0*" $out] \
+        [file exists [file join $ring_dir gds ring_inv.gds]]
+} -result {1 1}
+
+test guard_ring-1.3 {both rings pass the kit's DRC through signoff} -body {
+    ring_case ring_box
+    ring_case ring_inv
+    lassign [tf::signoff run tests/cases/guard_ring.toml --only drc -v] code out
+    list $code [regexp {PASS\s+drc\s+2 of 2 items passed} $out] \
+        [regexp {pass ring_box: no violation} $out] [regexp {pass ring_inv: no violation} $out]
+} -result {0 1 1 1}
+
+# rows in a ring
+test guard_ring-2.1 {two rows of inv_stage, the upper flipped, in a ring are clean in Magic's full DRC} -body {
+    set out [ring_case ring_rows]
+    string match "*tf::save: ring_rows: Magic full DRC errors: 0*" $out
+} -result 1
+
+test guard_ring-2.2 {the arrayer names the instances, ends the rows in dummies and shares the middle rail} -body {
+    set out [ring_case ring_rows]
+    if {![regexp -line {^ring_rows: array: (.*)$} $out -> array]} {
+        error "ring_rows printed no array"
+    }
+    set names {}
+    set rails {}
+    foreach row [dict get $array rows] {
+        lappend rails [dict get $row rails]
+        lappend names [lmap instance [dict get $row instances] {dict get $instance name}]
+    }
+    set pins [dict get $array pins]
+    list $names $rails \
+        [expr {[dict get $pins r1_1 VDD box] eq [dict get $pins r2_1 VDD box]}] \
+        [dict get $pins r2_2 a layer]
+} -result {{{r1_dummy_left r1_1 r1_2 r1_dummy_right} {r2_dummy_left r2_1 r2_2 r2_dummy_right}} {{VSS VDD} {VDD VSS}} 1 metal1}
+
+# refusals
+test guard_ring-3.1 {rows whose touching rails are not one supply are refused} -setup ring_cells -body {
+    ring_refusal [file join $tf::root build mag] {{cells inv_stage} {cells inv_stage}}
+} -match glob -result {*row 2 puts VSS on the rail at y = * um, where row 1 has VDD*}
+
+test guard_ring-3.2 {cells of one row of two heights are refused} -setup ring_cells -body {
+    ring_refusal [file join $tf::root build mag] {{cells {inv_stage switch_block}}}
+} -match glob -result {*row 1: switch_block is * um high and dummy_end * um*}
+
+test guard_ring-3.3 {a cell that was not built is refused by name} -body {
+    ring_refusal [file join $tf::root build mag] {{cells {inv_stage nocell}}}
+} -match glob -result {*cell nocell: *no cell file */build/mag/nocell.mag*}
+
+test guard_ring-3.4 {a cell without an abutment box is refused by name} -body {
+    ring_refusal [file join $tf::root tests cases] {{cells no_abutment dummy no_abutment}}
+} -match glob -result {*cell no_abutment: *no_abutment.mag has no abutment box*}
+
+cleanupTests

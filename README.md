@@ -7,9 +7,13 @@ is laid out whole, is clean in DRC and LVS, and meets its specification
 (`signoff/taffeta.limits.toml`) after parasitic extraction, over corners and
 mismatch.
 
-Built so far are the matched inverter stage `inv_stage`, the switch block
-`switch_block` and its bench `switch_skew`. Every other block of the plan
-stands in `signoff/pending` until it is built.
+Built so far are the cells of the ring rows: the matched inverter stage
+`inv_stage`, the NOR and NAND reset stages `reset_nor` and `reset_nand`, the
+dummy end cell `dummy_end` and the switch block `switch_block`. The benches
+are `switch_skew` and `stage_balance`. The row arrayer and the guard ring
+generator in `layout/lib/` and the layout check `make check-layout` are in
+place for the blocks. Every other block of the plan stands in
+`signoff/pending` until it is built.
 
 ## Commands
 
@@ -20,8 +24,8 @@ stands in `signoff/pending` until it is built.
 Both commands install what they use on a fresh machine: the Debian packages
 tcl, tcllib and python3-venv (through apt-get, only where they are missing)
 and numpy, pinned, in a venv under `build/`. The tests run signoff on the
-schematics, write only under `build/`, and take about half a minute. The
-suite ends with the line `N passed, N failed` and exits non-zero on a
+schematics, build small arrays with Magic, write only under `build/`, and
+take about four minutes on two cores. The suite ends with the line `N passed, N failed` and exits non-zero on a
 failure.
 
 The machine must provide:
@@ -57,6 +61,25 @@ Reports that are kept are in `doc/`:
 |---|---|
 | `doc/design_review.rst` | the design review table: each finding with its failing case, severity, fix and the test or run that covers it |
 | `doc/switch_skew.md` | the skew row by point, and the layouts tried |
+| `doc/stage_balance.md` | the reset stages' delays against `inv_stage` by point, and the sizes chosen |
+
+## Layout check
+
+    make check-layout CHECKED_BLOCKS="cfpuf_core"
+
+checks each listed block's GDS (`layout/check_layout.py`, KLayout). Every
+device row of the stage cells must end in a `dummy_end` device within one
+device pitch at both ends, and a closed ring of contacted p+ substrate tap
+with metal over it must enclose every device. It names the row or the place
+where the ring is open, and it fails on a missing or unreadable GDS, an
+unknown cell or a block with no devices. No block holds matched rows yet,
+so the list is empty and the target fails when it is run without one.
+
+Stage rows are built by `tf::row_array` (`layout/lib/row_array.tcl`). It
+abuts built cells in rows, flipped or mirrored as asked, with a `dummy_end`
+at both ends, and returns the array's box and every pin for routing.
+`tf::guard_ring` (`layout/lib/guard_ring.tcl`) draws the ring around a box,
+joins the rows' VSS rails to it and ties the rows' n-wells at their ends.
 
 ## Repository
 
