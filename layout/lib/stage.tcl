@@ -232,3 +232,22 @@ proc tf::reset_column {kind prefix widths l x0} {
     return [dict create width $width height $height nwell_y [expr {$pbot - 0.31}] \
                 a_pad $pad_a rst_pad $pad_r out_strap $out]
 }
+
+# a whole reset stage cell: column, rails, ports, saved
+# the reset port is rst_n for nand and rst for nor.
+proc tf::reset_cell {kind name widths l} {
+    set reset [expr {$kind eq "nand" ? "rst_n" : "rst"}]
+    tf::new_cell $name
+    set g [tf::reset_column $kind $name $widths $l 0.0]
+    set width [dict get $g width]
+    set height [dict get $g height]
+    tf::stage_rails $width $height [dict get $g nwell_y]
+
+    tf::pin a m1 {*}[dict get $g a_pad] 1
+    tf::pin $reset m1 {*}[dict get $g rst_pad] 2
+    tf::pin y m1 {*}[dict get $g out_strap] 3
+    tf::pin VDD m1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] 4 power
+    tf::pin VSS m1 0 -0.24 $width 0.24 5 ground
+    tf::abutment $width $height
+    tf::save $name
+}
