@@ -436,7 +436,7 @@ These came up in steps 2 and 3 of the order of work, in the runs recorded in
      - The stage before a reset stage is slower for a rising edge at the
        reset stage's input than for a falling one, by 18 to 27 ps before
        ``reset_nor`` and 1 to 6 ps before ``reset_nand`` at the nine
-       points. Positions 4 and 8 see the same edge, so every pulse of the
+       points, and up to 31 ps before ``reset_nor`` at sf, -40 C. Positions 4 and 8 see the same edge, so every pulse of the
        bistable ring is stretched or shrunk by both in each revolution.
      - high
      - None in the reset stage. A smaller ring-input device lowers the

@@ -95,6 +95,26 @@ The largest own-delay difference is 17.7 ps for `reset_nor` (rise, ff,
 -40 C) and 13.4 ps for `reset_nand` (fall, ss, 125 C), against stage delays
 of 180 to 410 ps.
 
+The skewed corners that the kit allows beyond the specification's grid were
+run once, outside CI, from
+
+    signoff sim signoff/characterise.toml stage_balance --corner sf --at temp=-40,125
+    signoff sim signoff/characterise.toml stage_balance --corner fs --at temp=-40,125
+
+on 2026-12-24 (`signoff/characterise.toml` includes `signoff/taffeta.toml`
+and adds the corners sf and fs):
+
+| corner | temp (C) | inv rise | inv fall | NOR rise | NOR fall | NAND rise | NAND fall | NOR load, in rising | NOR load, in falling | NAND load, in rising | NAND load, in falling |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | -40 | 340 | 234 | 13.6 | 8.3 | 9.3 | 14.2 | 42.4 | 11.4 | 20.9 | 9.7 |
+| sf | 125 | 328 | 273 | 1.4 | -1.9 | 9.3 | 5.6 | 44.7 | 15.6 | 19.1 | 12.9 |
+| fs | -40 | 201 | 293 | 10.7 | 2.1 | 7.2 | 1.6 | 30.0 | 12.8 | 12.7 | 11.4 |
+| fs | 125 | 222 | 379 | 0.9 | -3.9 | -2.5 | -1.0 | 31.2 | 20.9 | 14.0 | 16.6 |
+
+Both stages keep working there. `reset_nand`'s fall at sf, -40 C (14.2 ps)
+is 0.8 ps past its largest difference on the grid, and the input-load
+difference before `reset_nor` reaches 31 ps at sf, -40 C.
+
 ## Choice of sizes
 
 The reset stages' delays move differently from the inverter's across the
@@ -143,7 +163,8 @@ cells.
 The reset stages' a devices are wider than the inverter's, so the stage
 before a reset stage is slower. It is slower for a rising edge at the reset
 stage's input than for a falling one: by 18 to 27 ps before `reset_nor` and
-by 1 to 6 ps before `reset_nand`. A pulse that passes position 8 is
+by 1 to 6 ps before `reset_nand` at the nine points, and by up to 31 ps
+before `reset_nor` at the skewed corners. A pulse that passes position 8 is
 stretched or shrunk by that much, and positions 4 and 8 are four stages
 apart, so both see the same edge. Sizing the reset stage alone cannot remove
 this. It is listed in the review table and in `signoff/pending`, for the

@@ -24,6 +24,10 @@ same 0 ps at all nine points.
 | ff | 27 | 1.1666 | 3.2506 | 6.1675 | 8.2502 | 0 |
 | ff | 125 | 1.1957 | 3.2564 | 6.1964 | 8.2560 | 0 |
 
+The skewed corners sf and fs at -40 and 125 C, run once outside CI with
+`signoff sim signoff/characterise.toml switch_skew --corner sf --at temp=-40,125`
+and the same for fs on 2026-12-24, gave 0 ps at all four.
+
 The outputs cross at the same time to the bench's print precision. The
 upper half of the layout is the lower half turned by 180 degrees, so Magic
 extracts the same devices and the same wiring capacitance for both paths
