@@ -44,6 +44,7 @@ foreach name $miss_passed {
 
 set passed $tcltest::numTests(Passed)
 set failed [expr {$tcltest::numTests(Failed) + $file_errors}]
+# tests are skipped only when -match or -skip is given; make test gives neither
 set skipped $tcltest::numTests(Skipped)
 if {$passed + $failed + [llength $missed] == 0} {
     puts "no test ran"

@@ -4,35 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set array_script [file join $tf::root tests cases check_layout_array.tcl]
 
-# a program's {exit-code output}, run in the root
-proc run_program {args} {
-    if {[catch {exec {*}$args < /dev/null 2>@1} out options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $out
-        }
-        regsub {\n?child process exited abnormally$} $out {} out
-        return [list $code $out]
-    }
-    return [list 0 $out]
-}
-
-proc magic_command {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file exists $rc]} {
-        error "no Magic rc file at $rc"
-    }
-    set magic [auto_execok magic]
-    if {$magic eq ""} {
-        error "magic is not on PATH"
-    }
-    return [list {*}$magic -dnull -noconsole -rcfile $rc]
-}
-
-# inv_stage and dummy_end from their generators, then an array case of
+# the cells of generators (inv_stage and dummy_end unless named), then a case of
 # check_layout_array.tcl, all in the test's own folder; returns the GDS path
 # and what the array script printed
 proc build_array {name case {generators {inv_stage dummy_end}}} {
@@ -42,7 +14,7 @@ proc build_array {name case {generators {inv_stage dummy_end}}} {
     cd $cells
     foreach cell $generators {
         set generator [file join $tf::root layout $cell.tcl]
-        catch {exec {*}[magic_command] $generator < /dev/null 2>@1} out
+        lassign [tf::run {*}[tf::magic] $generator] - out
         if {![string match "*tf::save: $cell: Magic full DRC errors: 0*" $out]} {
             cd $tf::root
             error "the $cell generator failed in $cells:\n[join [lrange [split $out \n] end-10 end] \n]"
@@ -52,7 +24,7 @@ proc build_array {name case {generators {inv_stage dummy_end}}} {
     cd [file join $tf::root $dir]
     set ::env(CHECK_CASE) $case
     set ::env(CHECK_CELLS) $cells
-    set failed [catch {exec {*}[magic_command] $::array_script < /dev/null 2>@1} out]
+    lassign [tf::run {*}[tf::magic] $::array_script] failed out
     cd $tf::root
     unset ::env(CHECK_CASE) ::env(CHECK_CELLS)
     set gds [file join $dir check_array.gds]
@@ -67,7 +39,7 @@ proc check_layout {gds args} {
     if {$klayout eq ""} {
         error "klayout is not on PATH"
     }
-    run_program {*}$klayout -b -r layout/check_layout.py \
+    tf::run {*}$klayout -b -r layout/check_layout.py \
         -rd block=check_array -rd gds=$gds -rd cells=inv_stage {*}$args
 }
 
@@ -143,7 +115,7 @@ test check-layout-1.1 {a clean array with its dummies at one pitch passes} -body
 test check-layout-1.7 {rows of reset stages and inverters, the upper one flipped and mirrored, are clean in Magic's rules and pass} -body {
     lassign [build_array check-layout-1.7 mixed {inv_stage reset_nor reset_nand dummy_end}] gds printed
     set klayout [auto_execok klayout]
-    lassign [run_program {*}$klayout -b -r layout/check_layout.py -rd block=check_array -rd gds=$gds] code out
+    lassign [tf::run {*}$klayout -b -r layout/check_layout.py -rd block=check_array -rd gds=$gds] code out
     lassign [findings $out] lines last
     list [regexp -line {^array DRC errors: 0$} $printed] $code [llength $lines] \
         [string match "check_layout: check_array: pass (4 rows, * gates)" $last]
@@ -247,7 +219,7 @@ test check-layout-3.6 {a block with no devices is an error} -body {
 } -result {2 1}
 
 test check-layout-4.1 {make check-layout with no block listed fails saying so} -body {
-    lassign [run_program make --no-print-directory check-layout CHECKED_BLOCKS=] code out
+    lassign [tf::run make --no-print-directory check-layout CHECKED_BLOCKS=] code out
     list [expr {$code != 0}] [string match "*check-layout: no block is listed in CHECKED_BLOCKS*" $out]
 } -result {1 1}
 

@@ -16,13 +16,9 @@ proc tf::listed_miss {name reason} {
     dict set tf::misses $name $reason
 }
 
-# run signoff in the root; returns {exit-code output}
-proc tf::signoff {args} {
-    set exe [auto_execok signoff]
-    if {$exe eq ""} {
-        error "signoff is not on PATH: the tests need the sign-off command"
-    }
-    if {[catch {exec {*}$exe {*}$args < /dev/null 2>@1} out options]} {
+# a program's {exit-code output}; a program that cannot start is an error
+proc tf::run {args} {
+    if {[catch {exec {*}$args < /dev/null 2>@1} out options]} {
         lassign [dict get $options -errorcode] kind pid code
         if {$kind ne "CHILDSTATUS"} {
             return -options $options $out
@@ -31,6 +27,31 @@ proc tf::signoff {args} {
         return [list $code $out]
     }
     return [list 0 $out]
+}
+
+# run signoff in the root; returns {exit-code output}
+proc tf::signoff {args} {
+    set exe [auto_execok signoff]
+    if {$exe eq ""} {
+        error "signoff is not on PATH: the tests need the sign-off command"
+    }
+    return [tf::run {*}$exe {*}$args]
+}
+
+# Magic in batch mode with the kit's rc file, as a command list
+proc tf::magic {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} {
+        error "no Magic rc file at $rc"
+    }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on PATH"
+    }
+    return [list {*}$magic -dnull -noconsole -rcfile $rc]
 }
 
 # an empty run folder of the test's own, relative to the root

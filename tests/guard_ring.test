@@ -22,22 +22,12 @@ proc ring_case {name} {
     if {[dict exists $::ring_outputs $name]} {
         return [dict get $::ring_outputs $name]
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file exists $rc]} {
-        error "no Magic rc file at $rc"
-    }
-    set magic [auto_execok magic]
-    if {$magic eq ""} {
-        error "magic is not on PATH"
-    }
+    set magic [tf::magic]
     ring_cells
     set work [file join $::ring_dir mag]
     file mkdir $work
     cd $work
-    catch {exec {*}$magic -dnull -noconsole -rcfile $rc [file join $tf::root tests cases $name.tcl] < /dev/null 2>@1} out
+    lassign [tf::run {*}$magic [file join $tf::root tests cases $name.tcl]] - out
     cd $tf::root
     dict set ::ring_outputs $name $out
     return $out

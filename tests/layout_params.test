@@ -4,17 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # run the inv_stage generator in a folder of its own; returns {output folder}
 proc generate {name environment} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file exists $rc]} {
-        error "no Magic rc file at $rc"
-    }
-    set magic [auto_execok magic]
-    if {$magic eq ""} {
-        error "magic is not on PATH"
-    }
+    set magic [tf::magic]
     set work [file join [tf::run_dir $name] mag]
     file mkdir $work
     foreach {key value} $environment {
@@ -22,7 +12,7 @@ proc generate {name environment} {
     }
     set generator [file join $tf::root layout inv_stage.tcl]
     cd $work
-    catch {exec {*}$magic -dnull -noconsole -rcfile $rc $generator < /dev/null 2>@1} out
+    lassign [tf::run {*}$magic $generator] - out
     cd $tf::root
     foreach {key value} $environment {
         unset ::env($key)

@@ -4,15 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # the suite's runner on a folder of cases; returns {exit-code last-line output}
 proc run_suite {folder} {
-    set tclsh [info nameofexecutable]
-    set code 0
-    if {[catch {exec $tclsh tests/all.tcl -testdir tests/cases/$folder < /dev/null 2>@1} out options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $out
-        }
-        regsub {\n?child process exited abnormally$} $out {} out
-    }
+    lassign [tf::run [info nameofexecutable] tests/all.tcl -testdir tests/cases/$folder] code out
     return [list $code [lindex [split [string trimright $out \n] \n] end] $out]
 }
 

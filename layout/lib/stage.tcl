@@ -35,6 +35,8 @@ proc tf::finger_x {l nf} {
 }
 
 # one inverter column at x0
+# without ndiff_bot and height it is a row cell: ndiff top on the row's line,
+# width on the row grid.
 proc tf::stage_column {prefix wn wp l nf x0 {ndiff_bot ""} {height ""}} {
     lassign [tf::finger_x $l $nf] cx gx
     set half_diff [expr {[lindex $cx end] + 0.145}]
