@@ -5,12 +5,19 @@ VENV     := build/venv
 NUMPY    := 2.4.6
 PACKAGES := $(VENV)/installed-numpy-$(NUMPY)
 
-CELLS    := inv_stage switch_block reset_nor reset_nand dummy_end
+CELLS    := inv_stage switch_block reset_nor reset_nand dummy_end \
+            tap_buffer port_buffer parity7 reset_split capture_dff
+BLOCKS   := cfpuf_core
 LIB_TCL  := $(wildcard layout/lib/*.tcl)
 MAGS     := $(CELLS:%=build/mag/%.mag)
 
-# blocks that hold matched rows, checked by check-layout
-CHECKED_BLOCKS :=
+# blocks that hold matched rows, checked by check-layout, and the cells of
+# their rows
+CHECKED_BLOCKS := cfpuf_core
+comma := ,
+ROW_CELLS_cfpuf_core := inv_stage reset_nor reset_nand tap_buffer
+ROW_CELLS = $(subst $(space),$(comma),$(strip $(or $(ROW_CELLS_$(1)),inv_stage reset_nor reset_nand)))
+space := $(subst ,, )
 
 .PHONY: all layouts check-layout signoff test setup clean
 .DELETE_ON_ERROR:
@@ -36,7 +43,10 @@ $(PACKAGES): | setup
 	touch $@
 
 # layouts
-layouts: $(MAGS)
+layouts: $(MAGS) $(BLOCKS:%=build/mag/%.mag)
+
+# a block reads its cells' .mag files
+$(BLOCKS:%=build/mag/%.mag): $(MAGS)
 
 build/mag/%.mag: layout/%.tcl $(LIB_TCL)
 	@test -n "$(PDK_ROOT)" || { echo "layout $*: PDK_ROOT is not set (the folder that holds the sky130A kit)"; exit 1; }
@@ -47,14 +57,17 @@ build/mag/%.mag: layout/%.tcl $(LIB_TCL)
 	  { echo "layout $*: Magic generator failed or left DRC errors; see build/log/$*.magic.log"; \
 	    grep -E "tf::save|Error|error" build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout $*: $@ was not written"; exit 1; }
+	@# Magic rewrites the subcells that a block loads, so the block is marked
+	@# newer than them
+	@touch $@
 
 # dummies at the row ends and a closed guard ring, on each block's GDS
 check-layout: $(CHECKED_BLOCKS:%=build/mag/%.mag)
 	@test -n "$(strip $(CHECKED_BLOCKS))" || { echo "check-layout: no block is listed in CHECKED_BLOCKS"; exit 1; }
 	@command -v klayout >/dev/null || { echo "check-layout: klayout is not on PATH"; exit 1; }
-	@status=0; for block in $(CHECKED_BLOCKS); do \
-	    klayout -b -r layout/check_layout.py -rd block=$$block -rd gds=build/gds/$$block.gds || status=1; \
-	done; exit $$status
+	@status=0; $(foreach block,$(CHECKED_BLOCKS),\
+	    klayout -b -r layout/check_layout.py -rd block=$(block) -rd gds=build/gds/$(block).gds \
+	        -rd cells=$(call ROW_CELLS,$(block)) || status=1;) exit $$status
 
 signoff: setup $(PACKAGES) layouts
 	signoff run signoff/taffeta.toml

@@ -479,3 +479,189 @@ These came up in steps 2 and 3 of the order of work, in the runs recorded in
      - No test. The build that showed it ran two generators from different
        sessions in the same folder.
      - Fixed in the Makefile.
+
+Review of the core's drawing
+----------------------------
+
+One reviewer read the specification, the plan and a description of how
+step 4 draws ``cfpuf_core`` (left-to-right columns, the bottom row turned
+by 180 degrees, fill dummies, tap buffers in the rows, a 91 um wrap from
+S_8 back to position 1, the strip and its channel), with no other file of
+the project, and gave findings S4-1 to S4-16. Their estimates are rough. S4-17 was found
+while the splitter was sized.
+The drawing was changed before the core was checked: the columns were
+folded, the hops padded, the tracks spread and the VDD rails strapped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Where it stands
+   * - S4-1
+     - The bottom row turned by 180 degrees makes the devices of T_p and
+       B_p face opposite ways. An orientation effect in silicon (tilted
+       implants) would give every instance the same T/B offset, which no
+       model can show.
+     - low
+     - Kept. The switch block already holds mux t as mux b turned by 180
+       degrees, and a mirrored bottom row would put B_p's input pad under
+       the in_b line that its own output must reach, so the two rows could
+       not be wired alike. The datasheet will state it.
+     - None in simulation.
+     - Open, a silicon risk (step 13, datasheet).
+   * - S4-2
+     - The layout check sees only the row ends, so a missing fill dummy
+       passes, and a ``no_dummy`` patch that removed a fill dummy would
+       not be caught.
+     - medium
+     - ``no_dummy.patch`` removes the named dummy at the right end of the
+       top row, beside T_5. The fill dummies are not required by the plan
+       and are not checked.
+     - signoff's faults check, ``no_dummy``.
+     - Fault caught; fill gaps unchecked.
+   * - S4-3
+     - The check asks for end dummies on every device row, and the switch
+       band and strip have none.
+     - none
+     - The check looks only at the rows of the cells it is given, for the
+       core ``inv_stage``, ``reset_nor``, ``reset_nand`` and
+       ``tap_buffer``. The switch band and the strip are not matched rows.
+     - ``make check-layout`` passes on the clean core in CI.
+     - No change.
+   * - S4-4
+     - The tap buffers in the rows leave small effects: the br riser near
+       RO nodes, and a clock path longer than the data path.
+     - low
+     - No change. The T/B comparison of the extracted nets (S4-15) covers
+       the tapped nodes.
+     - ``benches/net_caps.py``: t1 and b1 differ by 0.074 fF.
+     - Measured.
+   * - S4-5
+     - The 91 um wrap adds about 12 fF on one position of each ring,
+       lengthening T_RO and T_BR, and with the hops may take convergence
+       under 95 % at ss, 125 C.
+     - high
+     - The columns are folded (positions 1, 8, 2, 7, 3, 6, 4, 5), so no
+       wire runs the width of the core, and the two one-column hops are
+       lengthened to the others' 26.6 um, so every position drives the
+       same wire.
+     - The first evaluations on the extracted core and ``cfpuf_mc``.
+     - Fixed in the layout; measured in steps 5 and 6.
+   * - S4-6
+     - The wire adds supply current at ff, -40 C.
+     - medium
+     - No fix beyond the fold; the wire is in the extracted netlist that
+       ``cfpuf_idd`` will run.
+     - ``cfpuf_idd``.
+     - Step 5.
+   * - S4-7
+     - The wrap gave position 8 two to three times the weight of the
+       others in T_BR.
+     - medium
+     - Every hop is 26.6 um of met3 (S4-5).
+     - ``cfpuf_pair`` and the study's LMS weights.
+     - Fixed in the layout; measured in steps 7 and 13.
+   * - S4-8
+     - With the wrap, T_8 and B_8 drove about 12 fF more than T_4 and B_4,
+       putting their release 100 to 300 ps apart against the 10 ps of
+       ``reset_release_skew``.
+     - high
+     - The hops after positions 4 and 8 are now alike, both lengthened to
+       the common length.
+     - ``reset_release_skew`` on the extracted core at the nine points
+       with both falls, in CI.
+     - Row in place; see signoff/pending.
+   * - S4-9
+     - Hop tracks side by side couple BR and RO nodes, moving edges by
+       15 to 30 ps.
+     - medium
+     - The tracks are 1.40 um apart, about four times met3's spacing, in
+       gaps of 1.60 um added between the switch band and each row. No
+       shield.
+     - An extraction with and without coupling, run through
+       ``cfpuf_mc``.
+     - Spacing done; the comparison is open (step 6).
+   * - S4-10
+     - ``rst_nand`` and ``rst_nor`` of unequal length, or the splitter far
+       from the middle, skew the release.
+     - high
+     - ``reset_split`` stands in the strip near the middle between the two
+       reset columns, and the shorter track is lengthened to the other's
+       length. The extracted nets carry 13.23 and 13.28 fF of wire.
+     - ``reset_release_skew`` on the extracted core in CI.
+     - Row in place; see signoff/pending.
+   * - S4-11
+     - The clear of ``capture_dff`` taken from the port releases one
+       buffer delay after ``rst``.
+     - low
+     - No change; the first BR rise comes several stage delays later.
+     - The first evaluations (step 5).
+     - No change.
+   * - S4-12
+     - The supply pins were not placed, the taps sit beside ``rst``, and
+       c1 to c7 differ from the plan's c[1:7].
+     - low
+     - ``VDD`` and ``VSS`` are labelled on the switch band's rails. The
+       ports are named c1 to c7 because ngspice reads ``c[1]`` as a vector
+       index. The port order along the edge is unchanged.
+     - LVS of the core.
+     - Supply pins placed.
+   * - S4-13
+     - VDD rails run out to the sides would short to the ring, and
+       nothing joined the three VDD rails.
+     - high
+     - The n-well ties stand inside the ring at its clearance, as
+       ``tf::guard_ring`` draws them, and two met2 straps, one at each
+       side, join the VDD rails of the strip, the switch band and the top
+       row.
+     - signoff's drc and lvs of the core.
+     - Fixed.
+   * - S4-14
+     - The ring nets and reset outputs had no fixed names in the layout.
+     - medium
+     - Every ring net (``t1`` to ``t8``, ``b1a``, ``b1`` to ``b8``,
+       ``ti1`` to ``ti8``, ``bi1`` to ``bi8``) is labelled in the top cell,
+       and the instances have fixed names.
+     - ``reset_skew`` probes ``t4``, ``b4``, ``t8`` and ``b8`` on the
+       extracted core in CI.
+     - Fixed.
+   * - S4-15
+     - Nothing measured the T/B differences of the core's wiring; the
+       select lines crossed only the bottom tracks.
+     - medium
+     - The select lines run on above the band's centre as far as they
+       reach below it, and the ``ro`` line as far up as ``br`` comes down.
+       ``benches/net_caps.py`` lists the extracted capacitance of each
+       T/B pair of ring nets. A no-mismatch bench of T_RO by single
+       swapped positions is not built.
+     - ``net_caps.py`` on the extracted core: the largest difference is
+       0.112 fF (ti5 against bi5).
+     - Measured; the bench is open (step 5).
+   * - S4-16
+     - The strip and the tap buffers share the rows' rails, so rail bounce
+       follows one ring.
+     - low
+     - No change at this size.
+     - None.
+     - No change.
+   * - S4-17
+     - Found while sizing ``reset_split``: B_4 is not held by reset. In the
+       RO's reset state its input (B_3's output) is low, so the NAND's
+       output is high of itself and first falls when the RO's first edge
+       arrives, 0.86 to 1.62 ns after release on the schematic. The
+       project's row ``reset_release_skew`` over T_4, B_4, T_8 and B_8 can
+       therefore not be met by any sizing.
+     - high
+     - The row is kept as written and stands unmet in signoff/pending.
+       ``reset_skew`` also prints ``start_skew_ps``, the spread of the
+       three outputs that leave reset (T_4, T_8, B_8), on which the
+       splitter was sized: 7.1 ps at worst on the schematic, 81 to 115 ps
+       on the extracted core at tt. Whether the row should name those
+       three is a change of the plan, for its next review.
+     - ``reset_release_skew`` and ``start_skew_ps`` on the extracted core.
+     - Open (step 5).

@@ -91,6 +91,15 @@ test guard_ring-2.2 {the arrayer names the instances, ends the rows in dummies a
         [dict get $pins r2_2 a layer]
 } -result {{{r1_dummy_left r1_1 r1_2 r1_dummy_right} {r2_dummy_left r2_1 r2_2 r2_dummy_right}} {{VSS VDD} {VDD VSS}} 1 metal1}
 
+test guard_ring-2.3 {a row's x moves its left end and its space leaves an empty band under it} -body {
+    set out [ring_case ring_space]
+    if {![regexp -line {^ring_space: array: (.*)$} $out -> array]} {
+        error "ring_space printed no array"
+    }
+    list [dict get $array box] [lmap row [dict get $array rows] {dict get $row box}] \
+        [lindex [dict get $array pins r2_dummy_left VSS box] 0]
+} -result {{0.0 0.0 5.76 10.64} {{0.0 0.0 5.76 4.32} {0.36 6.32 4.68 10.64}} 0.36}
+
 # refusals
 test guard_ring-3.1 {rows whose touching rails are not one supply are refused} -setup ring_cells -body {
     ring_refusal [file join $tf::root build mag] {{cells inv_stage} {cells inv_stage}}
@@ -107,5 +116,13 @@ test guard_ring-3.3 {a cell that was not built is refused by name} -body {
 test guard_ring-3.4 {a cell without an abutment box is refused by name} -body {
     ring_refusal [file join $tf::root tests cases] {{cells no_abutment dummy no_abutment}}
 } -match glob -result {*cell no_abutment: *no_abutment.mag has no abutment box*}
+
+test guard_ring-3.5 {a negative space is refused} -body {
+    ring_refusal [file join $tf::root build mag] {{cells inv_stage} {cells inv_stage space -0.5}}
+} -match glob -result {*row 2: space is -0.5, less than 0*}
+
+test guard_ring-3.6 {an x that is not a number is refused} -body {
+    ring_refusal [file join $tf::root build mag] {{cells inv_stage x left}}
+} -match glob -result {*row 1: x is 'left', not a number*}
 
 cleanupTests

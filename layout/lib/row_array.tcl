@@ -94,7 +94,9 @@ proc tf::place_box {box ox oy mirror flip} {
 
 # rows of built cells, bottom row first, into the edit cell
 # the end cell's outer side is its left side, so the right one is placed
-# mirrored whatever the row's mirror.
+# mirrored whatever the row's mirror. a row's x moves its left end, and its
+# space leaves that height empty below it for cells that the caller places;
+# no rails are compared across a space.
 proc tf::row_array {rows} {
     if {[llength $rows] == 0} {
         error "tf::row_array: no rows given"
@@ -116,18 +118,26 @@ proc tf::row_array {rows} {
             error "tf::row_array: row $index is not a dict: '$row'"
         }
         foreach key [dict keys $row] {
-            if {$key ni {cells flip mirror dummy}} {
-                error "tf::row_array: row $index has an unknown key '$key' (cells, flip, mirror, dummy)"
+            if {$key ni {cells flip mirror dummy x space}} {
+                error "tf::row_array: row $index has an unknown key '$key' (cells, flip, mirror, dummy, x, space)"
             }
         }
         if {![dict exists $row cells] || [llength [dict get $row cells]] == 0} {
             error "tf::row_array: row $index names no cells"
         }
-        set options [dict merge {flip 0 mirror 0 dummy dummy_end} $row]
+        set options [dict merge {flip 0 mirror 0 dummy dummy_end x 0 space 0} $row]
         foreach key {flip mirror} {
             if {[dict get $options $key] ni {0 1}} {
                 error "tf::row_array: row $index: $key is '[dict get $options $key]', not 0 or 1"
             }
+        }
+        foreach key {x space} {
+            if {![string is double -strict [dict get $options $key]]} {
+                error "tf::row_array: row $index: $key is '[dict get $options $key]', not a number"
+            }
+        }
+        if {[dict get $options space] < 0} {
+            error "tf::row_array: row $index: space is [dict get $options space], less than 0"
         }
         set dummy [dict get $options dummy]
         set names [list $dummy {*}[dict get $options cells] $dummy]
@@ -139,7 +149,8 @@ proc tf::row_array {rows} {
                 dict set info $cell $message
             }
         }
-        lappend plan [list $index $names [dict get $options flip] [dict get $options mirror]]
+        lappend plan [list $index $names [dict get $options flip] [dict get $options mirror] \
+            [dict get $options x] [dict get $options space]]
     }
 
     # heights and rails, row by row
@@ -147,7 +158,7 @@ proc tf::row_array {rows} {
     set below ""
     set layout {}
     foreach entry $plan {
-        lassign $entry index names flip mirror
+        lassign $entry index names flip mirror x0 space
         set first [lindex $names 0]
         lassign [dict get $info $first abutment] - y1 - y2
         set height [expr {$y2 - $y1}]
@@ -164,21 +175,27 @@ proc tf::row_array {rows} {
         if {$flip} {
             set rails [lreverse $rails]
         }
+        if {$space > 0} {
+            set below ""
+            set y [expr {$y + $space}]
+        }
         if {$below ne "" && [lindex $rails 0] ne $below} {
             error "tf::row_array: row $index puts [lindex $rails 0] on the rail at y = [tf::snap3 $y] um, where row [expr {$index - 1}] has $below"
         }
         set below [lindex $rails 1]
-        lappend layout [list $index $names $flip $mirror $y $height $rails]
+        lappend layout [list $index $names $flip $mirror $y $height $rails $x0]
         set y [expr {$y + $height}]
     }
 
     # instances
+    set left ""
     set width 0.0
     set out_rows {}
     set pins [dict create]
     foreach entry $layout {
-        lassign $entry index names flip mirror y0 height rails
-        set x 0.0
+        lassign $entry index names flip mirror y0 height rails x0
+        set x $x0
+        set start $x0
         set instances {}
         set last [expr {[llength $names] - 1}]
         set column 0
@@ -217,12 +234,13 @@ proc tf::row_array {rows} {
             set x [expr {$x + $ax2 - $ax1}]
         }
         set width [expr {max($width, $x)}]
+        set left [expr {$left eq "" ? $start : min($left, $start)}]
         lappend out_rows [dict create \
-            box [lmap v [list 0 $y0 $x [expr {$y0 + $height}]] {tf::snap3 $v}] \
+            box [lmap v [list $start $y0 $x [expr {$y0 + $height}]] {tf::snap3 $v}] \
             flip $flip mirror $mirror rails $rails instances $instances]
     }
 
     set top [lindex $layout end]
     set y_top [expr {[lindex $top 4] + [lindex $top 5]}]
-    return [dict create box [list 0.0 0.0 [tf::snap3 $width] [tf::snap3 $y_top]] rows $out_rows pins $pins]
+    return [dict create box [list [tf::snap3 $left] 0.0 [tf::snap3 $width] [tf::snap3 $y_top]] rows $out_rows pins $pins]
 }

@@ -1,0 +1,63 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set deck tests/cases/parity7_truth.sp
+set netlist_line ".include ../../cells/parity7.spice"
+
+# the truth-table deck run on one parity7 netlist; returns the count of wrong
+# outputs over the 128 inputs
+proc parity_wrong {name netlist} {
+    if {![file exists $netlist]} {
+        error "parity_wrong: parity7 netlist $netlist does not exist"
+    }
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "parity_wrong: ngspice is not on PATH"
+    }
+    set f [open $::deck]
+    set lines [split [read $f] \n]
+    close $f
+    set at [lsearch -all -exact $lines $::netlist_line]
+    if {[llength $at] != 1} {
+        error "parity_wrong: $::deck holds '$::netlist_line' [llength $at] times, not once"
+    }
+    lset lines [lindex $at 0] ".include [file normalize $netlist]"
+
+    set dir [tf::run_dir $name]
+    file mkdir $dir
+    set run [file join $dir parity7_truth.sp]
+    set f [open $run w]
+    puts -nonewline $f [join $lines \n]
+    close $f
+
+    lassign [tf::run {*}$exe -b $run] code log
+    if {$code != 0} {
+        error "parity_wrong: ngspice exited $code on $netlist:\n$log"
+    }
+    if {![regexp -line {^parity_checked = (\d+)$} $log - checked] || $checked != 128} {
+        error "parity_wrong: $netlist: the deck did not read p at all 128 inputs:\n$log"
+    }
+    if {![regexp -line {^parity_wrong = (\d+)$} $log - wrong]} {
+        error "parity_wrong: $netlist: no parity_wrong line in the log:\n$log"
+    }
+    return $wrong
+}
+
+test parity7-1.1 {the schematic gives the parity of all 128 inputs at tt} -body {
+    parity_wrong parity7-1.1 cells/parity7.spice
+} -result 0
+
+test parity7-1.2 {a copy with c7 left out of the tree is caught} -body {
+    set copy tests/cases/parity7_no_c7.spice
+    set f [open $copy]
+    set title [gets $f]
+    close $f
+    list [string match "* deliberate test bug:*" $title] [expr {[parity_wrong parity7-1.2 $copy] > 0}]
+} -result {1 1}
+
+test parity7-1.3 {a missing netlist is an error that names it} -body {
+    parity_wrong parity7-1.3 tests/cases/absent/parity7.spice
+} -returnCodes error -result "parity_wrong: parity7 netlist tests/cases/absent/parity7.spice does not exist"
+
+cleanupTests

@@ -7,13 +7,14 @@ is laid out whole, is clean in DRC and LVS, and meets its specification
 (`signoff/taffeta.limits.toml`) after parasitic extraction, over corners and
 mismatch.
 
-Built so far are the cells of the ring rows: the matched inverter stage
-`inv_stage`, the NOR and NAND reset stages `reset_nor` and `reset_nand`, the
-dummy end cell `dummy_end` and the switch block `switch_block`. The benches
-are `switch_skew` and `stage_balance`. The row arrayer and the guard ring
-generator in `layout/lib/` and the layout check `make check-layout` are in
-place for the blocks. Every other block of the plan stands in
-`signoff/pending` until it is built.
+Built so far is the coin-flipping core `cfpuf_core`, laid out whole with
+its cells: the matched inverter stage `inv_stage`, the reset stages
+`reset_nor` and `reset_nand`, the end cell `dummy_end`, the switch block
+`switch_block`, the challenge parity `parity7`, the reset splitter
+`reset_split`, the `tap_buffer` and `port_buffer`, and the flip-flop
+`capture_dff`. The benches are `switch_skew`, `stage_balance` and
+`reset_skew`. `doc/cfpuf_core.md` describes the core. Every other block of
+the plan, and every row not met yet, stands in `signoff/pending`.
 
 ## Commands
 
@@ -62,24 +63,33 @@ Reports that are kept are in `doc/`:
 | `doc/design_review.rst` | the design review table: each finding with its failing case, severity, fix and the test or run that covers it |
 | `doc/switch_skew.md` | the skew row by point, and the layouts tried |
 | `doc/stage_balance.md` | the reset stages' delays against `inv_stage` by point, and the sizes chosen |
+| `doc/cfpuf_core.md` | the core: ports, nets, floorplan, wiring, the layout check and its faults |
+| `doc/support_cells.md` | `tap_buffer`, `port_buffer`, `parity7` and `capture_dff`: devices, sizes and figures |
+| `doc/reset_split.md` | the reset splitter, sized on the schematic against the release skew at the nine points |
+| `doc/convergence_margin.md` | the schematic core's convergence at tt, 27 C and ss, 125 C over 20 samples |
 
 ## Layout check
 
-    make check-layout CHECKED_BLOCKS="cfpuf_core"
+    make check-layout
 
-checks each listed block's GDS (`layout/check_layout.py`, KLayout). Every
-device row of the stage cells must end in a `dummy_end` device within one
-device pitch at both ends, and a closed ring of contacted p+ substrate tap
-with metal over it must enclose every device. It names the row or the place
-where the ring is open, and it fails on a missing or unreadable GDS, an
-unknown cell or a block with no devices. No block holds matched rows yet,
-so the list is empty and the target fails when it is run without one.
+checks the GDS of each block in `CHECKED_BLOCKS` (`cfpuf_core`) with
+`layout/check_layout.py` (KLayout). Every device row of the block's matched
+cells (for the core `inv_stage`, `reset_nor`, `reset_nand` and
+`tap_buffer`) must end in a `dummy_end` device within one device pitch at
+both ends, and a closed ring of contacted p+ substrate tap with metal over
+it must enclose every device. It names the row or the place where the ring
+is open, and it fails on a missing or unreadable GDS, an unknown cell or a
+block with no devices. CI runs it, and signoff's faults check plants two
+layout errors in a copy of the core (`no_dummy` and `no_guard_ring`,
+patches in `tests/faults/`) that it must catch.
 
 Stage rows are built by `tf::row_array` (`layout/lib/row_array.tcl`). It
 abuts built cells in rows, flipped or mirrored as asked, with a `dummy_end`
-at both ends, and returns the array's box and every pin for routing.
+at both ends, moves a row's left end and leaves an empty band under a row
+where asked, and returns the array's box and every pin for routing.
 `tf::guard_ring` (`layout/lib/guard_ring.tcl`) draws the ring around a box,
 joins the rows' VSS rails to it and ties the rows' n-wells at their ends.
+`layout/lib/route.tcl` holds the vias and wires of the block generators.
 
 ## Repository
 
