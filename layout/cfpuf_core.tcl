@@ -261,23 +261,17 @@ foreach hop [lsort -real -index 1 $hops] {
     set ybottom [expr {$y_switch + [lindex $tracks $k]}]
     set x [xm $p]
 
-    tf::via1 $x $y_out_t
-    tf::wire m2 $x $y_out_t $x $ytop
-    tf::via2 $x $ytop
-    tf::wire m3 $x1 $ytop $x2 $ytop
-    tf::via2 $xa_top $ytop
-    tf::wire m2 $xa_top $ytop $xa_top $gap_top
-    tf::via1 $xa_top $gap_top
-    tf::net_label ti$next m2 $xa_top $gap_top
-
-    tf::via1 $x $y_out_b
-    tf::wire m2 $x $y_out_b $x $ybottom
-    tf::via2 $x $ybottom
-    tf::wire m3 $x1 $ybottom $x2 $ybottom
-    tf::via2 $xa_bottom $ybottom
-    tf::wire m2 $xa_bottom $ybottom $xa_bottom $gap_bottom
-    tf::via1 $xa_bottom $gap_bottom
-    tf::net_label bi$next m2 $xa_bottom $gap_bottom
+    foreach {y_out y_track xa gap net} [list $y_out_t $ytop $xa_top $gap_top ti$next \
+                                             $y_out_b $ybottom $xa_bottom $gap_bottom bi$next] {
+        tf::via1 $x $y_out
+        tf::wire m2 $x $y_out $x $y_track
+        tf::via2 $x $y_track
+        tf::wire m3 $x1 $y_track $x2 $y_track
+        tf::via2 $xa $y_track
+        tf::wire m2 $xa $y_track $xa $gap
+        tf::via1 $xa $gap
+        tf::net_label $net m2 $xa $gap
+    }
 }
 
 # B_1a to B_1b, and the tapped nodes to their buffers

@@ -9,28 +9,11 @@ set bug tests/cases/capture_dff_slave_phase.spice
 # the sequence deck run on one capture_dff netlist; returns the count of
 # wrong q levels over its seven checks
 proc dff_wrong {name netlist} {
-    if {![file exists $netlist]} {
-        error "dff_wrong: capture_dff netlist $netlist does not exist"
-    }
     set exe [auto_execok ngspice]
     if {$exe eq ""} {
         error "dff_wrong: ngspice is not on PATH"
     }
-    set f [open $::deck]
-    set lines [split [read $f] \n]
-    close $f
-    set at [lsearch -all -exact $lines $::netlist_line]
-    if {[llength $at] != 1} {
-        error "dff_wrong: $::deck holds '$::netlist_line' [llength $at] times, not once"
-    }
-    lset lines [lindex $at 0] ".include [file normalize $netlist]"
-
-    set dir [tf::run_dir $name]
-    file mkdir $dir
-    set run [file join $dir capture_dff_seq.sp]
-    set f [open $run w]
-    puts -nonewline $f [join $lines \n]
-    close $f
+    set run [tf::deck_copy $name $::deck $::netlist_line $netlist]
 
     lassign [tf::run {*}$exe -b $run] code log
     if {$code != 0} {
@@ -77,6 +60,6 @@ test capture_dff-1.3 {the copy differs from the schematic in the slave gate's tw
 
 test capture_dff-1.4 {a missing netlist is an error that names it} -body {
     dff_wrong capture_dff-1.4 tests/cases/absent/capture_dff.spice
-} -returnCodes error -result "dff_wrong: capture_dff netlist tests/cases/absent/capture_dff.spice does not exist"
+} -returnCodes error -result "tf::deck_copy: netlist tests/cases/absent/capture_dff.spice does not exist"
 
 cleanupTests

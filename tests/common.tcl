@@ -113,3 +113,32 @@ proc tf::point {where} {
     }
     return $point
 }
+
+# a copy of a test deck in the test's run folder, with $PDK_ROOT spelled out
+# (ngspice does not read the environment in .include) and the one netlist
+# line swapped for NETLIST; returns the copy's path
+proc tf::deck_copy {name deck line netlist} {
+    if {![file exists $netlist]} {
+        error "tf::deck_copy: netlist $netlist does not exist"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "tf::deck_copy: PDK_ROOT is not set, and $deck reads the kit's models from it"
+    }
+    set f [open $deck]
+    set lines [split [read $f] \n]
+    close $f
+    set at [lsearch -all -exact $lines $line]
+    if {[llength $at] != 1} {
+        error "tf::deck_copy: $deck holds '$line' [llength $at] times, not once"
+    }
+    lset lines [lindex $at 0] ".include [file normalize $netlist]"
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [join $lines \n]]
+
+    set dir [tf::run_dir $name]
+    file mkdir $dir
+    set run [file join $dir [file tail $deck]]
+    set f [open $run w]
+    puts -nonewline $f $text
+    close $f
+    return $run
+}

@@ -8,28 +8,11 @@ set netlist_line ".include ../../cells/parity7.spice"
 # the truth-table deck run on one parity7 netlist; returns the count of wrong
 # outputs over the 128 inputs
 proc parity_wrong {name netlist} {
-    if {![file exists $netlist]} {
-        error "parity_wrong: parity7 netlist $netlist does not exist"
-    }
     set exe [auto_execok ngspice]
     if {$exe eq ""} {
         error "parity_wrong: ngspice is not on PATH"
     }
-    set f [open $::deck]
-    set lines [split [read $f] \n]
-    close $f
-    set at [lsearch -all -exact $lines $::netlist_line]
-    if {[llength $at] != 1} {
-        error "parity_wrong: $::deck holds '$::netlist_line' [llength $at] times, not once"
-    }
-    lset lines [lindex $at 0] ".include [file normalize $netlist]"
-
-    set dir [tf::run_dir $name]
-    file mkdir $dir
-    set run [file join $dir parity7_truth.sp]
-    set f [open $run w]
-    puts -nonewline $f [join $lines \n]
-    close $f
+    set run [tf::deck_copy $name $::deck $::netlist_line $netlist]
 
     lassign [tf::run {*}$exe -b $run] code log
     if {$code != 0} {
@@ -58,6 +41,6 @@ test parity7-1.2 {a copy with c7 left out of the tree is caught} -body {
 
 test parity7-1.3 {a missing netlist is an error that names it} -body {
     parity_wrong parity7-1.3 tests/cases/absent/parity7.spice
-} -returnCodes error -result "parity_wrong: parity7 netlist tests/cases/absent/parity7.spice does not exist"
+} -returnCodes error -result "tf::deck_copy: netlist tests/cases/absent/parity7.spice does not exist"
 
 cleanupTests

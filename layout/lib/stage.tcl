@@ -253,3 +253,33 @@ proc tf::reset_cell {kind name widths l} {
     tf::abutment $width $height
     tf::save $name
 }
+
+# a non-inverting buffer cell of two inverter columns, saved
+# first and second are lists {wn wp nf}. y is labelled on the strap over the
+# pfets, so that a via1 at the label's centre keeps clear of the drain join
+# in the gap.
+proc tf::buffer_cell {name first second l} {
+    tf::new_cell $name
+    lassign $first wn1 wp1 nf1
+    lassign $second wn2 wp2 nf2
+    set a [tf::stage_column ${name}_1 $wn1 $wp1 $l $nf1 0.0]
+    set b [tf::stage_column ${name}_2 $wn2 $wp2 $l $nf2 [dict get $a width]]
+    set width [expr {[dict get $a width] + [dict get $b width]}]
+    set height [dict get $a height]
+    tf::stage_rails $width $height [dict get $a nwell_y]
+
+    # first output to second gate, across the gap
+    set yg [dict get $a yg]
+    set x1 [lindex [dict get $a out_strap] 0]
+    set x2 [lindex [dict get $b in_pad] 2]
+    tf::rect m1 $x1 [expr {$yg - 0.07}] $x2 [expr {$yg + 0.07}]
+
+    lassign [dict get $b out_strap] x1 - x2 ptop
+    set pbot [expr {[dict get $b yg] + $tf::gap_p}]
+    tf::pin a m1 {*}[dict get $a in_pad] 1
+    tf::pin y m1 $x1 $pbot $x2 $ptop 2
+    tf::pin VDD m1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] 3 power
+    tf::pin VSS m1 0 -0.24 $width 0.24 4 ground
+    tf::abutment $width $height
+    tf::save $name
+}

@@ -30,7 +30,7 @@ width is a whole multiple of 1.44 um.
 | Port | Direction | Pad |
 |---|---|---|
 | `a` | in | gate pad of the first inverter |
-| `y` | out | drain strap of the second inverter |
+| `y` | out | drain strap of the second inverter, labelled over the pfets |
 | `VDD`, `VSS` | supply | rails |
 
 | Device | W (um) | L (um) |
