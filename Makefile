@@ -66,7 +66,7 @@ check-layout: $(CHECKED_BLOCKS:%=build/mag/%.mag)
 	@test -n "$(strip $(CHECKED_BLOCKS))" || { echo "check-layout: no block is listed in CHECKED_BLOCKS"; exit 1; }
 	@command -v klayout >/dev/null || { echo "check-layout: klayout is not on PATH"; exit 1; }
 	@status=0; $(foreach block,$(CHECKED_BLOCKS),\
-	    klayout -b -r layout/check_layout.py -rd block=$(block) -rd gds=build/gds/$(block).gds \
+	    klayout -b -r checks/check_layout.py -rd block=$(block) -rd gds=build/gds/$(block).gds \
 	        -rd cells=$(call ROW_CELLS,$(block)) || status=1;) exit $$status
 
 signoff: setup $(PACKAGES) layouts

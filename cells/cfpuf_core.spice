@@ -1,4 +1,4 @@
-* cfpuf_core: written by cells/cfpuf_core.tcl, do not edit
+* cfpuf_core: written by cells/write_cfpuf_core.tcl, do not edit
 .subckt cfpuf_core c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS
 * ring elements
 xt1 ti1 t1 VDD VSS inv_stage

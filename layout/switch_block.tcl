@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] lib taffeta.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 source [file join [file dirname [info script]] lib stage.tcl]
 
 # parameters (um)

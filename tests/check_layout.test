@@ -39,7 +39,7 @@ proc check_layout {gds args} {
     if {$klayout eq ""} {
         error "klayout is not on PATH"
     }
-    tf::run {*}$klayout -b -r layout/check_layout.py \
+    tf::run {*}$klayout -b -r checks/check_layout.py \
         -rd block=check_array -rd gds=$gds -rd cells=inv_stage {*}$args
 }
 
@@ -115,7 +115,7 @@ test check-layout-1.1 {a clean array with its dummies at one pitch passes} -body
 test check-layout-1.7 {rows of reset stages and inverters, the upper one flipped and mirrored, are clean in Magic's rules and pass} -body {
     lassign [build_array check-layout-1.7 mixed {inv_stage reset_nor reset_nand dummy_end}] gds printed
     set klayout [auto_execok klayout]
-    lassign [tf::run {*}$klayout -b -r layout/check_layout.py -rd block=check_array -rd gds=$gds] code out
+    lassign [tf::run {*}$klayout -b -r checks/check_layout.py -rd block=check_array -rd gds=$gds] code out
     lassign [findings $out] lines last
     list [regexp -line {^array DRC errors: 0$} $printed] $code [llength $lines] \
         [string match "check_layout: check_array: pass (4 rows, * gates)" $last]

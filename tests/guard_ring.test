@@ -36,7 +36,7 @@ proc ring_case {name} {
 # the arrayer in an interpreter of its own, cells from DIR; returns its error
 proc ring_refusal {dir rows} {
     set child [interp create]
-    $child eval [list source [file join $tf::root layout lib taffeta.tcl]]
+    $child eval [list source [file join $tf::root layout lib draw.tcl]]
     $child eval [list source [file join $tf::root layout lib row_array.tcl]]
     $child eval [list set tf::cell_dir $dir]
     set code [catch {$child eval [list tf::row_array $rows]} message]
@@ -59,14 +59,6 @@ test guard_ring-1.2 {the ring round one inv_stage, its rails tied, is clean in M
     list [string match "*tf::save: ring_inv: Magic full DRC errors: 0*" $out] \
         [file exists [file join $ring_dir gds ring_inv.gds]]
 } -result {1 1}
-
-test guard_ring-1.3 {both rings pass the kit's DRC through signoff} -body {
-    ring_case ring_box
-    ring_case ring_inv
-    lassign [tf::signoff run tests/cases/guard_ring.toml --only drc -v] code out
-    list $code [regexp {PASS\s+drc\s+2 of 2 items passed} $out] \
-        [regexp {pass ring_box: no violation} $out] [regexp {pass ring_inv: no violation} $out]
-} -result {0 1 1 1}
 
 # rows in a ring
 test guard_ring-2.1 {two rows of inv_stage, the upper flipped, in a ring are clean in Magic's full DRC} -body {

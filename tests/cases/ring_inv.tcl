@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root layout lib taffeta.tcl]
+source [file join $root layout lib draw.tcl]
 source [file join $root layout lib row_array.tcl]
 source [file join $root layout lib guard_ring.tcl]
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes cfpuf_core.spice beside this script: tclsh cells/cfpuf_core.tcl
+# writes cfpuf_core.spice beside this script: tclsh cells/write_cfpuf_core.tcl
 
 set positions 8
 set nand_at 4
@@ -13,7 +13,7 @@ proc element {p} {
 }
 
 set lines {}
-lappend lines "* cfpuf_core: written by cells/cfpuf_core.tcl, do not edit"
+lappend lines "* cfpuf_core: written by cells/write_cfpuf_core.tcl, do not edit"
 lappend lines ".subckt cfpuf_core c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS"
 
 # ring elements: top t<p>, bottom b<p>, inputs ti<p> and bi<p>

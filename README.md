@@ -73,7 +73,7 @@ Reports that are kept are in `doc/`:
     make check-layout
 
 checks the GDS of each block in `CHECKED_BLOCKS` (`cfpuf_core`) with
-`layout/check_layout.py` (KLayout). Every device row of the block's matched
+`checks/check_layout.py` (KLayout). Every device row of the block's matched
 cells (for the core `inv_stage`, `reset_nor`, `reset_nand` and
 `tap_buffer`) must end in a `dummy_end` device within one device pitch at
 both ends, and a closed ring of contacted p+ substrate tap with metal over
@@ -97,6 +97,7 @@ joins the rows' VSS rails to it and ties the rows' n-wells at their ends.
 |---|---|
 | `cells/` | SPICE schematics, one file a cell |
 | `layout/` | Magic Tcl generators, one file a cell, with shared procedures in `layout/lib/` |
+| `checks/` | the layout check (KLayout) |
 | `benches/` | ngspice decks with their control scripts |
 | `signoff/` | the sign-off configuration, the specification and `pending` |
 | `tests/` | the tcltest suite (`*.test`, run by `all.tcl`) and its inputs in `tests/cases/` |

@@ -9,8 +9,8 @@ and B_1b). Both elements of position 4 are `reset_nand`, both of position 8
 takes their parity from `parity7`, so the crossings are even for every
 challenge and the elements always form the two loops.
 
-The schematic `cells/cfpuf_core.spice` is written by `cells/cfpuf_core.tcl`
-(`tclsh cells/cfpuf_core.tcl`). Its net names are kept in the layout as
+The schematic `cells/cfpuf_core.spice` is written by `cells/write_cfpuf_core.tcl`
+(`tclsh cells/write_cfpuf_core.tcl`). Its net names are kept in the layout as
 labels, so benches can probe them on the extracted netlist.
 
 | Net | What it is |

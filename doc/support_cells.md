@@ -75,11 +75,11 @@ shapers, loads it with the next stage and a `tap_buffer`, and loads the
 `tap_buffer` with one `inv_stage` (the flip-flop's clock input) and the
 `port_buffer`. The port carries 10 fF. The delay is taken from the
 `port_buffer` input's 50 % crossing to the port's, and the transition from
-10 % to 90 % of VDD. `benches/port_buffer_load.toml` runs the bench at the
+10 % to 90 % of VDD. `signoff/port_buffer_load.toml` runs the bench at the
 specification's three corners:
 
-    signoff sim benches/port_buffer_load.toml port_buffer_load --at load_ff=10,13
-    signoff sim benches/port_buffer_load.toml port_buffer_load --schematic
+    signoff sim signoff/port_buffer_load.toml port_buffer_load --at load_ff=10,13
+    signoff sim signoff/port_buffer_load.toml port_buffer_load --schematic
 
 The first command reads the layouts from `build/mag` (`-D mag=DIR` names
 another folder); these figures were run on the generators of this change.
