@@ -31,6 +31,9 @@ setup:
 	@echo 'exit [catch {package require tcltest 2.5; package require csv}]' | tclsh >/dev/null 2>&1 || { \
 	    echo "setup: installing tcl and tcllib"; \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl tcllib; }
+	@command -v patch >/dev/null 2>&1 || { \
+	    echo "setup: installing patch"; \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q patch; }
 	@$(PYTHON3) -c 'import ensurepip, venv' >/dev/null 2>&1 || { \
 	    echo "setup: installing python3-venv"; \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv; }

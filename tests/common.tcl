@@ -142,3 +142,39 @@ proc tf::deck_copy {name deck line netlist} {
     close $f
     return $run
 }
+
+# a run folder holding a copy of each file that a deliberate test bug patches,
+# at its path in the project, with the patch applied; returns the folder
+proc tf::patched_copy {name patch} {
+    if {![file exists $patch]} {
+        error "tf::patched_copy: patch $patch does not exist"
+    }
+    set f [open $patch]
+    set text [read $f]
+    close $f
+    if {![string match "Deliberate test bug:*" $text]} {
+        error "tf::patched_copy: $patch does not open with 'Deliberate test bug:'"
+    }
+    set targets [regexp -all -inline -line {^\+\+\+ b/(\S+)} $text]
+    if {![llength $targets]} {
+        error "tf::patched_copy: $patch names no file to patch (no '+++ b/PATH' line)"
+    }
+    set program [auto_execok patch]
+    if {$program eq ""} {
+        error "tf::patched_copy: patch is not on PATH"
+    }
+
+    set dir [tf::run_dir $name]
+    foreach {- path} $targets {
+        if {![file exists $path]} {
+            error "tf::patched_copy: $patch patches $path, which does not exist"
+        }
+        file mkdir [file join $dir [file dirname $path]]
+        file copy $path [file join $dir $path]
+    }
+    lassign [tf::run {*}$program -s -p1 -d $dir -i [file normalize $patch]] code out
+    if {$code != 0} {
+        error "tf::patched_copy: $patch does not apply:\n$out"
+    }
+    return $dir
+}

@@ -23,7 +23,7 @@ the plan, and every row not met yet, stands in `signoff/pending`.
     make test       # the tests: tclsh tests/all.tcl
 
 Both commands install what they use on a fresh machine: the Debian packages
-tcl, tcllib and python3-venv (through apt-get, only where they are missing)
+tcl, tcllib, patch and python3-venv (through apt-get, only where they are missing)
 and numpy, pinned, in a venv under `build/`. The tests run signoff on the
 schematics, build small arrays with Magic, write only under `build/`, and
 take about four minutes on two cores. The suite ends with the line `N passed, N failed` and exits non-zero on a
