@@ -8,11 +8,11 @@ set half_l [expr {$l / 2.0}]
 
 # rows and tracks (um)
 set height $tf::row_height
-set ntop   $tf::row_ntop
+set ntop   $tf::row_ndiff_top
 set nbot   [expr {$ntop - $w}]
-set pbot   [expr {$ntop + $tf::gap_n + $tf::gap_p}]
+set pbot   [expr {$ntop + $tf::ndiff_to_pad + $tf::pad_to_pdiff}]
 set ptop   [expr {$pbot + $w}]
-set yg     [expr {$ntop + $tf::gap_n}]
+set yg     [expr {$ntop + $tf::ndiff_to_pad}]
 set lt1    1.105   ;# poly contact 0.19 under the ndiff
 set lt2    0.765
 set ut1    3.24    ;# poly contact 0.235 over the pdiff
@@ -37,7 +37,7 @@ foreach strip $strips {
     set span [expr {$span + ([llength $strip] - 1) * $pitch}]
 }
 set span [expr {$span + ([llength $strips] - 1) * 0.56}]
-set width [tf::row_width [expr {$span + 0.29 + 2 * $tf::col_margin}]]
+set width [tf::row_width [expr {$span + 0.29 + 2 * $tf::diffusion_margin}]]
 
 set x [expr {($width - $span) / 2.0}]
 foreach strip $strips names $gates {

@@ -9,13 +9,13 @@ set l  [tf::param l 0.35]
 # inv_stage column plan
 set cx     [lindex [tf::finger_x $l 1] 0]
 set offset [lindex $cx 1]   ;# contact column from the gate centre
-set width  [tf::row_width [expr {2 * ($offset + 0.145 + $tf::col_margin)}]]
+set width  [tf::row_width [expr {2 * ($offset + 0.145 + $tf::diffusion_margin)}]]
 set height $tf::row_height
 set xc     [expr {$width / 2.0}]
 set half_l [expr {$l / 2.0}]
-set ntop   $tf::row_ntop
+set ntop   $tf::row_ndiff_top
 set nbot   [expr {$ntop - $wn}]
-set pbot   [expr {$ntop + $tf::gap_n + $tf::gap_p}]
+set pbot   [expr {$ntop + $tf::ndiff_to_pad + $tf::pad_to_pdiff}]
 set ptop   [expr {$pbot + $wp}]
 
 # the pfet gate contact sits above the pfet, 0.235 from pdiff and 0.19 from

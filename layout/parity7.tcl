@@ -14,9 +14,9 @@ set wp [tf::param parity_wp 0.42]
 
 set pitch  [expr {$l + 0.29}]
 set height $tf::row_height
-set ntop   $tf::row_ntop
+set ntop   $tf::row_ndiff_top
 set nbot   [expr {$ntop - $wn}]
-set pbot   [expr {$ntop + $tf::gap_n + $tf::gap_p}]
+set pbot   [expr {$ntop + $tf::ndiff_to_pad + $tf::pad_to_pdiff}]
 set ptop   [expr {$pbot + $wp}]
 set half_l [expr {$l / 2.0}]
 
@@ -205,7 +205,7 @@ proc xor_strip {name x0 mirror options} {
 }
 
 # strips in a row, 0.27 of diffusion between them
-set margin $tf::col_margin
+set margin $tf::diffusion_margin
 set step [expr {6 * $pitch + 0.29 + 0.27}]
 set first [expr {$margin + 0.145}]
 set width [tf::row_width [expr {2 * $margin + 5 * $step + 6 * $pitch + 0.29}]]

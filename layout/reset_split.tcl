@@ -18,9 +18,9 @@ set pass_wp [tf::param split_pass_wp 1.24]
 set pass_np [tf::param split_pass_np 1]
 
 set height $tf::row_height
-set ntop   $tf::row_ntop
-set yg     [expr {$ntop + $tf::gap_n}]
-set pbot   [expr {$yg + $tf::gap_p}]
+set ntop   $tf::row_ndiff_top
+set yg     [expr {$ntop + $tf::ndiff_to_pad}]
+set pbot   [expr {$yg + $tf::pad_to_pdiff}]
 # pass-gate tracks in the gap: rt low, rb high
 set y_lo   2.01
 set y_hi   2.31
@@ -28,7 +28,7 @@ set y_hi   2.31
 # an inverter column drawn as its mirror image, input pad on the right
 proc mirrored_column {prefix wn wp l nf x0} {
     lassign [tf::finger_x $l $nf] cx
-    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::col_margin)}]]
+    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::diffusion_margin)}]]
     set axis [expr {2 * $x0 + $width}]
     set tf::mirror_x $axis
     set g [tf::stage_column $prefix $wn $wp $l $nf $x0]
@@ -37,7 +37,7 @@ proc mirrored_column {prefix wn wp l nf x0} {
         lassign [dict get $g $key] x1 y1 x2 y2
         dict set g $key [list [expr {$axis - $x2}] $y1 [expr {$axis - $x1}] $y2]
     }
-    dict set g xc [expr {$axis - [dict get $g xc]}]
+    dict set g x_centre [expr {$axis - [dict get $g x_centre]}]
     return $g
 }
 
@@ -51,12 +51,12 @@ proc box_x {box} {
 proc top_gate_column {prefix wn wp l nf x0} {
     global height ntop yg pbot
     lassign [tf::finger_x $l $nf] cx gx
-    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::col_margin)}]]
+    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::diffusion_margin)}]]
     set xc [expr {$x0 + $width / 2.0}]
     set nbot [expr {$ntop - $wn}]
     set ptop [expr {$pbot + $wp}]
     set yc [expr {$ptop + 0.32}]
-    if {$nbot < $tf::ndiff_bot} {
+    if {$nbot < $tf::ndiff_floor} {
         error "reset_split: $prefix nfet of $wn um does not fit under the row's ndiff top at $ntop um"
     }
     if {$yc + 0.115 + 0.14 > $height - $tf::rail_w / 2.0} {
@@ -106,13 +106,13 @@ proc pass_column {kind prefix w l nf x0} {
         error "reset_split: the pass gate's $kind device takes 1 or 2 fingers, not $nf"
     }
     lassign [tf::finger_x $l $nf] cx gx
-    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::col_margin)}]]
+    set width [tf::row_width [expr {2 * ([lindex $cx end] + 0.145 + $tf::diffusion_margin)}]]
     set xc [expr {$x0 + $width / 2.0}]
     set rail_clear [expr {$tf::rail_w / 2.0 + 0.14}]
     if {$kind eq "n"} {
         set bot [expr {$ntop - $w}]
         set top $ntop
-        if {$bot < $tf::ndiff_bot} {
+        if {$bot < $tf::ndiff_floor} {
             error "reset_split: pass nfet of $w um does not fit under the row's ndiff top at $ntop um"
         }
         tf::mos nfet ${prefix} $w $l $xc [expr {$bot + $w / 2.0}] 0 0 $nf

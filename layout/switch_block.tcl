@@ -80,7 +80,7 @@ proc half {mux} {
     }
     set c1 [tf::stage_column ${mux}_selb $wsel $wsel $l 1 $x_buf $nb $H]
     set c2 [tf::stage_column ${mux}_selt $wsel $wsel $l 1 [expr {$x_buf + $wcol}] $nb $H]
-    set yg [dict get $c1 yg]
+    set yg [dict get $c1 gate_y]
     # sel_b to column 2 and its spine
     set xo1 [expr {[lindex [dict get $c1 out_strap] 0] + 0.115}]
     lassign [dict get $c2 in_pad] px1 py1 px2 py2

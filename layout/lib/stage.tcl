@@ -1,24 +1,24 @@
 namespace eval tf {
-    # every cell of a stage row puts the top of its ndiff at row_ntop and the
-    # bottom of its pdiff 0.70 above, so that abutted cells share one n-well
-    # edge. wide devices grow towards the rails.
-    variable row_height 4.32   ;# rail to rail
-    variable row_ntop   1.80   ;# ndiff up to 1.30 um wide
-    variable row_grid   0.36   ;# stage widths and rail contacts
-    variable ndiff_bot  0.50   ;# 0.27 past the p+ tap stripe
-    variable gap_n      0.36   ;# ndiff to gate-pad centre
-    variable gap_p      0.34   ;# gate-pad centre to pdiff
-    variable col_margin 0.225  ;# diffusion to cell edge, half of 0.45
+    # every cell of a stage row puts the top of its ndiff at row_ndiff_top and
+    # the bottom of its pdiff 0.70 above, so that abutted cells share one
+    # n-well edge. wide devices grow towards the rails.
+    variable row_height       4.32   ;# rail to rail
+    variable row_ndiff_top    1.80   ;# ndiff up to 1.30 um wide
+    variable row_grid         0.36   ;# stage widths and rail contacts
+    variable ndiff_floor      0.50   ;# lowest ndiff edge, 0.33 above the p+ tap stripe
+    variable ndiff_to_pad     0.36   ;# ndiff to gate-pad centre
+    variable pad_to_pdiff     0.34   ;# gate-pad centre to pdiff
+    variable diffusion_margin 0.225  ;# diffusion to cell edge, half of 0.45
 }
 
 # TF_<name> from the environment, else default
 proc tf::param {name default} {
     if {[info exists ::env(TF_$name)]} {
-        set v $::env(TF_$name)
-        if {![string is double -strict $v]} {
-            error "tf::param: TF_$name = '$v' is not a number"
+        set value $::env(TF_$name)
+        if {![string is double -strict $value]} {
+            error "tf::param: TF_$name = '$value' is not a number"
         }
-        return $v
+        return $value
     }
     return $default
 }
@@ -27,81 +27,84 @@ proc tf::param {name default} {
 # the kit's generator puts contacts on a pitch of l + 0.29 um.
 proc tf::finger_x {l nf} {
     set pitch [expr {$l + 0.29}]
-    set cx {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend cx [expr {($i - $nf / 2.0) * $pitch}] }
-    set gx {}
-    for {set i 0} {$i < $nf} {incr i} { lappend gx [expr {($i + 0.5 - $nf / 2.0) * $pitch}] }
-    return [list $cx $gx]
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend contacts [expr {($i - $nf / 2.0) * $pitch}] }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {($i + 0.5 - $nf / 2.0) * $pitch}] }
+    return [list $contacts $gates]
 }
 
 # one inverter column at x0
-# without ndiff_bot and height it is a row cell: ndiff top on the row's line,
-# width on the row grid.
-proc tf::stage_column {prefix wn wp l nf x0 {ndiff_bot ""} {height ""}} {
-    lassign [tf::finger_x $l $nf] cx gx
-    set half_diff [expr {[lindex $cx end] + 0.145}]
-    set width [expr {2 * ($half_diff + $tf::col_margin)}]
-    if {$ndiff_bot eq ""} {
-        set ndiff_bot [expr {$tf::row_ntop - $wn}]
+# without ndiff_bottom and height it is a row cell: ndiff top on the row's
+# line, width on the row grid.
+proc tf::stage_column {prefix wn wp l nf x0 {ndiff_bottom ""} {height ""}} {
+    lassign [tf::finger_x $l $nf] contacts gates
+    set half_diffusion [expr {[lindex $contacts end] + 0.145}]
+    set width [expr {2 * ($half_diffusion + $tf::diffusion_margin)}]
+    if {$ndiff_bottom eq ""} {
+        set ndiff_bottom [expr {$tf::row_ndiff_top - $wn}]
         set width [tf::row_width $width]
-        if {$ndiff_bot < $tf::ndiff_bot} {
-            error "tf::stage_column: $prefix nfet of $wn um does not fit under the row's ndiff top at $tf::row_ntop um"
+        if {$ndiff_bottom < $tf::ndiff_floor} {
+            error "tf::stage_column: $prefix nfet of $wn um does not fit under the row's ndiff top at $tf::row_ndiff_top um"
         }
     }
-    set xc [expr {$x0 + $width / 2.0}]
+    set x_centre [expr {$x0 + $width / 2.0}]
 
-    set yn [expr {$ndiff_bot + $wn / 2.0}]
-    set ntop [expr {$ndiff_bot + $wn}]
-    set yg [expr {$ntop + $tf::gap_n}]
-    set pbot [expr {$yg + $tf::gap_p}]
-    set yp [expr {$pbot + $wp / 2.0}]
-    set ptop [expr {$pbot + $wp}]
+    # vertical plan
+    set nfet_y [expr {$ndiff_bottom + $wn / 2.0}]
+    set ndiff_top [expr {$ndiff_bottom + $wn}]
+    set gate_y [expr {$ndiff_top + $tf::ndiff_to_pad}]
+    set pdiff_bottom [expr {$gate_y + $tf::pad_to_pdiff}]
+    set pfet_y [expr {$pdiff_bottom + $wp / 2.0}]
+    set pdiff_top [expr {$pdiff_bottom + $wp}]
     # 0.27 from pdiff to the 0.34 um n+ tap stripe under VDD
-    set need [expr {$ptop + 0.27 + 0.17}]
+    set needed [expr {$pdiff_top + 0.27 + 0.17}]
     if {$height eq ""} {
         set height $tf::row_height
     }
-    if {$need > $height} {
-        error "tf::stage_column: $prefix needs a height of $need um, given $height"
+    if {$needed > $height} {
+        error "tf::stage_column: $prefix needs a height of $needed um, given $height"
     }
 
-    tf::mos nfet ${prefix}_n $wn $l $xc $yn 0 0 $nf
-    tf::mos pfet ${prefix}_p $wp $l $xc $yp 0 0 $nf
+    tf::mos nfet ${prefix}_n $wn $l $x_centre $nfet_y 0 0 $nf
+    tf::mos pfet ${prefix}_p $wp $l $x_centre $pfet_y 0 0 $nf
 
     # gates and input pad
-    foreach g $gx {
-        tf::rect poly [expr {$xc + $g - $l / 2.0}] [expr {$ntop + 0.13}] [expr {$xc + $g + $l / 2.0}] [expr {$pbot - 0.13}]
+    foreach gate $gates {
+        tf::rect poly [expr {$x_centre + $gate - $l / 2.0}] [expr {$ndiff_top + 0.13}] [expr {$x_centre + $gate + $l / 2.0}] [expr {$pdiff_bottom - 0.13}]
     }
-    set xpad [expr {$xc + [lindex $cx 0]}]
-    tf::rect poly [expr {$xpad - 0.165}] [expr {$yg - 0.135}] [expr {$xc + [lindex $gx end] + $l / 2.0}] [expr {$yg + 0.135}]
-    tf::gate_pad $xpad $yg
+    set pad_x [expr {$x_centre + [lindex $contacts 0]}]
+    tf::rect poly [expr {$pad_x - 0.165}] [expr {$gate_y - 0.135}] [expr {$x_centre + [lindex $gates end] + $l / 2.0}] [expr {$gate_y + 0.135}]
+    tf::gate_pad $pad_x $gate_y
 
     # sources to rails, drains strapped
     set i 0
-    set dmin {}
-    set dmax {}
-    foreach c $cx {
-        set x [expr {$xc + $c}]
+    set drain_first {}
+    set drain_last {}
+    foreach contact $contacts {
+        set x [expr {$x_centre + $contact}]
         if {$i % 2 == 0} {
-            tf::rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $ntop
-            tf::rect m1 [expr {$x - 0.115}] $pbot [expr {$x + 0.115}] $height
+            tf::rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $ndiff_top
+            tf::rect m1 [expr {$x - 0.115}] $pdiff_bottom [expr {$x + 0.115}] $height
         } else {
-            tf::rect m1 [expr {$x - 0.115}] $ndiff_bot [expr {$x + 0.115}] $ptop
-            if {$dmin eq ""} { set dmin $x }
-            set dmax $x
+            tf::rect m1 [expr {$x - 0.115}] $ndiff_bottom [expr {$x + 0.115}] $pdiff_top
+            if {$drain_first eq ""} { set drain_first $x }
+            set drain_last $x
         }
         incr i
     }
-    # join the drains in met1
-    if {$dmax > $dmin} {
-        tf::rect m1 [expr {$dmin - 0.115}] [expr {$yg - 0.07}] [expr {$dmax + 0.115}] [expr {$yg + 0.07}]
+
+    # drain join
+    if {$drain_last > $drain_first} {
+        tf::rect m1 [expr {$drain_first - 0.115}] [expr {$gate_y - 0.07}] [expr {$drain_last + 0.115}] [expr {$gate_y + 0.07}]
     }
-    set out [list [expr {$dmin - 0.115}] $ndiff_bot [expr {$dmin + 0.115}] $ptop]
-    set pad [list [expr {$xpad - 0.19}] [expr {$yg - 0.115}] [expr {$xpad + 0.19}] [expr {$yg + 0.115}]]
+    set out [list [expr {$drain_first - 0.115}] $ndiff_bottom [expr {$drain_first + 0.115}] $pdiff_top]
+    set pad [list [expr {$pad_x - 0.19}] [expr {$gate_y - 0.115}] [expr {$pad_x + 0.19}] [expr {$gate_y + 0.115}]]
     # the n-well edge is placed 0.31 below pdiff, as in the kit's pfet cell,
     # so that the wells of adjacent columns meet with no notch.
-    set nwell_y [expr {$pbot - 0.31}]
-    return [dict create width $width height $height nwell_y $nwell_y in_pad $pad out_strap $out xc $xc yg $yg]
+    set nwell_y [expr {$pdiff_bottom - 0.31}]
+    return [dict create width $width height $height nwell_y $nwell_y in_pad $pad out_strap $out \
+                x_centre $x_centre gate_y $gate_y]
 }
 
 # gate input pad
@@ -143,95 +146,97 @@ proc tf::reset_column {kind prefix widths l x0} {
         error "tf::reset_column: unknown kind '$kind' (nand or nor)"
     }
     set pitch [expr {$l + 0.29}]
-    set column [tf::row_width [expr {2 * ($pitch / 2.0 + 0.145 + $tf::col_margin)}]]
-    set width [expr {2 * $column}]
+    set column_width [tf::row_width [expr {2 * ($pitch / 2.0 + 0.145 + $tf::diffusion_margin)}]]
+    set width [expr {2 * $column_width}]
     set height $tf::row_height
-    set ntop $tf::row_ntop
-    set yg [expr {$ntop + $tf::gap_n}]
-    set pbot [expr {$yg + $tf::gap_p}]
+    set ndiff_top $tf::row_ndiff_top
+    set gate_y [expr {$ndiff_top + $tf::ndiff_to_pad}]
+    set pdiff_bottom [expr {$gate_y + $tf::pad_to_pdiff}]
     set rail_clear [expr {$tf::rail_w / 2.0 + 0.14}]
 
-    set xa [expr {$x0 + $column / 2.0}]
-    set xr [expr {$xa + $column}]
-    set a0 [expr {$xa - $pitch / 2.0}]
-    set a1 [expr {$xa + $pitch / 2.0}]
-    set r0 [expr {$xr - $pitch / 2.0}]
-    set r1 [expr {$xr + $pitch / 2.0}]
+    # gate and contact x of both columns
+    set a_centre [expr {$x0 + $column_width / 2.0}]
+    set r_centre [expr {$a_centre + $column_width}]
+    set a_left [expr {$a_centre - $pitch / 2.0}]
+    set a_right [expr {$a_centre + $pitch / 2.0}]
+    set r_left [expr {$r_centre - $pitch / 2.0}]
+    set r_right [expr {$r_centre + $pitch / 2.0}]
 
     # devices, ndiff tops and pdiff bottoms on the row's lines
-    set nbot {}
-    set ptop {}
-    foreach {col x} [list a $xa r $xr] {
-        set wn [dict get $widths n$col]
-        set wp [dict get $widths p$col]
-        dict set nbot $col [expr {$ntop - $wn}]
-        dict set ptop $col [expr {$pbot + $wp}]
-        if {[dict get $nbot $col] < $tf::ndiff_bot} {
-            error "tf::reset_column: $prefix nfet $col of $wn um does not fit under the row's ndiff top at $ntop um"
+    set ndiff_bottoms {}
+    set pdiff_tops {}
+    foreach {column x} [list a $a_centre r $r_centre] {
+        set wn [dict get $widths n$column]
+        set wp [dict get $widths p$column]
+        dict set ndiff_bottoms $column [expr {$ndiff_top - $wn}]
+        dict set pdiff_tops $column [expr {$pdiff_bottom + $wp}]
+        if {[dict get $ndiff_bottoms $column] < $tf::ndiff_floor} {
+            error "tf::reset_column: $prefix nfet $column of $wn um does not fit under the row's ndiff top at $ndiff_top um"
         }
-        if {[dict get $ptop $col] + 0.27 + 0.17 > $height} {
-            error "tf::reset_column: $prefix pfet $col of $wp um does not fit under VDD in a row of $height um"
+        if {[dict get $pdiff_tops $column] + 0.27 + 0.17 > $height} {
+            error "tf::reset_column: $prefix pfet $column of $wp um does not fit under VDD in a row of $height um"
         }
-        tf::mos nfet ${prefix}_n$col $wn $l $x [expr {$ntop - $wn / 2.0}]
-        tf::mos pfet ${prefix}_p$col $wp $l $x [expr {$pbot + $wp / 2.0}]
-        tf::rect poly [expr {$x - $l / 2.0}] [expr {$ntop + 0.13}] [expr {$x + $l / 2.0}] [expr {$pbot - 0.13}]
-        foreach c [list -1 1] {
-            set xc [expr {$x + $c * $pitch / 2.0}]
-            tf::rect m1 [expr {$xc - 0.115}] [dict get $nbot $col] [expr {$xc + 0.115}] $ntop
-            tf::rect m1 [expr {$xc - 0.115}] $pbot [expr {$xc + 0.115}] [dict get $ptop $col]
+        tf::mos nfet ${prefix}_n$column $wn $l $x [expr {$ndiff_top - $wn / 2.0}]
+        tf::mos pfet ${prefix}_p$column $wp $l $x [expr {$pdiff_bottom + $wp / 2.0}]
+        tf::rect poly [expr {$x - $l / 2.0}] [expr {$ndiff_top + 0.13}] [expr {$x + $l / 2.0}] [expr {$pdiff_bottom - 0.13}]
+        foreach side [list -1 1] {
+            set contact_x [expr {$x + $side * $pitch / 2.0}]
+            tf::rect m1 [expr {$contact_x - 0.115}] [dict get $ndiff_bottoms $column] [expr {$contact_x + 0.115}] $ndiff_top
+            tf::rect m1 [expr {$contact_x - 0.115}] $pdiff_bottom [expr {$contact_x + 0.115}] [dict get $pdiff_tops $column]
         }
     }
 
     # pads in the gap: a left of its gate, the reset input right of its gate
-    tf::rect poly [expr {$a0 - 0.165}] [expr {$yg - 0.135}] [expr {$xa + $l / 2.0}] [expr {$yg + 0.135}]
-    tf::gate_pad $a0 $yg
-    tf::rect poly [expr {$xr - $l / 2.0}] [expr {$yg - 0.135}] [expr {$r1 + 0.165}] [expr {$yg + 0.135}]
-    tf::gate_pad $r1 $yg
+    tf::rect poly [expr {$a_left - 0.165}] [expr {$gate_y - 0.135}] [expr {$a_centre + $l / 2.0}] [expr {$gate_y + 0.135}]
+    tf::gate_pad $a_left $gate_y
+    tf::rect poly [expr {$r_centre - $l / 2.0}] [expr {$gate_y - 0.135}] [expr {$r_right + 0.165}] [expr {$gate_y + 0.135}]
+    tf::gate_pad $r_right $gate_y
 
     # rails
-    set top_a [dict get $ptop a]
-    set top_r [dict get $ptop r]
-    set bot_a [dict get $nbot a]
-    set bot_r [dict get $nbot r]
-    tf::rect m1 [expr {$r1 - 0.115}] 0 [expr {$r1 + 0.115}] $bot_r
-    tf::rect m1 [expr {$r1 - 0.115}] $top_r [expr {$r1 + 0.115}] $height
+    set a_top [dict get $pdiff_tops a]
+    set r_top [dict get $pdiff_tops r]
+    set a_bottom [dict get $ndiff_bottoms a]
+    set r_bottom [dict get $ndiff_bottoms r]
+    tf::rect m1 [expr {$r_right - 0.115}] 0 [expr {$r_right + 0.115}] $r_bottom
+    tf::rect m1 [expr {$r_right - 0.115}] $r_top [expr {$r_right + 0.115}] $height
     if {$kind eq "nand"} {
-        tf::rect m1 [expr {$a0 - 0.115}] $top_a [expr {$a0 + 0.115}] $height
+        tf::rect m1 [expr {$a_left - 0.115}] $a_top [expr {$a_left + 0.115}] $height
     } else {
-        tf::rect m1 [expr {$a0 - 0.115}] 0 [expr {$a0 + 0.115}] $bot_a
+        tf::rect m1 [expr {$a_left - 0.115}] 0 [expr {$a_left + 0.115}] $a_bottom
     }
 
-    # y: straight through the gap at a1, and across to r0 on the parallel side
-    tf::rect m1 [expr {$a1 - 0.115}] $bot_a [expr {$a1 + 0.115}] $top_a
+    # y: straight through the gap at a_right, and across to r_left on the
+    # parallel side
+    tf::rect m1 [expr {$a_right - 0.115}] $a_bottom [expr {$a_right + 0.115}] $a_top
     if {$kind eq "nand"} {
-        set ylink [expr {$pbot + min([dict get $widths pa], [dict get $widths pr]) / 2.0}]
+        set link_y [expr {$pdiff_bottom + min([dict get $widths pa], [dict get $widths pr]) / 2.0}]
     } else {
-        set ylink [expr {$ntop - min([dict get $widths na], [dict get $widths nr]) / 2.0}]
+        set link_y [expr {$ndiff_top - min([dict get $widths na], [dict get $widths nr]) / 2.0}]
     }
-    tf::rect m1 [expr {$a1 - 0.115}] [expr {$ylink - 0.07}] [expr {$r0 + 0.115}] [expr {$ylink + 0.07}]
+    tf::rect m1 [expr {$a_right - 0.115}] [expr {$link_y - 0.07}] [expr {$r_left + 0.115}] [expr {$link_y + 0.07}]
 
-    # inner node of the stack, from a0 to r0 outside the devices
+    # inner node of the stack, from a_left to r_left outside the devices
     if {$kind eq "nand"} {
-        set ymid [expr {$bot_a - 0.21}]
-        if {$ymid - 0.07 < $rail_clear} {
+        set inner_y [expr {$a_bottom - 0.21}]
+        if {$inner_y - 0.07 < $rail_clear} {
             error "tf::reset_column: $prefix nfet a of [dict get $widths na] um leaves no room for the inner node under it"
         }
-        tf::rect m1 [expr {$a0 - 0.115}] [expr {$ymid - 0.07}] [expr {$a0 + 0.115}] $bot_a
-        tf::rect m1 [expr {$r0 - 0.115}] [expr {$ymid - 0.07}] [expr {$r0 + 0.115}] $bot_r
+        tf::rect m1 [expr {$a_left - 0.115}] [expr {$inner_y - 0.07}] [expr {$a_left + 0.115}] $a_bottom
+        tf::rect m1 [expr {$r_left - 0.115}] [expr {$inner_y - 0.07}] [expr {$r_left + 0.115}] $r_bottom
     } else {
-        set ymid [expr {$top_a + 0.21}]
-        if {$ymid + 0.07 > $height - $rail_clear} {
+        set inner_y [expr {$a_top + 0.21}]
+        if {$inner_y + 0.07 > $height - $rail_clear} {
             error "tf::reset_column: $prefix pfet a of [dict get $widths pa] um leaves no room for the inner node over it"
         }
-        tf::rect m1 [expr {$a0 - 0.115}] $top_a [expr {$a0 + 0.115}] [expr {$ymid + 0.07}]
-        tf::rect m1 [expr {$r0 - 0.115}] $top_r [expr {$r0 + 0.115}] [expr {$ymid + 0.07}]
+        tf::rect m1 [expr {$a_left - 0.115}] $a_top [expr {$a_left + 0.115}] [expr {$inner_y + 0.07}]
+        tf::rect m1 [expr {$r_left - 0.115}] $r_top [expr {$r_left + 0.115}] [expr {$inner_y + 0.07}]
     }
-    tf::rect m1 [expr {$a0 - 0.115}] [expr {$ymid - 0.07}] [expr {$r0 + 0.115}] [expr {$ymid + 0.07}]
+    tf::rect m1 [expr {$a_left - 0.115}] [expr {$inner_y - 0.07}] [expr {$r_left + 0.115}] [expr {$inner_y + 0.07}]
 
-    set pad_a [list [expr {$a0 - 0.19}] [expr {$yg - 0.115}] [expr {$a0 + 0.19}] [expr {$yg + 0.115}]]
-    set pad_r [list [expr {$r1 - 0.19}] [expr {$yg - 0.115}] [expr {$r1 + 0.19}] [expr {$yg + 0.115}]]
-    set out [list [expr {$a1 - 0.115}] [expr {$yg - 0.07}] [expr {$a1 + 0.115}] [expr {$yg + 0.07}]]
-    return [dict create width $width height $height nwell_y [expr {$pbot - 0.31}] \
+    set pad_a [list [expr {$a_left - 0.19}] [expr {$gate_y - 0.115}] [expr {$a_left + 0.19}] [expr {$gate_y + 0.115}]]
+    set pad_r [list [expr {$r_right - 0.19}] [expr {$gate_y - 0.115}] [expr {$r_right + 0.19}] [expr {$gate_y + 0.115}]]
+    set out [list [expr {$a_right - 0.115}] [expr {$gate_y - 0.07}] [expr {$a_right + 0.115}] [expr {$gate_y + 0.07}]]
+    return [dict create width $width height $height nwell_y [expr {$pdiff_bottom - 0.31}] \
                 a_pad $pad_a rst_pad $pad_r out_strap $out]
 }
 
@@ -240,14 +245,14 @@ proc tf::reset_column {kind prefix widths l x0} {
 proc tf::reset_cell {kind name widths l} {
     set reset [expr {$kind eq "nand" ? "rst_n" : "rst"}]
     tf::new_cell $name
-    set g [tf::reset_column $kind $name $widths $l 0.0]
-    set width [dict get $g width]
-    set height [dict get $g height]
-    tf::stage_rails $width $height [dict get $g nwell_y]
+    set column [tf::reset_column $kind $name $widths $l 0.0]
+    set width [dict get $column width]
+    set height [dict get $column height]
+    tf::stage_rails $width $height [dict get $column nwell_y]
 
-    tf::pin a m1 {*}[dict get $g a_pad] 1
-    tf::pin $reset m1 {*}[dict get $g rst_pad] 2
-    tf::pin y m1 {*}[dict get $g out_strap] 3
+    tf::pin a m1 {*}[dict get $column a_pad] 1
+    tf::pin $reset m1 {*}[dict get $column rst_pad] 2
+    tf::pin y m1 {*}[dict get $column out_strap] 3
     tf::pin VDD m1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] 4 power
     tf::pin VSS m1 0 -0.24 $width 0.24 5 ground
     tf::abutment $width $height
@@ -262,22 +267,22 @@ proc tf::buffer_cell {name first second l} {
     tf::new_cell $name
     lassign $first wn1 wp1 nf1
     lassign $second wn2 wp2 nf2
-    set a [tf::stage_column ${name}_1 $wn1 $wp1 $l $nf1 0.0]
-    set b [tf::stage_column ${name}_2 $wn2 $wp2 $l $nf2 [dict get $a width]]
-    set width [expr {[dict get $a width] + [dict get $b width]}]
-    set height [dict get $a height]
-    tf::stage_rails $width $height [dict get $a nwell_y]
+    set input [tf::stage_column ${name}_1 $wn1 $wp1 $l $nf1 0.0]
+    set output [tf::stage_column ${name}_2 $wn2 $wp2 $l $nf2 [dict get $input width]]
+    set width [expr {[dict get $input width] + [dict get $output width]}]
+    set height [dict get $input height]
+    tf::stage_rails $width $height [dict get $input nwell_y]
 
     # first output to second gate, across the gap
-    set yg [dict get $a yg]
-    set x1 [lindex [dict get $a out_strap] 0]
-    set x2 [lindex [dict get $b in_pad] 2]
-    tf::rect m1 $x1 [expr {$yg - 0.07}] $x2 [expr {$yg + 0.07}]
+    set gate_y [dict get $input gate_y]
+    set x1 [lindex [dict get $input out_strap] 0]
+    set x2 [lindex [dict get $output in_pad] 2]
+    tf::rect m1 $x1 [expr {$gate_y - 0.07}] $x2 [expr {$gate_y + 0.07}]
 
-    lassign [dict get $b out_strap] x1 - x2 ptop
-    set pbot [expr {[dict get $b yg] + $tf::gap_p}]
-    tf::pin a m1 {*}[dict get $a in_pad] 1
-    tf::pin y m1 $x1 $pbot $x2 $ptop 2
+    lassign [dict get $output out_strap] x1 - x2 pdiff_top
+    set pdiff_bottom [expr {[dict get $output gate_y] + $tf::pad_to_pdiff}]
+    tf::pin a m1 {*}[dict get $input in_pad] 1
+    tf::pin y m1 $x1 $pdiff_bottom $x2 $pdiff_top 2
     tf::pin VDD m1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] 3 power
     tf::pin VSS m1 0 -0.24 $width 0.24 4 ground
     tf::abutment $width $height
