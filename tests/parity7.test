@@ -31,13 +31,10 @@ test parity7-1.1 {the schematic gives the parity of all 128 inputs at tt} -body 
     parity_wrong parity7-1.1 cells/parity7.spice
 } -result 0
 
-test parity7-1.2 {a copy with c7 left out of the tree is caught} -body {
-    set copy tests/cases/parity7_no_c7.spice
-    set f [open $copy]
-    set title [gets $f]
-    close $f
-    list [string match "* deliberate test bug:*" $title] [expr {[parity_wrong parity7-1.2 $copy] > 0}]
-} -result {1 1}
+test parity7-1.2 {c7 left out of the tree is caught in the 64 slots where c7 is high} -body {
+    set dir [tf::patched_copy parity7-1.2-fault tests/faults/parity7_no_c7.patch]
+    parity_wrong parity7-1.2 [file join $dir cells/parity7.spice]
+} -result 64
 
 test parity7-1.3 {a missing netlist is an error that names it} -body {
     parity_wrong parity7-1.3 tests/cases/absent/parity7.spice
