@@ -30,28 +30,37 @@ tran 5p 16.513n
 * 7.4 ns 0 (captures 0, holds while d rises with clk high), 10.4 ns 1,
 * 11.95 ns 0 (clear with clk low), 13.4 ns 0 (clear holds through an edge),
 * 16.4 ns 1 (captures after the clear is released)
+* a meas that finds nothing leaves its vector as it was, so each reading is
+* preset to -1 and counted only when the meas replaced it
 let checked = 0
 let wrong = 0
+let q0 = -1
 meas tran q0 find v(q) at=4.4n
-let checked = checked + 1
+let checked = checked + (q0 ne -1)
 let wrong = wrong + (q0 lt 0.9)
+let q1 = -1
 meas tran q1 find v(q) at=5.9n
-let checked = checked + 1
+let checked = checked + (q1 ne -1)
 let wrong = wrong + (q1 lt 0.9)
+let q2 = -1
 meas tran q2 find v(q) at=7.4n
-let checked = checked + 1
+let checked = checked + (q2 ne -1)
 let wrong = wrong + (q2 gt 0.3)
+let q3 = -1
 meas tran q3 find v(q) at=10.4n
-let checked = checked + 1
+let checked = checked + (q3 ne -1)
 let wrong = wrong + (q3 lt 0.9)
+let q4 = -1
 meas tran q4 find v(q) at=11.95n
-let checked = checked + 1
+let checked = checked + (q4 ne -1)
 let wrong = wrong + (q4 gt 0.3)
+let q5 = -1
 meas tran q5 find v(q) at=13.4n
-let checked = checked + 1
+let checked = checked + (q5 ne -1)
 let wrong = wrong + (q5 gt 0.3)
+let q6 = -1
 meas tran q6 find v(q) at=16.4n
-let checked = checked + 1
+let checked = checked + (q6 ne -1)
 let wrong = wrong + (q6 lt 0.9)
 echo "dff_checked = $&checked"
 echo "dff_wrong = $&wrong"
