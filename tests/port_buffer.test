@@ -1,0 +1,340 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set buffer_figures {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
+set drive_deck tests/cases/port_buffer_drive.sp
+
+# a finite decimal number, because string is double also takes nan and inf
+set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+# each figure of the second deck must lie within 2 % of the bench's. the two
+# agree to 0.1 ps on the same models, while the rise delay read for the fall
+# is 8.5 % off at tt, 27 C and the transitions differ by 20 %.
+set tolerance 0.02
+
+# figures printed as "NAME = NUMBER" in a log, as a dict; each must appear once
+proc log_figures {path names} {
+    if {![file exists $path]} {
+        error "log_figures: $path does not exist"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set result [dict create]
+    foreach name $names {
+        set found {}
+        set number 0
+        foreach line $lines {
+            incr number
+            if {[regexp "^$name = (.*)\$" $line - value]} {
+                lappend found $number $value
+            }
+        }
+        if {[llength $found] != 2} {
+            error "log_figures: $path prints $name [expr {[llength $found] / 2}] times, not once"
+        }
+        lassign $found number value
+        if {![regexp $::decimal $value]} {
+            error "log_figures: $path line $number: $name value '$value' is not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# the published figures: port_buffer_load through signoff sim at tt, 27 C
+# on the schematics
+proc bench_figures {name config} {
+    set out [tf::run_dir $name]
+    lassign [tf::signoff sim $config port_buffer_load --schematic --corner tt \
+                 --at temp=27 --out $out] code log
+    if {$code != 0} {
+        error "signoff sim exited $code on $config:\n$log"
+    }
+    # values.csv holds only the figures of spec rows, and this bench has
+    # none, so the figures are read from the run's own log
+    return [log_figures [run_log $out] $::buffer_figures]
+}
+
+# the log of the one run of port_buffer_load in a signoff sim folder
+proc run_log {out} {
+    set folder [file join $out spec port_buffer_load]
+    set logs [glob -nocomplain -directory $folder */run.log]
+    if {[llength $logs] != 1} {
+        error "run_log: $folder holds [llength $logs] run logs, not 1"
+    }
+    return [lindex $logs 0]
+}
+
+# columns of a wrdata file with one time column and a header row, as a dict
+# keyed by the header's names
+proc wave_read {path names} {
+    if {![file exists $path]} {
+        error "wave_read: $path does not exist"
+    }
+    set f [open $path]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    if {[lindex $lines 0] eq ""} {
+        error "wave_read: $path is empty"
+    }
+    set header [list time {*}$names]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "wave_read: $path line 1 is not the header '$header': '[lindex $lines 0]'"
+    }
+    set columns [lrepeat [llength $header] {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "wave_read: $path line $number has [llength $fields] fields, not [llength $header]: '$line'"
+        }
+        set column 0
+        foreach field $fields {
+            if {![regexp $::decimal $field]} {
+                error "wave_read: $path line $number: '$field' is not a number"
+            }
+            lset columns $column end+1 $field
+            incr column
+        }
+    }
+    if {$number < 3} {
+        error "wave_read: $path holds [expr {$number - 1}] samples, fewer than 2"
+    }
+    set wave [dict create path $path]
+    foreach name $header column $columns {
+        dict set wave $name $column
+    }
+    return $wave
+}
+
+# time of the first crossing of LEVEL by SIGNAL going DIRECTION (rise or
+# fall), interpolated linearly between the samples on either side
+proc crossing {wave signal level direction} {
+    set path [dict get $wave path]
+    if {![dict exists $wave $signal]} {
+        error "crossing: $path has no column $signal"
+    }
+    set times [dict get $wave time]
+    set values [dict get $wave $signal]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        switch -- $direction {
+            rise {set crossed [expr {$before < $level && $after >= $level}]}
+            fall {set crossed [expr {$before > $level && $after <= $level}]}
+            default {error "crossing: direction '$direction' is neither rise nor fall"}
+        }
+        if {$crossed} {
+            set start [lindex $times [expr {$i - 1}]]
+            set end [lindex $times $i]
+            return [expr {$start + ($level - $before) * ($end - $start) / ($after - $before)}]
+        }
+    }
+    error "crossing: $signal in $path never crosses $level V going $direction"
+}
+
+# delays from the tap's 50 % crossing to the port's, transitions from 10 %
+# to 90 % of VDD at the port, in ps
+proc wave_figures {wave vdd} {
+    set half [expr {0.5 * $vdd}]
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    set result [dict create]
+    foreach edge {rise fall} {
+        set in [crossing $wave v(tap) $half $edge]
+        set out [crossing $wave v(port) $half $edge]
+        dict set result delay_${edge}_ps [expr {1e12 * ($out - $in)}]
+    }
+    dict set result trans_rise_ps [expr {1e12 * ([crossing $wave v(port) $high rise] \
+                                                  - [crossing $wave v(port) $low rise])}]
+    dict set result trans_fall_ps [expr {1e12 * ([crossing $wave v(port) $low fall] \
+                                                  - [crossing $wave v(port) $high fall])}]
+    return $result
+}
+
+# the second means: port_buffer_drive.sp run by plain ngspice, its waveforms
+# measured here
+proc drive_figures {name} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "drive_figures: ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "drive_figures: PDK_ROOT is not set, and $::drive_deck reads the kit's models from it"
+    }
+    set f [open $::drive_deck]
+    set text [read $f]
+    close $f
+    set cells [file normalize cells]
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) ../../cells/ $cells/] $text]
+    set dir [tf::run_dir $name]
+    file mkdir $dir
+    set run [file join $dir [file tail $::drive_deck]]
+    set f [open $run w]
+    puts -nonewline $f $text
+    close $f
+
+    # wrdata writes into the folder that ngspice starts in
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::run {*}$exe -b [file tail $run]] code log
+    } finally {
+        cd $here
+    }
+    if {$code != 0} {
+        error "drive_figures: ngspice exited $code on $run:\n$log"
+    }
+    return [wave_figures [wave_read [file join $dir port_buffer_drive.txt] {v(tap) v(port)}] 1.2]
+}
+
+# the second deck runs once for every case that compares with it
+proc drive {} {
+    if {![info exists ::drive]} {
+        set ::drive [drive_figures port_buffer-drive]
+    }
+    return $::drive
+}
+
+# names of the figures where OWN is off BENCH by more than TOLERANCE of BENCH
+proc off_tolerance {bench own tolerance} {
+    set off {}
+    foreach name $::buffer_figures {
+        foreach {side figures} [list bench $bench own $own] {
+            if {![dict exists $figures $name]} {
+                error "off_tolerance: the $side figures hold no $name"
+            }
+        }
+        set reference [dict get $bench $name]
+        if {abs([dict get $own $name] - $reference) > $tolerance * abs($reference)} {
+            lappend off $name
+        }
+    }
+    return $off
+}
+
+proc figure_line {label figures} {
+    set line "$label:"
+    dict for {name value} $figures {
+        append line [format " %s %.2f" $name $value]
+    }
+    return $line
+}
+
+test port_buffer-1.1 {the published delays and transitions into 10 fF match a second deck at tt, 27 C} -body {
+    set bench [bench_figures port_buffer-1.1 signoff/port_buffer_load.toml]
+    puts [figure_line "port_buffer_load through signoff sim" $bench]
+    puts [figure_line "second deck, measured in Tcl" [drive]]
+    off_tolerance $bench [drive] $tolerance
+} -result {}
+
+test port_buffer-1.2 {a bench that reports each delay on the other edge is caught} -body {
+    set dir [tf::patched_copy port_buffer-1.2-fault tests/faults/port_buffer_load_swapped_delay.patch]
+    set bench [bench_figures port_buffer-1.2 [file join $dir signoff/port_buffer_load.toml]]
+    off_tolerance $bench [drive] $tolerance
+} -result {delay_rise_ps delay_fall_ps}
+
+test port_buffer-1.3 {a bench that loads the port with 20 fF is caught} -body {
+    set dir [tf::patched_copy port_buffer-1.3-fault tests/faults/port_buffer_load_double_load.patch]
+    set bench [bench_figures port_buffer-1.3 [file join $dir signoff/port_buffer_load.toml]]
+    off_tolerance $bench [drive] $tolerance
+} -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
+
+# the tolerance at its edge, with each side the larger in turn
+set reference_figures {delay_rise_ps 200.0 delay_fall_ps 200.0 trans_rise_ps 100.0 trans_fall_ps 100.0}
+
+test port_buffer-2.1 {figures 1.9 % off either way are within the tolerance} -body {
+    off_tolerance $reference_figures {delay_rise_ps 203.8 delay_fall_ps 196.2 trans_rise_ps 101.9 trans_fall_ps 98.1} 0.02
+} -result {}
+
+test port_buffer-2.2 {figures 2.1 % off either way are outside it} -body {
+    off_tolerance $reference_figures {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} 0.02
+} -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
+
+test port_buffer-2.3 {the bench's figures 2.1 % off ours either way are outside it} -body {
+    off_tolerance {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} $reference_figures 0.02
+} -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
+
+test port_buffer-2.4 {a figure twice or half the reference is outside it} -body {
+    off_tolerance $reference_figures {delay_rise_ps 400.0 delay_fall_ps 100.0 trans_rise_ps 100.0 trans_fall_ps 100.0} 0.02
+} -result {delay_rise_ps delay_fall_ps}
+
+test port_buffer-2.5 {a figure missing on one side is an error that names it} -body {
+    off_tolerance $reference_figures {delay_rise_ps 200.0 delay_fall_ps 200.0 trans_rise_ps 100.0} 0.02
+} -returnCodes error -result "off_tolerance: the own figures hold no trans_fall_ps"
+
+# the measurement on small waveforms
+test port_buffer-3.1 {delays and transitions from a waveform with straight edges} -body {
+    set wave [wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
+    set result {}
+    dict for {name value} [wave_figures $wave 1.2] {
+        lappend result $name [format %.3f $value]
+    }
+    set result
+} -result {delay_rise_ps 200.000 delay_fall_ps 300.000 trans_rise_ps 80.000 trans_fall_ps 160.000}
+
+test port_buffer-3.2 {the first rising crossing is taken, after an earlier fall and before a later rise} -body {
+    set wave [wave_read tests/cases/port_buffer_wave_two_rises.txt {v(tap) v(port)}]
+    list [format %.3e [crossing $wave v(port) 0.6 rise]] [format %.3e [crossing $wave v(port) 0.6 fall]]
+} -result {2.500e-10 5.000e-11}
+
+test port_buffer-3.3 {a signal that never crosses the level is an error that names the file} -body {
+    set wave [wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
+    crossing $wave v(port) 1.3 rise
+} -returnCodes error -result "crossing: v(port) in tests/cases/port_buffer_wave_ramps.txt never crosses 1.3 V going rise"
+
+test port_buffer-3.4 {a garbled sample is an error that names the file and line} -body {
+    wave_read tests/cases/port_buffer_wave_garbled.txt {v(tap) v(port)}
+} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_garbled.txt line 4: '6.0000e-01x' is not a number"
+
+test port_buffer-3.5 {a short row is an error that names the file and line} -body {
+    wave_read tests/cases/port_buffer_wave_short_row.txt {v(tap) v(port)}
+} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_short_row.txt line 3 has 2 fields, not 3: ' 1.00000000e-10  6.00000000e-01'"
+
+test port_buffer-3.6 {columns other than the expected ones are an error} -body {
+    wave_read tests/cases/port_buffer_wave_ramps.txt {v(port) v(tap)}
+} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_ramps.txt line 1 is not the header 'time v(port) v(tap)': ' time            v(tap)          v(port)        '"
+
+test port_buffer-3.7 {a missing waveform file is an error that names it} -body {
+    wave_read tests/cases/absent/port_buffer_drive.txt {v(tap) v(port)}
+} -returnCodes error -result "wave_read: tests/cases/absent/port_buffer_drive.txt does not exist"
+
+test port_buffer-3.8 {a waveform file with a header and no samples is an error} -body {
+    wave_read tests/cases/port_buffer_wave_header_only.txt {v(tap) v(port)}
+} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_header_only.txt holds 0 samples, fewer than 2"
+
+test port_buffer-3.9 {an empty waveform file is an error} -body {
+    wave_read tests/cases/port_buffer_wave_empty.txt {v(tap) v(port)}
+} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_empty.txt is empty"
+
+# the reader of the bench's log
+test port_buffer-4.1 {the four figures are read from a bench log} -body {
+    log_figures tests/cases/port_buffer_log_clean.txt $buffer_figures
+} -result {delay_rise_ps 227.147 delay_fall_ps 248.212 trans_rise_ps 86.329 trans_fall_ps 69.362}
+
+test port_buffer-4.2 {a figure the log does not print is an error that names the log} -body {
+    log_figures tests/cases/port_buffer_log_missing.txt $buffer_figures
+} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_missing.txt prints trans_fall_ps 0 times, not once"
+
+test port_buffer-4.3 {a figure printed twice is an error} -body {
+    log_figures tests/cases/port_buffer_log_repeated.txt $buffer_figures
+} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_repeated.txt prints delay_rise_ps 2 times, not once"
+
+test port_buffer-4.4 {a figure left empty by a failed meas is an error that names the line} -body {
+    log_figures tests/cases/port_buffer_log_garbled.txt $buffer_figures
+} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_garbled.txt line 3: delay_fall_ps value '' is not a number"
+
+test port_buffer-4.5 {a missing log is an error that names it} -body {
+    log_figures build/tests/absent/run.log $buffer_figures
+} -returnCodes error -result "log_figures: build/tests/absent/run.log does not exist"
+
+test port_buffer-4.6 {a signoff sim folder without a run of the bench is an error that names it} -body {
+    set out [tf::run_dir port_buffer-4.6]
+    file mkdir $out
+    run_log $out
+} -returnCodes error -result "run_log: build/tests/port_buffer-4.6/spec/port_buffer_load holds 0 run logs, not 1"
+
+cleanupTests
