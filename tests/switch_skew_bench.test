@@ -2,16 +2,12 @@ package require tcltest 2.5
 namespace import -force tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# one switch_skew run on the schematics at tt, 27 C; returns {point skew_ps}
-proc skew_run {name args} {
-    set out [tf::run_dir $name]
-    set command [list sim signoff/taffeta.toml switch_skew --schematic --corner tt \
+# a switch_skew run at tt, 27 C; returns {point skew_ps}
+proc skew_sim {out config args} {
+    set command [list sim $config switch_skew {*}$args --schematic --corner tt \
                      --at temp=27 --out $out]
-    foreach at $args {
-        lappend command --at $at
-    }
     lassign [tf::signoff {*}$command] code log
-    # exit 1 only says the 10 ps case misses the row
+    # exit 1 only says a case misses the row
     if {$code ni {0 1}} {
         error "signoff sim exited $code:\n$log"
     }
@@ -21,6 +17,38 @@ proc skew_run {name args} {
     }
     lassign [lindex $figures 0] where value
     return [list [tf::point $where] $value]
+}
+
+# the bench itself on the schematics; ARGS are --at values
+proc skew_run {name args} {
+    set at {}
+    foreach item $args {
+        lappend at --at $item
+    }
+    return [skew_sim [tf::run_dir $name] signoff/taffeta.toml {*}$at]
+}
+
+# the bench with a deliberate test bug; returns its copy's deck
+proc skew_deck {name patch} {
+    set copy [tf::patched_copy $name-deck tests/faults/$patch.patch]
+    return [file join $copy benches switch_skew.sp]
+}
+
+# a copied deck with a delay on the t driver's edges for each select
+proc split_run {name deck straight crossed} {
+    return [skew_sim [tf::run_dir $name] tests/cases/switch_skew_deck.toml -D deck=$deck \
+                --at dly_straight_ps=$straight --at dly_crossed_ps=$crossed]
+}
+
+# whether each select order reads the larger delay, 10 ps, within 1 ps
+proc larger_read {name patch} {
+    set deck [skew_deck $name $patch]
+    set read {}
+    foreach {order straight crossed} {straight 10 3 crossed 3 10} {
+        lassign [split_run $name-$order $deck $straight $crossed] point skew
+        lappend read [expr {abs($skew - 10) <= 1}]
+    }
+    return $read
 }
 
 foreach {id path} {1.1 dly_t_ps 1.2 dly_b_ps} {
@@ -35,5 +63,28 @@ test skew-1.3 {no delay gives no skew on the schematics} -body {
     lassign [skew_run skew-1.3] point skew
     list [dict keys $point] [expr {abs($skew) <= 0.5}]
 } -result {{corner temp} 1}
+
+# the t driver late by 10 ps on one select and 3 ps on the other
+test skew-2.1 {10 ps on the straight select and 3 ps on the crossed one read as 10 ps} -body {
+    set deck [skew_deck skew-2.1 switch_skew_split_delay]
+    lassign [split_run skew-2.1 $deck 10 3] point skew
+    list [dict get $point dly_straight_ps] [dict get $point dly_crossed_ps] \
+        [expr {abs($skew - 10) <= 1}]
+} -result {10.0 3.0 1}
+
+test skew-2.2 {3 ps on the straight select and 10 ps on the crossed one read as 10 ps} -body {
+    set deck [skew_deck skew-2.2 switch_skew_split_delay]
+    lassign [split_run skew-2.2 $deck 3 10] point skew
+    list [dict get $point dly_straight_ps] [dict get $point dly_crossed_ps] \
+        [expr {abs($skew - 10) <= 1}]
+} -result {3.0 10.0 1}
+
+test skew-2.3 {a bench that keeps the straight fall skew alone misses one select order} -body {
+    expr {0 in [larger_read skew-2.3 switch_skew_first_entry]}
+} -result 1
+
+test skew-2.4 {a bench that takes the least skew misses one select order} -body {
+    expr {0 in [larger_read skew-2.4 switch_skew_least]}
+} -result 1
 
 cleanupTests
