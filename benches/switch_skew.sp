@@ -38,11 +38,13 @@ meas tran tc_f_b when v(out_b)=$&vh fall=2
 meas tran tc_r_t when v(out_t)=$&vh rise=2
 meas tran tc_r_b when v(out_b)=$&vh rise=2
 * worst of the four skews
-let sk = vector(4)
-let sk[0] = abs(ts_f_t - ts_f_b)
-let sk[1] = abs(ts_r_t - ts_r_b)
-let sk[2] = abs(tc_f_t - tc_f_b)
-let sk[3] = abs(tc_r_t - tc_r_b)
+let straight_fall = abs(ts_f_t - ts_f_b)
+let straight_rise = abs(ts_r_t - ts_r_b)
+let crossed_fall = abs(tc_f_t - tc_f_b)
+let crossed_rise = abs(tc_r_t - tc_r_b)
+* compose leaves sk undefined when a crossing is missing, so skew_ps prints
+* empty. a vector(4) filled entry by entry keeps its preset 0 to 3 instead.
+compose sk values straight_fall straight_rise crossed_fall crossed_rise
 let skew_ps = 1e12 * vecmax(sk)
 echo "skew_ps = $&skew_ps"
 .endc

@@ -51,6 +51,24 @@ proc larger_read {name patch} {
     return $read
 }
 
+# values printed as "NAME = VALUE" in the run logs of a signoff --out folder
+proc printed {out bench name} {
+    set logs [glob -nocomplain -directory [file join $out spec $bench] */run.log]
+    if {![llength $logs]} {
+        error "no run log under [file join $out spec $bench]"
+    }
+    set values {}
+    foreach log $logs {
+        set f [open $log]
+        set text [read $f]
+        close $f
+        foreach {- value} [regexp -all -inline -line "^$name = (.*)\$" $text] {
+            lappend values [string trim $value]
+        }
+    }
+    return $values
+}
+
 foreach {id path} {1.1 dly_t_ps 1.2 dly_b_ps} {
     test skew-$id "10 ps before the $path driver reads as 10 ps of skew" -body {
         lassign [skew_run skew-$id $path=10] point skew
@@ -86,5 +104,19 @@ test skew-2.3 {a bench that keeps the straight fall skew alone misses one select
 test skew-2.4 {a bench that takes the least skew misses one select order} -body {
     expr {0 in [larger_read skew-2.4 switch_skew_least]}
 } -result 1
+
+# crossed edges past the end of the run: out_b's second fall and rise are missing
+test skew-3.1 {a missing crossing leaves the bench's skew_ps without a number} -body {
+    set deck [skew_deck skew-3.1 switch_skew_split_delay]
+    set out [tf::run_dir skew-3.1]
+    lassign [tf::signoff sim tests/cases/switch_skew_deck.toml switch_skew -D deck=$deck \
+                 --schematic --corner tt --at temp=27 --at dly_straight_ps=0 \
+                 --at dly_crossed_ps=5000 --out $out] code log
+    if {$code ni {0 1}} {
+        error "signoff sim exited $code:\n$log"
+    }
+    set values [printed $out switch_skew skew_ps]
+    list [llength $values] [lsearch -all -inline -regexp $values {[0-9]}]
+} -result {1 {}}
 
 cleanupTests
