@@ -1,0 +1,5 @@
+* B_4 20 ps after the other three
+.param t4_shift_ps = 0
+.param b4_shift_ps = 20
+.param t8_shift_ps = 0
+.param b8_shift_ps = 0

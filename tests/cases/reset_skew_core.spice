@@ -1,0 +1,23 @@
+* cfpuf_core stand-in: t4, b4, t8 and b8 follow rst through equal ideal lines,
+* each lengthened by its own *_shift_ps from the test's shifts file
+.param path_ps = 100
+
+.subckt cfpuf_core c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS
+* nor stages leave reset rising, nand stages falling
+erst_n rst_n VSS VDD rst 1
+
+* a line for each reset stage, matched at its far end
+tt4 rst VSS t4 VSS z0=50 td={(path_ps + t4_shift_ps) * 1p}
+tb4 rst VSS b4 VSS z0=50 td={(path_ps + b4_shift_ps) * 1p}
+tt8 rst_n VSS t8 VSS z0=50 td={(path_ps + t8_shift_ps) * 1p}
+tb8 rst_n VSS b8 VSS z0=50 td={(path_ps + b8_shift_ps) * 1p}
+rt4 t4 VSS 50
+rb4 b4 VSS 50
+rt8 t8 VSS 50
+rb8 b8 VSS 50
+
+* outputs tied low
+rresp resp VSS 1k
+rbr br_tap VSS 1k
+rro ro_tap VSS 1k
+.ends cfpuf_core
