@@ -27,19 +27,14 @@ let t4_ps = 1e12 * (t_t4 - t_release)
 let b4_ps = 1e12 * (t_b4 - t_release)
 let t8_ps = 1e12 * (t_t8 - t_release)
 let b8_ps = 1e12 * (t_b8 - t_release)
-let crossing = vector(4)
-let crossing[0] = t4_ps
-let crossing[1] = b4_ps
-let crossing[2] = t8_ps
-let crossing[3] = b8_ps
+* compose leaves a vector undefined when a crossing is missing, so its skew
+* prints empty rather than taking a preset entry of vector(N)
+compose crossing values t4_ps b4_ps t8_ps b8_ps
 let release_skew_ps = vecmax(crossing) - vecmin(crossing)
 * with challenge 0 the RO's NAND stage (b4) has a low input in reset, so it
 * is not held against its input and first falls when the RO's first edge
 * arrives. start_skew_ps leaves it out.
-let moving = vector(3)
-let moving[0] = t4_ps
-let moving[1] = t8_ps
-let moving[2] = b8_ps
+compose moving values t4_ps t8_ps b8_ps
 let start_skew_ps = vecmax(moving) - vecmin(moving)
 echo "t4_ps = $&t4_ps"
 echo "b4_ps = $&b4_ps"

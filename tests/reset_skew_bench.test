@@ -73,4 +73,20 @@ test reset-1.5 {B_4 20 ps late counts in release_skew_ps and not in start_skew_p
     spread_read reset-1.5 b4_late 20 0
 } -result {5e-11 {1 1} 1e-09 {1 1}}
 
+# a reset net that never crosses within the run
+test reset-2.1 {B_8 missing leaves both figures without a number} -body {
+    set out [reset_sim reset-2.1 b8_missing]
+    set release [printed $out reset_skew release_skew_ps]
+    set start [printed $out reset_skew start_skew_ps]
+    list [llength $release] [lsearch -all -inline -regexp $release {[0-9]}] \
+        [llength $start] [lsearch -all -inline -regexp $start {[0-9]}]
+} -result {2 {} 2 {}}
+
+test reset-2.2 {B_4 missing leaves release_skew_ps without a number and start_skew_ps at 0} -body {
+    set out [reset_sim reset-2.2 b4_missing]
+    set release [printed $out reset_skew release_skew_ps]
+    list [llength $release] [lsearch -all -inline -regexp $release {[0-9]}] \
+        [printed $out reset_skew start_skew_ps]
+} -result {2 {} {0 0}}
+
 cleanupTests
