@@ -34,22 +34,30 @@ proc skew_deck {name patch} {
     return [file join $copy benches switch_skew.sp]
 }
 
-# a copied deck with a delay on the t driver's edges for each select
-proc split_run {name deck straight crossed} {
-    return [skew_sim [tf::run_dir $name] tests/cases/switch_skew_deck.toml -D deck=$deck \
-                --at dly_straight_ps=$straight --at dly_crossed_ps=$crossed]
+# a copied deck with the t driver's edges delayed by EDGES, a list of
+# straight fall, straight rise, crossed fall and crossed rise in ps
+proc edge_run {name deck edges} {
+    set at {}
+    foreach edge {straight_fall straight_rise crossed_fall crossed_rise} delay $edges {
+        lappend at --at dly_${edge}_ps=$delay
+    }
+    return [skew_sim [tf::run_dir $name] tests/cases/switch_skew_deck.toml -D deck=$deck {*}$at]
 }
 
-# whether each select order reads the larger delay, 10 ps, within 1 ps
-proc larger_read {name patch} {
+# whether each case of EDGES lists reads the larger delay, 10 ps, within 1 ps
+proc larger_read {name patch cases} {
     set deck [skew_deck $name $patch]
     set read {}
-    foreach {order straight crossed} {straight 10 3 crossed 3 10} {
-        lassign [split_run $name-$order $deck $straight $crossed] point skew
+    set number 0
+    foreach edges $cases {
+        lassign [edge_run $name-[incr number] $deck $edges] point skew
         lappend read [expr {abs($skew - 10) <= 1}]
     }
     return $read
 }
+
+# 10 ps on one select and 3 ps on the other, in both orders
+set select_cases {{10 10 3 3} {3 3 10 10}}
 
 # values printed as "NAME = VALUE" in the run logs of a signoff --out folder
 proc printed {out bench name} {
@@ -85,33 +93,37 @@ test skew-1.3 {no delay gives no skew on the schematics} -body {
 # the t driver late by 10 ps on one select and 3 ps on the other
 test skew-2.1 {10 ps on the straight select and 3 ps on the crossed one read as 10 ps} -body {
     set deck [skew_deck skew-2.1 switch_skew_split_delay]
-    lassign [split_run skew-2.1 $deck 10 3] point skew
-    list [dict get $point dly_straight_ps] [dict get $point dly_crossed_ps] \
+    lassign [edge_run skew-2.1 $deck {10 10 3 3}] point skew
+    list [dict get $point dly_straight_fall_ps] [dict get $point dly_crossed_rise_ps] \
         [expr {abs($skew - 10) <= 1}]
 } -result {10.0 3.0 1}
 
 test skew-2.2 {3 ps on the straight select and 10 ps on the crossed one read as 10 ps} -body {
     set deck [skew_deck skew-2.2 switch_skew_split_delay]
-    lassign [split_run skew-2.2 $deck 3 10] point skew
-    list [dict get $point dly_straight_ps] [dict get $point dly_crossed_ps] \
+    lassign [edge_run skew-2.2 $deck {3 3 10 10}] point skew
+    list [dict get $point dly_straight_fall_ps] [dict get $point dly_crossed_rise_ps] \
         [expr {abs($skew - 10) <= 1}]
 } -result {3.0 10.0 1}
 
 test skew-2.3 {a bench that keeps the straight fall skew alone misses one select order} -body {
-    expr {0 in [larger_read skew-2.3 switch_skew_first_entry]}
+    expr {0 in [larger_read skew-2.3 switch_skew_first_entry $select_cases]}
 } -result 1
 
 test skew-2.4 {a bench that takes the least skew misses one select order} -body {
-    expr {0 in [larger_read skew-2.4 switch_skew_least]}
+    expr {0 in [larger_read skew-2.4 switch_skew_least $select_cases]}
 } -result 1
+
+test skew-2.5 {10 ps on each edge in turn, 3 ps on the other three, reads 10 ps} -body {
+    larger_read skew-2.5 switch_skew_split_delay {{10 3 3 3} {3 10 3 3} {3 3 10 3} {3 3 3 10}}
+} -result {1 1 1 1}
 
 # crossed edges past the end of the run: out_b's second fall and rise are missing
 test skew-3.1 {a missing crossing leaves the bench's skew_ps without a number} -body {
     set deck [skew_deck skew-3.1 switch_skew_split_delay]
     set out [tf::run_dir skew-3.1]
     lassign [tf::signoff sim tests/cases/switch_skew_deck.toml switch_skew -D deck=$deck \
-                 --schematic --corner tt --at temp=27 --at dly_straight_ps=0 \
-                 --at dly_crossed_ps=5000 --out $out] code log
+                 --schematic --corner tt --at temp=27 --at dly_crossed_fall_ps=5000 \
+                 --at dly_crossed_rise_ps=5000 --out $out] code log
     if {$code ni {0 1}} {
         error "signoff sim exited $code:\n$log"
     }
