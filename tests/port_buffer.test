@@ -3,6 +3,9 @@ namespace import -force tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set buffer_figures {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
+# the rows of signoff/port_buffer_load.toml that carry them
+set buffer_rows {port_delay_rise delay_rise_ps port_delay_fall delay_fall_ps
+                 port_transition_rise trans_rise_ps port_transition_fall trans_fall_ps}
 set drive_deck tests/cases/port_buffer_drive.sp
 
 # a finite decimal number, because string is double also takes nan and inf
@@ -13,36 +16,6 @@ set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 # is 8.5 % off at tt, 27 C and the transitions differ by 20 %.
 set tolerance 0.02
 
-# figures printed as "NAME = NUMBER" in a log, as a dict; each must appear once
-proc log_figures {path names} {
-    if {![file exists $path]} {
-        error "log_figures: $path does not exist"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set result [dict create]
-    foreach name $names {
-        set found {}
-        set number 0
-        foreach line $lines {
-            incr number
-            if {[regexp "^$name = (.*)\$" $line - value]} {
-                lappend found $number $value
-            }
-        }
-        if {[llength $found] != 2} {
-            error "log_figures: $path prints $name [expr {[llength $found] / 2}] times, not once"
-        }
-        lassign $found number value
-        if {![regexp $::decimal $value]} {
-            error "log_figures: $path line $number: $name value '$value' is not a number"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # the published figures: port_buffer_load through signoff sim at tt, 27 C
 # on the schematics
 proc bench_figures {name config} {
@@ -52,19 +25,15 @@ proc bench_figures {name config} {
     if {$code != 0} {
         error "signoff sim exited $code on $config:\n$log"
     }
-    # values.csv holds only the figures of spec rows, and this bench has
-    # none, so the figures are read from the run's own log
-    return [log_figures [run_log $out] $::buffer_figures]
-}
-
-# the log of the one run of port_buffer_load in a signoff sim folder
-proc run_log {out} {
-    set folder [file join $out spec port_buffer_load]
-    set logs [glob -nocomplain -directory $folder */run.log]
-    if {[llength $logs] != 1} {
-        error "run_log: $folder holds [llength $logs] run logs, not 1"
+    set result [dict create]
+    foreach {row name} $::buffer_rows {
+        set figures [tf::figures $out $row]
+        if {[llength $figures] != 1} {
+            error "bench_figures: $out/spec/values.csv holds [llength $figures] figures of $row, not 1"
+        }
+        dict set result $name [lindex $figures 0 1]
     }
-    return [lindex $logs 0]
+    return $result
 }
 
 # columns of a wrdata file with one time column and a header row, as a dict
@@ -309,32 +278,5 @@ test port_buffer-3.8 {a waveform file with a header and no samples is an error} 
 test port_buffer-3.9 {an empty waveform file is an error} -body {
     wave_read tests/cases/port_buffer_wave_empty.txt {v(tap) v(port)}
 } -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_empty.txt is empty"
-
-# the reader of the bench's log
-test port_buffer-4.1 {the four figures are read from a bench log} -body {
-    log_figures tests/cases/port_buffer_log_clean.txt $buffer_figures
-} -result {delay_rise_ps 227.147 delay_fall_ps 248.212 trans_rise_ps 86.329 trans_fall_ps 69.362}
-
-test port_buffer-4.2 {a figure the log does not print is an error that names the log} -body {
-    log_figures tests/cases/port_buffer_log_missing.txt $buffer_figures
-} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_missing.txt prints trans_fall_ps 0 times, not once"
-
-test port_buffer-4.3 {a figure printed twice is an error} -body {
-    log_figures tests/cases/port_buffer_log_repeated.txt $buffer_figures
-} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_repeated.txt prints delay_rise_ps 2 times, not once"
-
-test port_buffer-4.4 {a figure left empty by a failed meas is an error that names the line} -body {
-    log_figures tests/cases/port_buffer_log_garbled.txt $buffer_figures
-} -returnCodes error -result "log_figures: tests/cases/port_buffer_log_garbled.txt line 3: delay_fall_ps value '' is not a number"
-
-test port_buffer-4.5 {a missing log is an error that names it} -body {
-    log_figures build/tests/absent/run.log $buffer_figures
-} -returnCodes error -result "log_figures: build/tests/absent/run.log does not exist"
-
-test port_buffer-4.6 {a signoff sim folder without a run of the bench is an error that names it} -body {
-    set out [tf::run_dir port_buffer-4.6]
-    file mkdir $out
-    run_log $out
-} -returnCodes error -result "run_log: build/tests/port_buffer-4.6/spec/port_buffer_load holds 0 run logs, not 1"
 
 cleanupTests
