@@ -3,6 +3,7 @@ namespace import -force tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set array_script [file join $tf::root tests cases check_layout_array.tcl]
+source [file join $tf::root tests cases check_layout_shapes.tcl]
 
 # the cells of generators (inv_stage and dummy_end unless named), then a case of
 # check_layout_array.tcl, all in the test's own folder; returns the GDS path
@@ -105,6 +106,46 @@ proc ring_miss {out side} {
         [string match "*: fail (*" $last]
 }
 
+# a GDS of check_array, written straight from its shapes into DIR; the other
+# cells are inv_stage and dummy_end, one nfet each, unless given
+proc shapes_gds {dir file top {others ""}} {
+    if {$others eq ""} {
+        set others [dict create inv_stage [shapes::device] dummy_end [shapes::device]]
+    }
+    file mkdir $dir
+    shapes::write [file join $dir $file.gds] [dict merge [dict create check_array $top] $others]
+}
+
+# a row of four inv_stage with dummies at one pitch, and a contacted ring
+# round it
+proc clean_row {} {
+    concat [shapes::row dummy_end {-1 4}] [shapes::row inv_stage {0 1 2 3}]
+}
+
+proc clean_ring {} {
+    shapes::ring -2.0 -0.5 5.0 2.0
+}
+
+# the check's exit code, its finding lines without the block prefix, and its
+# verdict
+proc verdict {gds} {
+    lassign [check_layout $gds] code out
+    lassign [findings $out] lines last
+    set texts [lmap line $lines {regsub {^check_layout: check_array: } $line {}}]
+    list $code $texts [lindex [split $last] 2]
+}
+
+# the verdict of the clean row in each ring of layouts, a list of file and
+# ring shapes
+proc ring_verdicts {name layouts} {
+    set dir [tf::run_dir $name]
+    set verdicts {}
+    foreach {file ring} $layouts {
+        lappend verdicts [verdict [shapes_gds $dir $file [concat [clean_row] $ring]]]
+    }
+    return $verdicts
+}
+
 test check-layout-1.1 {a clean array with its dummies at one pitch passes} -body {
     lassign [build_array check-layout-1.1 clean] gds
     lassign [check_layout $gds] code out
@@ -150,6 +191,44 @@ test check-layout-1.6 {rows of a single instance fail with an undefined pitch} -
     lassign [check_layout $gds] code out
     list $code [regexp -all {row y \S+ to \S+ um: a single instance \(\S+, inv_stage\), the pitch is undefined} $out]
 } -result {1 4}
+
+# rows spaced 1.0 then 1.5 um and the other way round, with dummies placed
+# past the end gates by the given distance; returns the verdict of each order
+proc uneven_rows {name past} {
+    set dir [tf::run_dir $name]
+    set verdicts {}
+    foreach {order centres} {narrow_first {0 1.0 2.5} wide_first {0 1.5 2.5}} {
+        set top [concat [shapes::row inv_stage $centres] \
+            [shapes::row dummy_end [list [expr {-$past}] [expr {2.5 + $past}]]] \
+            [shapes::ring -3.0 -0.5 5.5 2.0]]
+        lappend verdicts [verdict [shapes_gds $dir $order $top]]
+    }
+    return $verdicts
+}
+
+test check-layout-1.8 {dummies one tolerance step (0.001 um) past the least of two unequal gaps pass in both orders} -body {
+    uneven_rows check-layout-1.8 1.001
+} -result {{0 {} pass} {0 {} pass}}
+
+test check-layout-1.9 {dummies two tolerance steps past the least of two unequal gaps fail at both ends in both orders, naming the least} -body {
+    set end {no dummy_end gate within the pitch of 1.000 um (the nearest is 1.002 um past it)}
+    set expected [list 1 [list \
+        "nfet row y 0.500 to 1.000 um, left end gate at x 0.000 um: $end" \
+        "nfet row y 0.500 to 1.000 um, right end gate at x 2.500 um: $end"] fail]
+    set verdicts [uneven_rows check-layout-1.9 1.002]
+    list [expr {[lindex $verdicts 0] eq $expected}] [expr {[lindex $verdicts 1] eq $expected}]
+} -result {1 1}
+
+test check-layout-1.10 {of two dummies past the pitch, the nearer is named at each end, whichever is written first} -body {
+    set dir [tf::run_dir check-layout-1.10]
+    set top [concat [shapes::row inv_stage {0 1 2 3}] \
+        [shapes::row dummy_end {-1.2 -1.6}] [shapes::row dummy_end {4.6 4.2}] \
+        [shapes::ring -3.0 -0.5 6.0 2.0]]
+    lassign [verdict [shapes_gds $dir check_array $top]] code lines
+    list $code [llength $lines] \
+        [llength [lsearch -all $lines "*, left end gate at x 0.000 um: * (the nearest is 1.200 um past it)"]] \
+        [llength [lsearch -all $lines "*, right end gate at x 3.000 um: * (the nearest is 1.200 um past it)"]]
+} -result {1 2 1 1}
 
 foreach {number side} {1 bottom 2 top 3 left 4 right} {
     test check-layout-2.$number "a ring with a gap of one grid step on the $side side fails there" -body {
@@ -217,6 +296,70 @@ test check-layout-3.6 {a block with no devices is an error} -body {
     lassign [check_layout $gds] code out
     list $code [string match "*error: block check_array in $gds has no devices*" $out]
 } -result {2 1}
+
+test check-layout-3.7 {a GDS without the dummy cell is an error naming it} -body {
+    set dir [tf::run_dir check-layout-3.7]
+    set top [concat [shapes::row inv_stage {0 1 2 3}] [clean_ring]]
+    set gds [shapes_gds $dir check_array $top [dict create inv_stage [shapes::device]]]
+    lassign [check_layout $gds] code out
+    list $code [string match "*error: dummy cell dummy_end is not in $gds*" $out]
+} -result {2 1}
+
+test check-layout-3.8 {row cells that hold no placed devices are an error, also when they are placed only inside a dummy} -body {
+    set dir [tf::run_dir check-layout-3.8]
+    set results {}
+    foreach {file dummy} [list unplaced [shapes::device] in_dummy [shapes::row inv_stage 0.5]] {
+        set top [concat [shapes::row dummy_end {-1 0 1 2}] [clean_ring]]
+        set gds [shapes_gds $dir $file $top [dict create inv_stage [shapes::device] dummy_end $dummy]]
+        lassign [check_layout $gds] code out
+        lappend results $code [string match "*error: block check_array in $gds holds no devices of the row cells inv_stage*" $out]
+    }
+    return $results
+} -result {2 1 2 1}
+
+test check-layout-3.9 {no substrate tap fails, also with a ring of n+ tap or one in n-well} -body {
+    set dir [tf::run_dir check-layout-3.9]
+    set ntap [shapes::ring -2.0 -0.5 5.0 2.0 0.34 {tap licon li mcon met1}]
+    lappend ntap {*}[shapes::sides nsdm -2.0 -0.5 5.0 2.0 0.34]
+    set welled [concat [clean_ring] [shapes::sides nwell -2.1 -0.6 5.1 2.1 0.54]]
+    set results {}
+    foreach {file ring} [list no_tap {} n_tap $ntap in_nwell $welled] {
+        lappend results [verdict [shapes_gds $dir $file [concat [clean_row] $ring]]]
+    }
+    return $results
+} -result [lrepeat 3 {1 {{guard ring: no substrate tap (tap with psdm outside n-well) in the block}} fail}]
+
+test check-layout-3.10 {a device outside the ring fails naming it, to the right or to the left} -body {
+    set dir [tf::run_dir check-layout-3.10]
+    set results {}
+    foreach {file x} {right 5.5 left -2.6} {
+        set lone [list [list box diff [expr {$x - 0.4}] 0.5 [expr {$x + 0.4}] 1.0] \
+            [list box poly [expr {$x - 0.075}] 0.35 [expr {$x + 0.075}] 1.15]]
+        lappend results [verdict [shapes_gds $dir $file [concat [clean_row] [clean_ring] $lone]]]
+    }
+    return $results
+} -result {{1 {{guard ring: gates from x 5.425, y 0.500 um to x 5.575, y 1.000 um lie outside the substrate tap from x -2.000, y -0.500 um to x 5.000, y 2.000 um}} fail} {1 {{guard ring: gates from x -2.675, y 0.500 um to x -2.525, y 1.000 um lie outside the substrate tap from x -2.000, y -0.500 um to x 5.000, y 2.000 um}} fail}}
+
+# the ring with its li replaced
+proc li_ring {li} {
+    concat [lsearch -all -inline -not -index 1 [clean_ring] li] $li
+}
+
+test check-layout-3.11 {a ring without li over its tap fails on every side} -body {
+    ring_verdicts check-layout-3.11 [list no_li [li_ring {}]]
+} -result [list [list 1 [lmap side {bottom top left right} {string cat "guard ring: no li over the tap on the $side side"}] fail]]
+
+test check-layout-3.12 {li over the tap cut by one grid step fails naming the place} -body {
+    set li [shapes::sides li -2.0 -0.5 5.0 2.0 0.34 top]
+    lappend li {box li -2.0 1.66 1.5 2.0} {box li 1.505 1.66 5.0 2.0}
+    ring_verdicts check-layout-3.12 [list li_cut [li_ring $li]]
+} -result {{1 {{guard ring: li over the tap open on the top side at x 1.500 to 1.505, y 1.830 um (gap of 0.005 um)}} fail}}
+
+test check-layout-3.13 {li over the tap broken by a jog that no side's projection shows fails} -body {
+    set li [shapes::sides li -2.0 -0.5 5.0 2.0 0.34 left]
+    lappend li {box li -2.0 -0.16 -1.88 0.8} {box li -1.83 0.7 -1.66 1.66}
+    ring_verdicts check-layout-3.13 [list li_jog [li_ring $li]]
+} -result {{1 {{guard ring: li over the tap does not enclose the devices}} fail}}
 
 test check-layout-4.1 {make check-layout with no block listed fails saying so} -body {
     lassign [tf::run make --no-print-directory check-layout CHECKED_BLOCKS=] code out
