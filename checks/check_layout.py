@@ -252,6 +252,24 @@ def locate_gaps(block, shapes, outer, inner, what, say):
     return found
 
 
+# contacts and metal on one closed ring
+def check_contacts(block, ring, inner, say):
+    gates = block.gates
+    outer = ring.bbox()
+    body = pya.Region(ring)
+    for what in ("li", "met1"):
+        over = block.flat[what] & body
+        over.min_coherence = True
+        if not any(polygon.holes() > 0 and encloses(polygon, gates) for polygon in over.each_merged()):
+            if not locate_gaps(block, over, outer, inner, what + " over the tap", say):
+                say("guard ring: %s over the tap does not enclose the devices" % what)
+    for what in ("licon", "mcon"):
+        cuts = block.flat[what].interacting(body)
+        for side, band, axis in sides(outer, inner, corners=False):
+            if cuts.interacting(pya.Region(band)).is_empty():
+                say("guard ring: no %s on the tap on the %s side" % (what, side))
+
+
 def check_ring(block, say):
     gates = block.gates
     tap = (block.flat["tap"] & block.flat["psdm"]) - block.nwell
@@ -260,7 +278,9 @@ def check_ring(block, say):
         say("guard ring: no substrate tap (tap with psdm outside n-well) in the block")
         return
 
-    # a closed ring has the gates in its holes
+    # a closed ring has the gates in its holes. shapes that meet only at a
+    # corner point are kept apart, because such a ring is open.
+    tap.min_coherence = True
     polygons = list(tap.each_merged())
     closed = [polygon for polygon in polygons if polygon.holes() > 0 and encloses(polygon, gates)]
     if not closed:
@@ -277,20 +297,19 @@ def check_ring(block, say):
                 % (block.point(outer.left, outer.bottom), block.point(outer.right, outer.top)))
         return
 
-    # contacts and metal on the innermost closed ring
-    ring = min(closed, key=lambda polygon: polygon.area())
-    outer = ring.bbox()
-    body = pya.Region(ring)
-    for what in ("li", "met1"):
-        over = block.flat[what] & body
-        if not any(polygon.holes() > 0 and encloses(polygon, gates) for polygon in over.each_merged()):
-            if not locate_gaps(block, over, outer, inner, what + " over the tap", say):
-                say("guard ring: %s over the tap does not enclose the devices" % what)
-    for what in ("licon", "mcon"):
-        cuts = block.flat[what].interacting(body)
-        for side, band, axis in sides(outer, inner, corners=False):
-            if cuts.interacting(pya.Region(band)).is_empty():
-                say("guard ring: no %s on the tap on the %s side" % (what, side))
+    # the devices need one complete ring, and the innermost is reported
+    # when none is complete
+    closed.sort(key=lambda polygon: pya.Polygon(list(polygon.each_point_hull())).area())
+    innermost = []
+    for ring in closed:
+        found = []
+        check_contacts(block, ring, inner, found.append)
+        if not found:
+            return
+        if not innermost:
+            innermost = found
+    for text in innermost:
+        say(text)
 
 
 def main():
