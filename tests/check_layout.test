@@ -254,6 +254,92 @@ test check-layout-2.6 {a ring side without met1 fails naming the side} -body {
         [string match "*: guard ring: no mcon on the tap on the left side" [lindex $lines 1]]
 } -result {1 2 1 1}
 
+# ring picks
+
+test check-layout-2.7 {of two closed rings round the devices, one complete is enough, inside or outside the other} -body {
+    ring_verdicts check-layout-2.7 [list \
+        complete_inside [concat [clean_ring] [shapes::ring -3.0 -1.5 6.0 3.0 0.34 {tap psdm}]] \
+        complete_outside [concat [shapes::ring -2.0 -0.5 5.0 2.0 0.34 {tap psdm}] [shapes::ring -3.0 -1.5 6.0 3.0]]]
+} -result {{0 {} pass} {0 {} pass}}
+
+test check-layout-2.8 {a complete ring round only some devices does not stand for the ring round all} -body {
+    set top [concat [clean_row] [shapes::row dummy_end {-1 4} 2.0] [shapes::row inv_stage {0 1 2 3} 2.0]]
+    set dir [tf::run_dir check-layout-2.8]
+    set verdicts {}
+    foreach {file inner outer} {
+        no_metal_round_all {tap psdm licon li mcon met1} {tap psdm licon li mcon}
+        no_metal_round_some {tap psdm licon li mcon} {tap psdm licon li mcon met1}
+    } {
+        set rings [concat [shapes::ring -2.0 -0.5 5.0 1.6 0.34 $inner] [shapes::ring -3.0 -1.5 6.0 4.5 0.34 $outer]]
+        lappend verdicts [verdict [shapes_gds $dir $file [concat $top $rings]]]
+    }
+    set expected [lmap side {bottom top left right} {string cat "guard ring: no met1 over the tap on the $side side"}]
+    list [expr {[lindex $verdicts 0] eq [list 1 $expected fail]}] [lindex $verdicts 1]
+} -result {1 {0 {} pass}}
+
+test check-layout-2.9 {of two incomplete closed rings the innermost is reported, whichever has the wider tap} -body {
+    set verdicts [ring_verdicts check-layout-2.9 [list \
+        wide_inside [concat [shapes::ring -2.5 -1.0 5.5 2.5 1.0 {tap psdm licon li mcon}] \
+            [shapes::ring -3.0 -1.5 6.0 3.0 0.2 {tap psdm licon mcon met1}]] \
+        thin_inside [concat [shapes::ring -2.0 -0.5 5.0 2.0 0.2 {tap psdm licon li mcon}] \
+            [shapes::ring -3.5 -2.0 6.5 3.5 1.0 {tap psdm licon mcon met1}]]]]
+    set expected [lmap side {bottom top left right} {string cat "guard ring: no met1 over the tap on the $side side"}]
+    lmap verdict $verdicts {expr {$verdict eq [list 1 $expected fail]}}
+} -result {1 1}
+
+# the left side of every ring layer cut across at y 0.75 um by one grid step
+proc open_left {} {
+    set items {}
+    foreach item [clean_ring] {
+        lassign $item - layer x1 y1 x2 y2
+        if {$layer in {tap psdm li met1} && $x1 == -2.0 && $x2 < -1.5} {
+            lappend items [list box $layer $x1 $y1 $x2 0.75] [list box $layer $x1 0.755 $x2 $y2]
+        } else {
+            lappend items $item
+        }
+    }
+    return $items
+}
+
+test check-layout-2.10 {an open ring is reported, not a tap strip inside it or beside it} -body {
+    ring_verdicts check-layout-2.10 [list \
+        strip_inside [concat [open_left] {{box tap -1.5 -0.1 4.5 0.1} {box psdm -1.5 -0.1 4.5 0.1}}] \
+        strip_beside [concat [open_left] {{box tap -2.6 -0.5 -2.3 1.9} {box psdm -2.6 -0.5 -2.3 1.9}}]]
+} -result [lrepeat 2 {1 {{guard ring: tap open on the left side at x -1.830, y 0.750 to 0.755 um (gap of 0.005 um)}} fail}]
+
+test check-layout-2.11 {an open ring with a pinhole in its tap is not taken for a closed ring} -body {
+    set items {}
+    foreach item [open_left] {
+        lassign $item - layer x1 y1 x2 y2
+        if {$layer eq "tap" && $y1 == -0.5 && $x2 == 5.0} {
+            lappend items [list box tap $x1 $y1 1.0 $y2] [list box tap 1.1 $y1 $x2 $y2] \
+                [list box tap 1.0 $y1 1.1 -0.4] [list box tap 1.0 -0.3 1.1 $y2]
+        } else {
+            lappend items $item
+        }
+    }
+    ring_verdicts check-layout-2.11 [list pinhole $items]
+} -result {{1 {{guard ring: tap open on the left side at x -1.830, y 0.750 to 0.755 um (gap of 0.005 um)}} fail}}
+
+# the top side of the given layers starts one ring width in, so that it meets
+# the left side at a single point
+proc corner_point {layers} {
+    set items {}
+    foreach item [clean_ring] {
+        lassign $item - layer x1 y1 x2 y2
+        if {$layer in $layers && $x1 == -2.0 && $y2 == 2.0} {
+            lappend items [list box $layer -1.66 $y1 $x2 $y2]
+        } else {
+            lappend items $item
+        }
+    }
+    return $items
+}
+
+test check-layout-2.12 {a ring whose sides meet only at a corner point is open} -body {
+    ring_verdicts check-layout-2.12 [list tap [corner_point {tap psdm}] li [corner_point li]]
+} -result {{1 {{guard ring: the substrate tap from x -2.000, y -0.500 um to x 5.000, y 2.000 um does not enclose the devices, and no gap was located}} fail} {1 {{guard ring: li over the tap does not enclose the devices}} fail}}
+
 test check-layout-3.1 {a missing GDS is an error naming it} -body {
     set gds [file join [tf::run_dir check-layout-3.1] check_array.gds]
     lassign [check_layout $gds] code out
