@@ -117,4 +117,25 @@ test guard_ring-3.6 {an x that is not a number is refused} -body {
     ring_refusal [file join $tf::root build mag] {{cells inv_stage x left}}
 } -match glob -result {*row 1: x is 'left', not a number*}
 
+test guard_ring-3.7 {a space one step (0.001 um) below 0 is refused} -body {
+    ring_refusal [file join $tf::root build mag] {{cells inv_stage} {cells inv_stage space -0.001}}
+} -match glob -result {*row 2: space is -0.001, less than 0*}
+
+test guard_ring-3.8 {a cell 0.0006 um taller or shorter than the dummies of its row is refused} -body {
+    set dir [file join $tf::root tests cases]
+    lmap {cell high} {row_height_up_past 4.321 row_height_down_past 4.319} {
+        string match "*row 1: $cell is $high um high and row_height_base 4.32 um; the cells of a row must be of one height*" \
+            [ring_refusal $dir [list [list cells $cell dummy row_height_base]]]
+    }
+} -result {1 1}
+
+test guard_ring-3.9 {cells 0.0004 um taller and shorter than their dummies are placed, as is a row with a space of 0} -body {
+    set out [ring_case ring_heights]
+    if {![regexp -line {^ring_heights: array: (.*)$} $out -> array]} {
+        error "ring_heights printed no array:\n$out"
+    }
+    list [lmap instance [dict get [lindex [dict get $array rows] 0] instances] {dict get $instance cell}] \
+        [lmap row [dict get $array rows] {dict get $row box}]
+} -result {{row_height_base row_height_up_inside row_height_down_inside row_height_base} {{0.0 0.0 5.76 4.32} {0.0 4.32 4.32 8.64}}}
+
 cleanupTests
