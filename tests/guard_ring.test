@@ -117,9 +117,12 @@ test guard_ring-3.6 {an x that is not a number is refused} -body {
     ring_refusal [file join $tf::root build mag] {{cells inv_stage x left}}
 } -match glob -result {*row 1: x is 'left', not a number*}
 
-test guard_ring-3.7 {a space one step (0.001 um) below 0 is refused} -body {
-    ring_refusal [file join $tf::root build mag] {{cells inv_stage} {cells inv_stage space -0.001}}
-} -match glob -result {*row 2: space is -0.001, less than 0*}
+test guard_ring-3.7 {a space one step below 0 is refused, in steps of 0.001 um and of the 0.005 um grid} -body {
+    lmap space {-0.001 -0.005} {
+        string match "*row 2: space is $space, less than 0*" \
+            [ring_refusal [file join $tf::root build mag] [list {cells inv_stage} [list cells inv_stage space $space]]]
+    }
+} -result {1 1}
 
 test guard_ring-3.8 {a cell 0.0006 um taller or shorter than the dummies of its row is refused} -body {
     set dir [file join $tf::root tests cases]
