@@ -139,6 +139,15 @@ proc tf::row_array {rows} {
         if {[dict get $options space] < 0} {
             error "tf::row_array: row $index: space is [dict get $options space], less than 0"
         }
+
+        # cells are placed on the grid, so an x or space off it would be
+        # rounded there, and a space rounded to 0 would skip the rail check
+        foreach key {x space} {
+            set value [dict get $options $key]
+            if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
+                error "tf::row_array: row $index: $key is $value, not on the 0.005 um grid"
+            }
+        }
         set dummy [dict get $options dummy]
         set names [list $dummy {*}[dict get $options cells] $dummy]
         foreach cell $names {
