@@ -141,4 +141,10 @@ test guard_ring-3.9 {cells 0.0004 um taller and shorter than their dummies are p
         [lmap row [dict get $array rows] {dict get $row box}]
 } -result {{row_height_base row_height_up_inside row_height_down_inside row_height_base} {{0.0 0.0 5.76 4.32} {0.0 4.32 4.32 8.64}}}
 
+test guard_ring-3.10 {a space or x off the 0.005 um placement grid is refused} -setup ring_cells -body {
+    set dir [file join $tf::root build mag]
+    list [ring_refusal $dir {{cells inv_stage} {cells inv_stage space 0.001}}] \
+        [ring_refusal $dir {{cells inv_stage x 0.362}}]
+} -match glob -result {{*row 2: space is 0.001, not on the 0.005 um grid*} {*row 1: x is 0.362, not on the 0.005 um grid*}}
+
 cleanupTests
