@@ -82,6 +82,10 @@ def net_caps(path):
         if parameters:
             raise NetlistError(f"{where}: capacitor {name}: parameter '{parameters[0]}' is not read, "
                                f"only two nodes and a value")
+        # an expression with spaces would otherwise be counted as nodes
+        if len(words) > 3 and words[3][0] in "{'":
+            raise NetlistError(f"{where}: capacitor {name}: value '{' '.join(words[3:])}' is an expression, "
+                               f"not a number with a SPICE suffix")
         nodes = len(words) - 2
         if nodes != 2:
             raise NetlistError(f"{where}: capacitor {name} has {max(nodes, 0)} node{'' if nodes == 1 else 's'}, not 2")

@@ -93,4 +93,47 @@ test net_caps-2.7 {a folder is not read as a netlist} -body {
     net_caps tests/cases
 } -result {1 {net_caps: error: tests/cases: Is a directory}}
 
+test net_caps-2.8 {a negative value fails, naming the line and the capacitor} -body {
+    net_caps tests/cases/net_caps_negative.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_negative.spice line 9: capacitor C5: value '-1f' is negative}}
+
+test net_caps-2.9 {a parameter as a value fails, naming the line} -body {
+    net_caps tests/cases/net_caps_parameter.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_parameter.spice line 24: capacitor C20: value '{cwire}' is an expression, not a number with a SPICE suffix}}
+
+test net_caps-2.10 {an expression with spaces is named as the value, not counted as nodes} -body {
+    net_caps tests/cases/net_caps_expression.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_expression.spice line 24: capacitor C20: value '{ 2 * cwire }' is an expression, not a number with a SPICE suffix}}
+
+test net_caps-2.11 {a quoted expression as a value fails, naming the line} -body {
+    net_caps tests/cases/net_caps_quoted.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_quoted.spice line 24: capacitor C20: value ''2*cwire'' is an expression, not a number with a SPICE suffix}}
+
+test net_caps-2.12 {a second .subckt cfpuf_core fails, naming both lines} -body {
+    net_caps tests/cases/net_caps_second_core.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_second_core.spice line 39: a second .subckt cfpuf_core, the first is on line 2}}
+
+test net_caps-2.13 {a .subckt inside cfpuf_core fails, naming its line} -body {
+    net_caps tests/cases/net_caps_nested.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_nested.spice line 21: a .subckt inside .subckt cfpuf_core}}
+
+test net_caps-2.14 {a missing .ends at the end of the file fails, naming the .subckt line} -body {
+    net_caps tests/cases/net_caps_no_ends.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_no_ends.spice line 2: .subckt cfpuf_core has no .ends}}
+
+test net_caps-2.15 {a missing .ends before the next cell fails at that cell's .subckt line} -body {
+    net_caps tests/cases/net_caps_no_ends_next.spice
+} -result {1 {net_caps: error: tests/cases/net_caps_no_ends_next.spice line 37: a .subckt inside .subckt cfpuf_core}}
+
+# the same sums as net_caps_top.spice
+test net_caps-3.1 {a cell after cfpuf_core is left out, because its nets t1, t3 and bi5 are its own} -body {
+    set top [net_caps tests/cases/net_caps_top.spice]
+    list [lindex $top 0] [expr {[net_caps tests/cases/net_caps_second_subckt.spice] eq $top}]
+} -result {0 1}
+
+test net_caps-3.2 {cfpuf_core defined inside another cell is read alone, because its .ends closes it} -body {
+    set top [net_caps tests/cases/net_caps_top.spice]
+    list [lindex $top 0] [expr {[net_caps tests/cases/net_caps_nested_core.spice] eq $top}]
+} -result {0 1}
+
 cleanupTests
