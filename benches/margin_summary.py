@@ -52,6 +52,8 @@ def parse_record(line, where):
             if not re.fullmatch(r"-?\d+", text):
                 raise RecordError(f"{where}: {name} '{text}' is not a whole number")
             record[name] = int(text)
+    if not 0 <= record["challenge"] <= 127:
+        raise RecordError(f"{where}: challenge {record['challenge']} is not from 0 to 127")
     for name in ("response", "converged", "br_final"):
         if record[name] not in (0, 1):
             raise RecordError(f"{where}: {name} is {record[name]}, not 0 or 1")

@@ -104,6 +104,75 @@ test margin-2.7 {the post script fails on a missing record} -body {
     }
 } -match glob -result {1 {cfpuf_margin_post: error: *run.log: no record of challenge 27}}
 
+test margin-2.8 {challenge 128 in the challenge list fails, naming the list} -body {
+    set out [margin_out margin-2.8 {record_127 tt_sample_1}]
+    tf::run $python benches/margin_summary.py --challenges tests/cases/margin_challenges_with_128.txt $out
+} -result {1 {margin_summary: error: tests/cases/margin_challenges_with_128.txt: '128' is not a challenge from 0 to 127}}
+
+test margin-2.9 {challenge 127 in the list and in a record is read} -body {
+    set out [margin_out margin-2.9 {record_127 tt_sample_1}]
+    lassign [tf::run $python benches/margin_summary.py --challenges tests/cases/margin_challenges_with_127.txt $out] code text
+    list $code [table_rows $text]
+} -result {0 {{| tt | 27 | 1 | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 0 of 0 |}}}
+
+foreach {id case challenge} {2.10 record_128 128 2.11 record_negative_challenge -1} {
+    test margin-$id "challenge $challenge in a record fails, naming the line" -body {
+        summary [margin_out margin-$id [list $case tt_sample_1]]
+    } -match glob -result "1 {margin_summary: error: *run.log line 9: challenge $challenge is not from 0 to 127}"
+}
+
+test margin-2.12 {a zero RO period fails, naming the line} -body {
+    summary [margin_out margin-2.12 {zero_period tt_sample_1}]
+} -match glob -result {1 {margin_summary: error: *run.log line 8: t_ro_period_ps '0' is not a positive number}}
+
+set id 13
+foreach flag {response converged br_final} {
+    foreach {value case message} {
+        2 2 "$flag is 2, not 0 or 1"
+        -1 minus1 "$flag is -1, not 0 or 1"
+        x text "$flag 'x' is not a whole number"
+    } {
+        test margin-2.$id "$flag $value fails, naming the line" -body {
+            summary [margin_out margin-2.$id [list ${flag}_$case tt_sample_1]]
+        } -match glob -result "1 {margin_summary: error: *run.log line 8: [subst $message]}"
+        incr id
+    }
+}
+
+test margin-2.22 {a negative release fails, naming the line} -body {
+    summary [margin_out margin-2.22 {negative_release tt_sample_1}]
+} -match glob -result {1 {margin_summary: error: *run.log line 8: t_release_ps is negative}}
+
+test margin-2.23 {a BR rise before the release fails} -body {
+    summary [margin_out margin-2.23 {rise_before_release tt_sample_1}]
+} -match glob -result {1 {margin_summary: error: *run.log line 8: t_br_last_rise_ps 5000 is neither -1 nor after the release at 5500}}
+
+test margin-2.24 {a BR rise at the release fails} -body {
+    summary [margin_out margin-2.24 {rise_at_release tt_sample_1}]
+} -match glob -result {1 {margin_summary: error: *run.log line 8: t_br_last_rise_ps 5500 is neither -1 nor after the release at 5500}}
+
+test margin-2.25 {a first RO rise at the release fails} -body {
+    summary [margin_out margin-2.25 {ro_at_release tt_sample_1}]
+} -match glob -result {1 {margin_summary: error: *run.log line 8: t_ro_first_rise_ps 5500 is not after the release at 5500}}
+
+test margin-2.26 {BR and RO rises 1 ps after the release are read} -body {
+    lassign [summary [margin_out margin-2.26 {rises_just_after_release tt_sample_1}]] code text
+    list $code [table_rows $text]
+} -result {0 {{| tt | 27 | 1 | 4 | 75.0 % | 10.00 | 28.00 | 30.00 | 4.050 | 4.185 | 0.500 | 1 | 0 of 0 |}}}
+
+foreach {id case temp} {2.27 temp_high_off 27.011000 2.28 temp_low_off 26.989000} {
+    test margin-$id "an analysis at $temp C against the corner's 27 C fails" -body {
+        summary [margin_out margin-$id [list $case tt_sample_1]]
+    } -match glob -result "1 {margin_summary: error: *run.log: the analysis ran at $temp C, not the corner's 27 C}"
+}
+
+foreach {id case temp} {2.29 temp_high_near 27.009 2.30 temp_low_near 26.991} {
+    test margin-$id "an analysis at $temp C is read as the corner's 27 C" -body {
+        lassign [summary [margin_out margin-$id [list $case tt_sample_1]]] code text
+        list $code [table_rows $text]
+    } -result {0 {{| tt | 27 | 1 | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 0 of 0 |}}}
+}
+
 test margin-3.1 {the committed challenge list is the 16 of the plan} -body {
     set f [open tests/cases/challenges16.txt]
     set list [split [string trim [read $f]] \n]
