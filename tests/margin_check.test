@@ -1,0 +1,242 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set python build/venv/bin/python
+set plain_deck tests/cases/margin_plain.sp
+
+# a project that signoff can run from: the files that PATCH changes, patched,
+# and unchanged copies of the rest that the margin bench reads
+proc project_copy {name patch} {
+    if {![file executable $::python]} {
+        error "$::python is missing: make test sets up the venv"
+    }
+    set dir [tf::patched_copy $name $patch]
+    set paths [concat [glob signoff/*.toml cells/*.spice benches/*.sp benches/*.py] tests/cases/challenges16.txt]
+    foreach path $paths {
+        set copy [file join $dir $path]
+        if {![file exists $copy]} {
+            file mkdir [file dirname $copy]
+            file copy $path $copy
+        }
+    }
+    file mkdir [file join $dir build]
+    file link -symbolic [file join $dir build venv] [file normalize build/venv]
+    return $dir
+}
+
+# the margin bench on the schematics at tt, 27 C without mismatch, run by
+# signoff in the copy DIR; returns the run's folder
+proc margin_run {dir} {
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::signoff sim signoff/characterise.toml cfpuf_margin --schematic --corner tt \
+                     --at temp=27 --samples 0 -j 1 --out out] code log
+    } finally {
+        cd $here
+    }
+    set run [file join $dir out spec cfpuf_margin tt_temp_27.0]
+    if {$code ni {0 1} || ![file exists [file join $run run.log]]} {
+        error "signoff sim of cfpuf_margin in $dir exited $code and left no $run/run.log:\n$log"
+    }
+    return $run
+}
+
+# the crp records of a run's log, each a list of its fields after "crp"
+proc records {run} {
+    set f [open [file join $run run.log]]
+    set text [read $f]
+    close $f
+    set found {}
+    foreach line [regexp -all -inline -line {^crp,.*$} $text] {
+        lappend found [lrange [split $line ,] 1 end]
+    }
+    return $found
+}
+
+# the plain deck, run by ngspice alone in a folder of its own; returns a dict
+# of its measures, the challenge it applied, the count of RO rises and the
+# final levels of br_tap and resp
+proc plain_run {name} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "plain_run: ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "plain_run: PDK_ROOT is not set, and $::plain_deck reads the kit's models from it"
+    }
+    set dir [file normalize [tf::run_dir $name]]
+    file mkdir $dir
+    set f [open $::plain_deck]
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$ROOT} $tf::root {$RUN} $dir] [read $f]]
+    close $f
+    set f [open [file join $dir margin_plain.sp] w]
+    puts -nonewline $f $text
+    close $f
+    # the kit's start-up file, as its own header asks
+    file copy [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $dir .spiceinit]
+
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::run {*}$exe -b margin_plain.sp] code log
+    } finally {
+        cd $here
+    }
+    if {$code != 0} {
+        error "plain_run: ngspice exited $code on $::plain_deck:\n$log"
+    }
+
+    set result [dict create]
+    foreach name {br_last_cross br_last_rise ro_first_rise ro_last_rise} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\$" $log - value] || ![string is double -strict $value]} {
+            error "plain_run: no number for $name in the log of $::plain_deck:\n$log"
+        }
+        dict set result $name $value
+    }
+
+    # columns: time, br_tap, ro_tap, resp, c1 to c7
+    set path [file join $dir taps.txt]
+    if {![file exists $path]} {
+        error "plain_run: ngspice wrote no $path"
+    }
+    set f [open $path]
+    set rows [split [string trim [read $f]] \n]
+    close $f
+    set rises 0
+    set high 0
+    set number 0
+    foreach row $rows {
+        incr number
+        if {[llength $row] != 11 || ![string is list $row]} {
+            error "plain_run: $path line $number has [llength $row] columns, not 11"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "plain_run: $path line $number: '$value' is not a number"
+            }
+        }
+        set now [expr {[lindex $row 2] > 0.6}]
+        if {$now && !$high} {
+            incr rises
+        }
+        set high $now
+    }
+    if {$number < 2} {
+        error "plain_run: $path holds $number lines"
+    }
+    set challenge 0
+    foreach bit [lrange [lindex $rows 0] 4 10] weight {1 2 4 8 16 32 64} {
+        incr challenge [expr {$bit > 0.6 ? $weight : 0}]
+    }
+    set last [lindex $rows end]
+    dict set result challenge $challenge
+    dict set result ro_rises $rises
+    dict set result br_final [expr {[lindex $last 1] > 0.6}]
+    dict set result response [expr {[lindex $last 3] > 0.6}]
+    return $result
+}
+
+# both evaluations of challenge 9, run once for the tests below
+proc both_runs {} {
+    global bench_record plain
+    if {![info exists plain]} {
+        set found [records [margin_run [project_copy margin_check-bench tests/faults/margin_one_challenge.patch]]]
+        if {[llength $found] != 1} {
+            error "the one-challenge bench printed [llength $found] records, not 1: $found"
+        }
+        set bench_record [lindex $found 0]
+        set plain [plain_run margin_check-plain]
+    }
+}
+
+# the release is 5.5 ns, the window 100 ns and the step 20 ps in both decks
+test margin_check-1.1 {the bench and the plain deck evaluate the same challenge} -body {
+    both_runs
+    list [lindex $bench_record 1] [dict get $plain challenge]
+} -result {9 9}
+
+test margin_check-1.2 {the RO period agrees within 2 ps} -body {
+    both_runs
+    set period [expr {1e12 * ([dict get $plain ro_last_rise] - [dict get $plain ro_first_rise]) \
+                          / ([dict get $plain ro_rises] - 1)}]
+    set difference [expr {abs([lindex $bench_record 8] - $period)}]
+    expr {$difference <= 2 ? "agree" : "bench [lindex $bench_record 8] ps, plain $period ps"}
+} -result agree
+
+test margin_check-1.3 {the converged flag is the plain deck's last BR crossing against release plus 100 ns} -body {
+    both_runs
+    set converged [expr {[dict get $plain br_last_cross] <= 5.5e-9 + 100e-9}]
+    expr {[lindex $bench_record 3] == $converged ? "agree" : "bench [lindex $bench_record 3], plain $converged"}
+} -result agree
+
+test margin_check-1.4 {the last BR rise agrees within the 20 ps step} -body {
+    both_runs
+    set rise [expr {1e12 * [dict get $plain br_last_rise]}]
+    set difference [expr {abs([lindex $bench_record 6] - $rise)}]
+    expr {$difference <= 20 ? "agree" : "bench [lindex $bench_record 6] ps, plain $rise ps"}
+} -result agree
+
+test margin_check-1.5 {the first RO rise, the release and the final levels agree} -body {
+    both_runs
+    set first [expr {round(1e12 * [dict get $plain ro_first_rise])}]
+    list [expr {abs([lindex $bench_record 7] - $first) <= 20}] [lindex $bench_record 5] \
+        [expr {[lindex $bench_record 2] == [dict get $plain response]}] \
+        [expr {[lindex $bench_record 4] == [dict get $plain br_final]}]
+} -result {1 5500 1 1}
+
+# the stand-in copy of the margin bench, run by ngspice alone with vdd set as
+# signoff sets it; returns the folder that holds its run.log
+proc standin_run {name} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "standin_run: ngspice is not on PATH"
+    }
+    set dir [file normalize [tf::patched_copy $name tests/faults/margin_standin.patch]]
+    set f [open [file join $dir benches cfpuf_margin.sp]]
+    set lines [split [read $f] \n]
+    close $f
+    set f [open [file join $dir run.sp] w]
+    puts $f [join [linsert $lines 1 ".param vdd = 1.2"] \n]
+    close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    close $f
+
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::run {*}$exe -b run.sp] code log
+    } finally {
+        cd $here
+    }
+    set f [open [file join $dir run.log] w]
+    puts $f $log
+    close $f
+    if {$code != 0} {
+        error "standin_run: ngspice exited $code on the stand-in deck:\n$log"
+    }
+    return $dir
+}
+
+# last BR edge 99.9 ns after release: 0 a rise, 2 a fall after a rise at 97.9 ns;
+# 100.1 ns: 1 a rise, 3 a fall after a rise at 98.1 ns
+test margin_check-2.1 {a last BR edge at 99.9 ns after release is converged, at 100.1 ns it is not} -body {
+    records [standin_run margin_check-2.1]
+} -result {{xdut 0 1 1 1 5500 105400 7025 4000} {xdut 1 1 0 1 5500 105600 7025 4000} {xdut 2 0 1 0 5500 103400 7025 5000} {xdut 3 1 0 0 5500 103600 7025 5000}}
+
+test margin_check-2.2 {the post script reads the stand-in's records as written} -body {
+    set dir [standin_run margin_check-2.2]
+    set env(SIGNOFF_DIR) $dir
+    try {
+        tf::run $python benches/cfpuf_margin_post.py --challenges [file join $dir tests cases challenges16.txt]
+    } finally {
+        unset env(SIGNOFF_DIR)
+    }
+} -result {0 {conv_frac = 0.5
+p1 = 0.75
+t_br_mean_ns = 99
+t_ro_median_ns = 4.5}}
+
+cleanupTests
