@@ -174,8 +174,9 @@ def main(argv):
         groups = {}
         for out in args.out:
             for log in run_logs(out):
-                # signoff names a sample's folder CORNER_sample_SEED, a run without mismatch CORNER
-                kind = "mismatch" if re.fullmatch(r"\w+_sample_\d+", log.parent.name) else "nominal"
+                # signoff names a sample's folder CORNER_sample_SEED and a run without mismatch CORNER,
+                # with the point between them under --at (tt_temp_27.0_sample_1)
+                kind = "mismatch" if re.fullmatch(r"\S+_sample_\d+", log.parent.name) else "nominal"
                 groups.setdefault((*run_point(log), kind), []).append(read_records(log, challenges))
     except RecordError as error:
         print(f"margin_summary: error: {error}", file=sys.stderr)

@@ -46,6 +46,12 @@ test margin-1.2 {two corners and a run without mismatch in one folder are kept a
     list $code [table_rows $text]
 } -result {0 {{| ss | 125 | 1 | 4 | 75.0 % | 50.00 | 132.25 | 145.00 | 6.050 | 6.185 | 0.250 | 0 | 3 of 4 |} {| tt | 27 | 2 | 8 | 87.5 % | 30.00 | 99.00 | 120.00 | 4.050 | 4.430 | 0.625 | 1 | 6 of 7 |} {| tt | 27 | 1 nominal | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 2 of 3 |}}}
 
+test margin-1.5 {samples and a run without mismatch stay apart in the folders that signoff names under --at} -body {
+    set out [margin_out margin-1.5 {tt_sample1 tt_temp_27.0_sample_1} {tt_sample2 tt_temp_27.0_sample_2} {tt_sample1 tt_temp_27.0}]
+    lassign [summary $out] code text
+    list $code [table_rows $text]
+} -result {0 {{| tt | 27 | 2 | 8 | 87.5 % | 30.00 | 99.00 | 120.00 | 4.050 | 4.430 | 0.625 | 1 | 6 of 7 |} {| tt | 27 | 1 nominal | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 2 of 3 |}}}
+
 test margin-1.3 {each response other than the RO tap's level is listed, with the last BR pulse where measured} -body {
     set tt [margin_out margin-1.3-tt {tt_sample1 tt_sample_1} {tt_sample2 tt_sample_2}]
     set ss [margin_out margin-1.3-ss {ss_sample1 ss_sample_1}]
