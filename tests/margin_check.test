@@ -37,8 +37,11 @@ proc margin_run {dir} {
         cd $here
     }
     set run [file join $dir out spec cfpuf_margin tt_temp_27.0]
-    if {$code ni {0 1} || ![file exists [file join $run run.log]]} {
-        error "signoff sim of cfpuf_margin in $dir exited $code and left no $run/run.log:\n$log"
+    if {$code ni {0 1}} {
+        error "signoff sim of cfpuf_margin in $dir exited $code:\n$log"
+    }
+    if {![file exists [file join $run run.log]]} {
+        error "signoff sim of cfpuf_margin in $dir left no $run/run.log:\n$log"
     }
     return $run
 }
@@ -109,8 +112,8 @@ proc plain_run {name} {
     set number 0
     foreach row $rows {
         incr number
-        if {[llength $row] != 11 || ![string is list $row]} {
-            error "plain_run: $path line $number has [llength $row] columns, not 11"
+        if {![string is list $row] || [llength $row] != 11} {
+            error "plain_run: $path line $number is not 11 columns: '$row'"
         }
         foreach value $row {
             if {![string is double -strict $value]} {
@@ -138,52 +141,62 @@ proc plain_run {name} {
     return $result
 }
 
-# both evaluations of challenge 9, run once for the tests below
+# both evaluations of challenge 9, run once for the tests below; a failed run
+# fails every test without being run again
 proc both_runs {} {
-    global bench_record plain
-    if {![info exists plain]} {
+    global check_bench check_plain check_error
+    if {[info exists check_error]} {
+        error $check_error
+    }
+    if {[info exists check_plain]} {
+        return
+    }
+    try {
         set found [records [margin_run [project_copy margin_check-bench tests/faults/margin_one_challenge.patch]]]
         if {[llength $found] != 1} {
             error "the one-challenge bench printed [llength $found] records, not 1: $found"
         }
-        set bench_record [lindex $found 0]
-        set plain [plain_run margin_check-plain]
+        set check_bench [lindex $found 0]
+        set check_plain [plain_run margin_check-plain]
+    } on error message {
+        set check_error $message
+        error $message
     }
 }
 
 # the release is 5.5 ns, the window 100 ns and the step 20 ps in both decks
 test margin_check-1.1 {the bench and the plain deck evaluate the same challenge} -body {
     both_runs
-    list [lindex $bench_record 1] [dict get $plain challenge]
+    list [lindex $check_bench 1] [dict get $check_plain challenge]
 } -result {9 9}
 
 test margin_check-1.2 {the RO period agrees within 2 ps} -body {
     both_runs
-    set period [expr {1e12 * ([dict get $plain ro_last_rise] - [dict get $plain ro_first_rise]) \
-                          / ([dict get $plain ro_rises] - 1)}]
-    set difference [expr {abs([lindex $bench_record 8] - $period)}]
-    expr {$difference <= 2 ? "agree" : "bench [lindex $bench_record 8] ps, plain $period ps"}
+    set period [expr {1e12 * ([dict get $check_plain ro_last_rise] - [dict get $check_plain ro_first_rise]) \
+                          / ([dict get $check_plain ro_rises] - 1)}]
+    set difference [expr {abs([lindex $check_bench 8] - $period)}]
+    expr {$difference <= 2 ? "agree" : "bench [lindex $check_bench 8] ps, plain $period ps"}
 } -result agree
 
 test margin_check-1.3 {the converged flag is the plain deck's last BR crossing against release plus 100 ns} -body {
     both_runs
-    set converged [expr {[dict get $plain br_last_cross] <= 5.5e-9 + 100e-9}]
-    expr {[lindex $bench_record 3] == $converged ? "agree" : "bench [lindex $bench_record 3], plain $converged"}
+    set converged [expr {[dict get $check_plain br_last_cross] <= 5.5e-9 + 100e-9}]
+    expr {[lindex $check_bench 3] == $converged ? "agree" : "bench [lindex $check_bench 3], plain $converged"}
 } -result agree
 
 test margin_check-1.4 {the last BR rise agrees within the 20 ps step} -body {
     both_runs
-    set rise [expr {1e12 * [dict get $plain br_last_rise]}]
-    set difference [expr {abs([lindex $bench_record 6] - $rise)}]
-    expr {$difference <= 20 ? "agree" : "bench [lindex $bench_record 6] ps, plain $rise ps"}
+    set rise [expr {1e12 * [dict get $check_plain br_last_rise]}]
+    set difference [expr {abs([lindex $check_bench 6] - $rise)}]
+    expr {$difference <= 20 ? "agree" : "bench [lindex $check_bench 6] ps, plain $rise ps"}
 } -result agree
 
 test margin_check-1.5 {the first RO rise, the release and the final levels agree} -body {
     both_runs
-    set first [expr {round(1e12 * [dict get $plain ro_first_rise])}]
-    list [expr {abs([lindex $bench_record 7] - $first) <= 20}] [lindex $bench_record 5] \
-        [expr {[lindex $bench_record 2] == [dict get $plain response]}] \
-        [expr {[lindex $bench_record 4] == [dict get $plain br_final]}]
+    set first [expr {round(1e12 * [dict get $check_plain ro_first_rise])}]
+    list [expr {abs([lindex $check_bench 7] - $first) <= 20}] [lindex $check_bench 5] \
+        [expr {[lindex $check_bench 2] == [dict get $check_plain response]}] \
+        [expr {[lindex $check_bench 4] == [dict get $check_plain br_final]}]
 } -result {1 5500 1 1}
 
 # the stand-in copy of the margin bench, run by ngspice alone with vdd set as
