@@ -52,6 +52,8 @@ def parse_record(line, where):
             if not re.fullmatch(r"-?\d+", text):
                 raise RecordError(f"{where}: {name} '{text}' is not a whole number")
             record[name] = int(text)
+    if not 0 <= record["challenge"] <= 127:
+        raise RecordError(f"{where}: challenge {record['challenge']} is not from 0 to 127")
     for name in ("response", "converged", "br_final"):
         if record[name] not in (0, 1):
             raise RecordError(f"{where}: {name} is {record[name]}, not 0 or 1")
@@ -172,8 +174,9 @@ def main(argv):
         groups = {}
         for out in args.out:
             for log in run_logs(out):
-                # signoff names a sample's folder CORNER_sample_SEED, a run without mismatch CORNER
-                kind = "mismatch" if re.fullmatch(r"\w+_sample_\d+", log.parent.name) else "nominal"
+                # signoff names a sample's folder CORNER_sample_SEED and a run without mismatch CORNER,
+                # with the point between them under --at (tt_temp_27.0_sample_1)
+                kind = "mismatch" if re.fullmatch(r"\S+_sample_\d+", log.parent.name) else "nominal"
                 groups.setdefault((*run_point(log), kind), []).append(read_records(log, challenges))
     except RecordError as error:
         print(f"margin_summary: error: {error}", file=sys.stderr)
