@@ -1,17 +1,41 @@
 # cfpuf_core
 
-The coin-flipping PUF core with N = 4: eight positions of a top element T_p
-and a bottom element B_p, each followed by the switch block S_p. The loop
-through T_1 is the bistable ring (BR, eight elements), the loop through B_1
-the ring oscillator (RO, nine elements, because B_1 is two inverters, B_1a
-and B_1b). Both elements of position 4 are `reset_nand`, both of position 8
+`cfpuf_core` is the coin-flipping PUF core with N = 4 (taffeta-ring:
+architecture, section 2). It has eight positions, each a top element T_p and
+a bottom element B_p followed by the switch block S_p. The loop through T_1
+is the bistable ring (BR, eight elements), and the loop through B_1 is the
+ring oscillator (RO, nine elements, because B_1 is two inverters, B_1a and
+B_1b). Both elements of position 4 are `reset_nand`, both of position 8
 `reset_nor`, and all others `inv_stage`. S_1 to S_7 take c1 to c7, and S_8
 takes their parity from `parity7`, so the crossings are even for every
 challenge and the elements always form the two loops.
 
-The schematic `cells/cfpuf_core.spice` is written by `cells/write_cfpuf_core.tcl`
-(`tclsh cells/write_cfpuf_core.tcl`). Its net names are kept in the layout as
-labels, so benches can probe them on the extracted netlist.
+After reset is released the RO oscillates while the BR's two boundaries move
+until they meet and the BR settles. `capture_dff` samples the RO tap at each
+rising edge of the BR tap, so the response is the RO's level at the BR's last
+rising edge.
+
+The schematic `cells/cfpuf_core.spice` is written by
+`cells/write_cfpuf_core.tcl` (`tclsh cells/write_cfpuf_core.tcl`). Its net
+names are kept in the layout as labels, so that benches can probe them on the
+extracted netlist.
+
+## Ports
+
+| Port | Direction | What it is |
+|---|---|---|
+| `c1` to `c7` | in | challenge bits (c1 on S_1), set while `rst` is asserted |
+| `rst` | in | reset, asserted high, with transitions of 1 ns or faster |
+| `resp` | out | the captured response bit |
+| `br_tap`, `ro_tap` | out | buffered taps, 10 fF at most each |
+| `VDD`, `VSS` | supply | 1.2 V |
+
+The signal ports are met4 pins on the core's lower edge. `VDD` is labelled on
+the switch band's middle rail and `VSS` on its lower rail. The challenge
+ports are named c1 to c7, not c[1:7], because ngspice reads `c[1]` as a
+vector index.
+
+## Nets
 
 | Net | What it is |
 |---|---|
@@ -22,101 +46,165 @@ labels, so benches can probe them on the extracted netlist.
 | `rst_nor`, `rst_nand` | `reset_split`'s outputs, to the `rst` of T_8 and B_8 and the `rst_n` of T_4 and B_4 |
 | `br`, `ro` | the outputs of the two `tap_buffer`s, on T_1 and on B_1b |
 
-## Ports
+## Instances
 
-| Port | Direction | What it is |
+| Instance | Cell | Role |
 |---|---|---|
-| `c1` to `c7` | in | challenge bits (c1 on S_1), set while `rst` is asserted |
-| `rst` | in | reset, asserted high; transitions of 1 ns or faster |
-| `resp` | out | the captured response bit |
-| `br_tap`, `ro_tap` | out | buffered taps, 10 fF at most each |
-| `VDD`, `VSS` | supply | 1.2 V |
-
-The signal ports are met4 pins on the core's lower edge. `VDD` is labelled
-on the switch band's middle rail and `VSS` on its lower rail.
+| `xt1` to `xt8`, `xb1a`, `xb1` to `xb8` | `inv_stage`, `reset_nand` (`xt4`, `xb4`), `reset_nor` (`xt8`, `xb8`) | ring elements |
+| `xs1` to `xs8` | `switch_block` | S_1 to S_8 |
+| `xparity` | `parity7` | select of S_8 |
+| `xsplit` | `reset_split` | `rst` to `rst_nor` and `rst_nand` |
+| `xtap_br`, `xtap_ro` | `tap_buffer` | loads on T_1 and B_1b |
+| `xport_br`, `xport_ro` | `port_buffer` | `br` to `br_tap`, `ro` to `ro_tap` |
+| `xdff` | `capture_dff` | `d` from `ro`, `clk` from `br`, `clr` from `rst`, `q` to `resp` |
 
 ## Operation
 
-While `rst` is high, `reset_nand` holds T_4 and B_4 high and `reset_nor`
-holds T_8 and B_8 low, so the BR starts with two boundaries four stages
-apart and the RO with one. The BR tap (T_1) is then high and the RO tap
-(B_1b) low. After `rst` falls, the RO oscillates and the BR's two boundaries
-move until they meet and the BR settles. `capture_dff` is clocked by the
-BR tap's rising edges through its `tap_buffer` and takes the RO tap's level
-through the other, so `resp` holds the RO's level at the BR's last rising
-edge. `rst` clears `capture_dff` through the cell's own clear buffer, so
+While `rst` is high, the `reset_nand` stages hold T_4 and B_4 high and the
+`reset_nor` stages hold T_8 and B_8 low, so the BR starts with two boundaries
+four stages apart and the RO with one. B_4's input is low in the RO's reset
+state, so B_4 stays high after release and first falls when the RO's first
+edge arrives (design review, S4-17). The BR tap (T_1) is high and the RO tap
+(B_1b) low in reset. After `rst` falls the RO oscillates and the BR's two
+boundaries move until they meet. `capture_dff` is clocked by the BR tap's
+rising edges through its `tap_buffer` and takes the RO tap's level through
+the other. `rst` clears `capture_dff` through the cell's own clear buffer, so
 `reset_split`'s two outputs carry only the four reset stages.
 
 ## Floorplan
 
-The positions stand in columns of 12.96 um (nine `dummy_end` widths), in
-the order 1, 8, 2, 7, 3, 6, 4, 5 from left to right. Every hop from S_p to
+The positions stand in columns of 12.96 um (nine `dummy_end` widths), in the
+order 1, 8, 2, 7, 3, 6, 4, 5 from left to right. Every hop from S_p to
 position p + 1 then spans two columns except 4 to 5 and 8 to 1, which span
 one and are lengthened to the others' length, so every position drives the
-same wire and no wire runs the width of the core. Each column holds T_p in
-the top row, S_p in the switch band and B_p in the bottom row.
+same wire and no wire runs the width of the core (design review, S4-5 and
+S4-7). Each column holds T_p in the top row, S_p in the switch band and B_p
+in the bottom row.
 
 | Band, bottom to top | Height (um) | Contents |
 |---|---|---|
-| channel | 5.6 | one met3 track a strip net, met4 lines and the port pins |
-| strip | 4.32 | `port_buffer` (ro_tap), `capture_dff`, `port_buffer` (br_tap), `parity7`, `reset_split` |
+| channel | 5.85 | seven met3 tracks 0.70 um apart, met4 lines and the port pins |
+| strip | 4.32 | `port_buffer` (`ro_tap`), `capture_dff`, `port_buffer` (`br_tap`), `parity7`, `reset_split` |
 | bottom row | 4.32 | B elements, turned by 180 degrees, sharing the strip's VDD rail |
 | gap | 1.60 | ring tracks |
 | switch band | 8.16 | S_1 to S_8, 0.40 um apart, the gaps filled with rails, taps and n-well |
 | gap | 1.60 | ring tracks |
 | top row | 4.32 | T elements |
 
-The rows are placed by the row arrayer with one `dummy_end` at each end,
-directly beside the row's end element, and are filled with `dummy_end`
-between the elements, so every element has an element or a dummy on both
-sides. The bottom row is the top row turned by 180 degrees, because the
-switch block is its own half turned by 180 degrees (in_t 0.64 um right of
-its centre, in_b 0.64 um left): each T_p and B_p then reaches its switch
-block and is reached from the previous one by wiring of the same shape and
-length. The devices of T_p and B_p therefore face opposite ways, as those
-of mux t and mux b already do inside the switch block. The kit's models
-have no term for the orientation.
+The channel runs from the strip's VSS rail to 0.15 um below the port pins,
+and the guard ring's inner edge lies 0.48 um below that. The rows are placed
+by the row arrayer with one `dummy_end` at each end, directly beside the
+row's end element, and are filled with `dummy_end` between the elements, so
+every element has an element or a dummy on both sides.
+
+The bottom row is the top row turned by 180 degrees, because the switch block
+is its own half turned by 180 degrees (`in_t` 0.64 um right of its centre,
+`in_b` 0.64 um left). Each T_p and B_p then reaches its switch block, and is
+reached from the previous one, by wiring of the same shape and length. The
+devices of T_p and B_p therefore face opposite ways, as those of mux t and
+mux b already do inside the switch block. The kit's models have no term for
+the orientation, which stays a silicon risk (design review, S4-1).
 
 The two `tap_buffer`s stand in the ring rows, `tap_br` right of T_1 and
-`tap_ro` left of B_1b, each joined to its node by a 0.8 um met1 jog and
-placed as each other's image, so that the two inputs of S_1 carry equal
-loads including the wire.
+`tap_ro` left of B_1b, each joined to its node by a 0.80 um met1 jog and
+placed as each other's image, so that the two inputs of S_1 carry equal loads
+including the wire.
 
 ### Ring wiring
 
-An element's output runs 0.64 um in met2 to the in_t (in_b) line of its
-switch block and straight into it. A switch output rises (falls) in met2 to
-a met3 track in the gap beside the band and runs to the next position's
-column, where it drops to the element's input. Each half has four tracks,
-1.40 um apart (about four times met3's spacing, to keep the coupling
-between hops small), and the two tracks of one hop, top and bottom, span
-the same x.
+An element's output runs 0.64 um in met2 to the `in_t` (`in_b`) line of its
+switch block and straight into it. A switch output rises (falls) in met2 to a
+met3 track in the gap beside the band and runs to the next position's column,
+where it drops to the element's input. Every hop's met3 track spans 26.56 um.
+Each half has four tracks, 1.40 um apart (about four times met3's spacing, to
+keep the coupling between hops small), and the two tracks of one hop, top and
+bottom, span the same x (design review, S4-9).
 
 ### Strip wiring
 
-Each strip net has a met3 track in the channel. Pads drop to it in met2,
-and met4 lines rise from it to the rows (`br`, `ro`, `rst_nand` to T_4 and
-B_4, `rst_nor` to T_8 and B_8), to each switch block's select bar (c1 to c7,
-and `parity` on S_8), or end at the lower edge as a port. `reset_split`
-stands near the middle between the two reset columns, and the shorter of
-the `rst_nor` and `rst_nand` tracks is lengthened to the other's length.
+Each strip net has a met3 track in the channel. Pads drop to it in met2, and
+met4 lines rise from it to the rows (`br`, `ro`, `rst_nand` to T_4 and B_4,
+`rst_nor` to T_8 and B_8), to each switch block's select bar (c1 to c7, and
+`parity` on S_8), or end at the lower edge as a port. The lines that stop at
+the switch band's centre run on above it as far as they reach below it, and
+the `ro` line runs as far up as `br` comes down, so that the top and bottom
+ring tracks cross the same met4 (design review, S4-15).
+
+`reset_split` stands near the middle between the two reset columns, and the
+shorter of the `rst_nor` and `rst_nand` tracks is lengthened to the other's
+length, because the two reset nets must carry the same wiring (reset_split,
+and design review, S4-10).
 
 ### Supplies and guard ring
 
-One p+ guard ring with met1 over its tap surrounds everything. Every VSS
-rail is joined to the ring's met1 at both sides, and every VDD rail gets an
-n-well tie inside the ring at both sides. Two met2 straps, one at each side,
-join the VDD rails of the strip, the switch band and the top row.
+One p+ guard ring with met1 over its tap surrounds everything. Every VSS rail
+is joined to the ring's met1 at both sides, and every VDD rail gets an n-well
+tie inside the ring at both sides. Two met2 straps, one at each side, join
+the VDD rails of the strip, the switch band and the top row (design review,
+S4-13).
 
 ## Layout check and faults
 
 `make check-layout` checks `cfpuf_core` with `inv_stage`, `reset_nor`,
-`reset_nand` and `tap_buffer` as the cells of its matched rows. Two faults
-of signoff's faults check plant a layout error in a copy of the project:
+`reset_nand` and `tap_buffer` as the cells of its matched rows. Every device
+row of those cells must end in a `dummy_end` device within one device pitch
+at both ends, and a closed ring of contacted p+ tap with met1 over it must
+enclose every device. On the core as built it prints
+`check_layout: cfpuf_core: pass (4 rows, 559 gates)`.
 
-| Fault | Patch | What `make check-layout` says |
+Two faults of signoff's faults check plant a layout error in a copy of the
+project, rebuild the layouts with `make layouts`, and require
+`make check-layout` to catch it. Both are caught by
+
+    signoff run signoff/taffeta.toml --only faults
+
+| Fault | Patch | What `make check-layout` prints |
 |---|---|---|
-| `no_dummy` | `tests/faults/no_dummy.patch` removes the `dummy_end` at the right end of the top row | the nfet and pfet rows of the top row have no `dummy_end` gate within the pitch at their right end |
-| `no_guard_ring` | `tests/faults/no_guard_ring.patch` leaves the guard ring out, keeping its n-well ties | the devices lie outside the substrate tap (guard ring) |
+| `no_dummy` | `tests/faults/no_dummy.patch` removes the `dummy_end` at the right end of the top row | for the nfet row and the pfet row of the top row, at the right end gate: `no dummy_end gate within the pitch of 1.440 um (none on that side)` |
+| `no_guard_ring` | `tests/faults/no_guard_ring.patch` leaves the guard ring out, keeping its n-well ties | `guard ring: gates from ... lie outside the substrate tap from ...` |
 
-The fill dummies between the elements are not checked.
+The fill dummies between the elements are not checked (design review, S4-2).
+
+## Figures
+
+From
+
+    make layouts
+    signoff run signoff/taffeta.toml --only drc,lvs,pex
+
+| Check | Result |
+|---|---|
+| Magic full DRC (generator) | 0 errors |
+| drc | no violation |
+| lvs | 316 devices and 13 ports match (the shorted dummies are dropped) |
+| area (`cfpuf_core.area_um2`) | 3451.3 um2, against the `core_area` limit of 15,000 um2 |
+| wiring (`cfpuf_core.wiring_fF`) | 519.8 fF |
+
+The summed extracted wiring capacitance of each top ring net against its
+bottom copy, in fF, from the same run followed by
+
+python3 benches/net_caps.py build/signoff/taffeta/netlists/cfpuf_core.spice
+
+| Pair | Top | Bottom | Top - bottom |
+|---|---|---|---|
+| t1/b1 | 3.157 | 3.083 | 0.074 |
+| t2/b2 | 2.779 | 2.807 | -0.028 |
+| t3/b3 | 2.697 | 2.667 | 0.030 |
+| t4/b4 | 3.015 | 3.031 | -0.016 |
+| t5/b5 | 2.620 | 2.672 | -0.052 |
+| t6/b6 | 2.665 | 2.672 | -0.007 |
+| t7/b7 | 2.758 | 2.758 | 0.000 |
+| t8/b8 | 2.899 | 2.908 | -0.009 |
+| ti1/bi1 | 5.722 | 5.660 | 0.062 |
+| ti2/bi2 | 5.909 | 5.922 | -0.013 |
+| ti3/bi3 | 5.504 | 5.432 | 0.072 |
+| ti4/bi4 | 5.594 | 5.618 | -0.024 |
+| ti5/bi5 | 5.784 | 5.901 | -0.117 |
+| ti6/bi6 | 5.565 | 5.625 | -0.060 |
+| ti7/bi7 | 5.502 | 5.488 | 0.014 |
+| ti8/bi8 | 5.585 | 5.636 | -0.051 |
+
+The largest difference is 0.117 fF, on `ti5` against `bi5`. The release of
+the reset stages on the schematic and on the extracted core is given in
+reset_skew bench, and the convergence of the schematic core in Convergence
+margin (cfpuf_margin bench).
