@@ -1,0 +1,128 @@
+# Convergence margin (cfpuf_margin bench)
+
+The bistable ring (BR) of `cfpuf_core` must settle within 100 ns of reset
+release, and the `convergence` row requires that at least 95 % of the
+evaluations over the Monte Carlo set do. The bench `benches/cfpuf_margin.sp`
+measures that margin on the core without the controller of step 6, so that
+the schematic core can be compared with the stand-in of the design review
+(design review, C5) and the drawn core with the schematic. It is a bench of
+`signoff/characterise.toml`, which CI never runs.
+
+## Bench
+
+The deck holds one `cfpuf_core` (instance `xdut`) with a 10 fF capacitor on
+`br_tap` and another on `ro_tap`, the stated maximum port load. A control
+loop evaluates the 16 challenges of `tests/cases/challenges16.txt` in the
+order of the list, each in a transient of its own:
+
+1. The DC sources of `c1` to `c7` are set to the challenge's bits with
+   `alter`.
+2. The operating point is found with `rst` asserted and the new challenge
+   applied, and `rst` is then held for 5 ns.
+3. `rst` falls in 1 ns and crosses VDD/2 at 5.5 ns. This is the release.
+4. The transient runs to 205.513 ns, 200 ns after release, with a maximum
+   step of 20 ps.
+
+The stop time lies off the step grid, because a stop on the grid can end an
+ngspice 45 run on "Timestep too small". Only `br_tap`, `ro_tap` and `resp`
+are saved. The deck gives `vdd` no default, because a default would win over
+signoff's value in the control vectors derived from it. Mismatch is drawn
+once for each sample and holds through the 16 `alter` steps.
+
+The challenge number n sets c_k to bit k-1 of n, so c1 is the least
+significant bit and c7 the most significant. For example, challenge 9
+(binary 0001001) sets c1 and c4. The parity on S_8 is 0 for the first eight
+challenges of the list (0 to 63) and 1 for the last eight (64 to 127).
+
+## Records
+
+Every edge is taken where the port crosses VDD/2. Each evaluation prints one
+record in the form of taffeta-ring: architecture, section 4.1. The record has
+no equals sign, because signoff reads every `name = number` line as a
+figure.
+
+    crp,xdut,<challenge>,<response>,<converged>,<br_final>,<t_release_ps>,<t_br_last_rise_ps>,<t_ro_first_rise_ps>,<t_ro_period_ps>
+
+| Field | Meaning |
+|---|---|
+| `response` | `resp` at the end of the transient |
+| `converged` | 1 when the last crossing of `br_tap` in either direction is at or before 100 ns after release, and also when `br_tap` never crosses |
+| `br_final` | `br_tap` at the end of the transient, which is the BR's settled state |
+| `t_release_ps` | the release, 5500 ps |
+| `t_br_last_rise_ps` | the last rising edge of `br_tap`, or -1 when it never rises after release |
+| `t_ro_first_rise_ps` | the first rising edge of `ro_tap` |
+| `t_ro_period_ps` | T_RO, the mean period of `ro_tap` from its first to its last rising edge in the 200 ns |
+
+T_BR is `t_br_last_rise_ps` less `t_release_ps` (taffeta-ring: architecture,
+section 4.2). Before each record the deck also prints the measures
+`t_br_edge` (the last crossing of `br_tap`) and `ro_at_rise` (the voltage of
+`ro_tap` at the last rising edge of `br_tap`).
+
+## Scripts
+
+The post script `benches/cfpuf_margin_post.py` reads the records of one run
+from its `run.log` and prints `conv_frac`, `p1`, `t_br_mean_ns` and
+`t_ro_median_ns`. It fails when a record is missing, repeated, out of the
+list's order or unparsable. Three stretch rows over 20 samples read them:
+`margin_convergence`, `margin_p1` and `margin_t_br`.
+
+`benches/margin_summary.py` reads every sample's records from the `--out`
+folders of one or more runs and prints one table row for each corner and
+temperature that ngspice reports, and it fails when the analysis temperature
+is not the corner's. Runs without mismatch get rows of their own. Medians
+and 95th percentiles are numpy's, with linear interpolation. The script also
+lists every evaluation whose `resp` differs from the level of `ro_tap` at the
+last rising edge of `br_tap`, with the width of the last BR pulse where the
+last edge is a fall. Such a difference marks a last BR pulse too narrow for
+`capture_dff` to capture (taffeta-ring: architecture, section 4.2).
+`tests/margin_summary.test` runs both scripts on the cases
+`tests/cases/margin_*.txt`, which include a hand-computed result, a garbled,
+a repeated, a missing and an out-of-order record, a missing folder and a run
+at the wrong temperature.
+
+## Figures
+
+### Without mismatch
+
+The schematic core at tt, 27 C, from
+
+    make build/venv/installed-numpy-2.4.6
+    signoff sim signoff/characterise.toml cfpuf_margin --schematic --samples 0 --corner tt --out build/margin/nominal
+    build/venv/bin/python benches/margin_summary.py build/margin/nominal
+
+| Figure | Value |
+|---|---|
+| converged within 100 ns | 16 of 16 |
+| T_BR, median of the 16 | 12.48 ns |
+| T_RO, median of the 16 | 4.108 ns |
+| p1 | 0.000 |
+| `resp` equal to the RO tap's level at the last BR rise | 16 of 16 |
+
+The 16 evaluations agreed to within 10 ps, because without mismatch nothing
+tells the challenges apart. The times of challenge 0, from its record and
+the measures printed before it in the run's log, are these:
+
+| Event | Time (ns) |
+|---|---|
+| release | 5.500 |
+| first rise of `ro_tap` | 7.155 |
+| last rise of `br_tap` | 17.979 |
+| last edge of `br_tap`, falling | 18.535 |
+
+The RO tap oscillates through the whole 200 ns, and the BR tap settles low
+after its last pulse. At that pulse's rising edge `ro_tap` is at 0.1 mV, so
+`resp` is 0 in every evaluation. A cleared flip-flop also reads 0, so this
+run alone does not show a capture.
+
+### Over the Monte Carlo set
+
+The margin over 20 samples at the specification's corners is run with
+
+    signoff sim signoff/characterise.toml cfpuf_margin --schematic --samples 20 --corner tt -j 2 --out build/margin/tt
+    signoff sim signoff/characterise.toml cfpuf_margin --schematic --samples 20 --corner ss -j 2 --out build/margin/ss
+    build/venv/bin/python benches/margin_summary.py build/margin/tt build/margin/ss
+
+with signoff's samples 1 to 20 (`.option seed=N`) and the kit's mismatch
+sections, which gives 320 evaluations at each corner. These runs have not
+been made on the netlists now in `cells/`, so no figure of the margin over
+mismatch is given here.
