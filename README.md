@@ -56,17 +56,28 @@ While designing, one bench can be run without a sign-off:
 
     signoff sim signoff/taffeta.toml switch_skew --schematic --corner tt
 
-Reports that are kept are in `doc/`:
+The reports in `doc/` form a reference manual: one page for each cell,
+named as in `cells/`, and one page for each bench in `doc/benches/`. Every
+figure on them names the command that made it.
 
 | Report | Contents |
 |---|---|
 | `doc/design_review.rst` | the design review table: each finding with its failing case, severity, fix and the test or run that covers it |
-| `doc/switch_skew.md` | the skew row by point, and the layouts tried |
-| `doc/stage_balance.md` | the reset stages' delays against `inv_stage` by point, and the sizes chosen |
-| `doc/cfpuf_core.md` | the core: ports, nets, floorplan, wiring, the layout check and its faults |
-| `doc/support_cells.md` | `tap_buffer`, `port_buffer`, `parity7` and `capture_dff`: devices, sizes and figures |
-| `doc/reset_split.md` | the reset splitter, sized on the schematic against the release skew at the nine points |
-| `doc/convergence_margin.md` | the schematic core's convergence at tt, 27 C and ss, 125 C over 20 samples |
+| `doc/cfpuf_core.md` | the core: ports, nets, instances, operation, floorplan, wiring, the layout check and its faults, area and the T/B net capacitances |
+| `doc/inv_stage.md` | the matched inverter, and the row geometry that every row cell follows |
+| `doc/switch_block.md` | the straight or crossed multiplexer pair |
+| `doc/reset_nor.md`, `doc/reset_nand.md` | the reset stages of positions 8 and 4 |
+| `doc/dummy_end.md` | the end cell of the matched rows |
+| `doc/tap_buffer.md` | the load on the two tapped ring nodes |
+| `doc/port_buffer.md` | the driver of `br_tap` and `ro_tap` |
+| `doc/parity7.md` | the challenge parity that selects S_8 |
+| `doc/capture_dff.md` | the flip-flop that captures the response |
+| `doc/reset_split.md` | the splitter of the reset port into `rst_nor` and `rst_nand` |
+| `doc/benches/switch_skew.md` | the `skew` row by point, and the bench's sense |
+| `doc/benches/stage_balance.md` | the reset stages against `inv_stage` by point, the input load, and the bench's sense |
+| `doc/benches/port_buffer_load.md` | `port_buffer` into 10 fF at the specification's corners |
+| `doc/benches/reset_skew.md` | the release of the four reset stages on the schematic and the extracted core |
+| `doc/benches/convergence_margin.md` | the `cfpuf_margin` bench, its records and scripts, and the schematic core without mismatch |
 
 ## Layout check
 
