@@ -1,35 +1,38 @@
 Design review
 =============
 
-For each finding of a review of the plan (taffeta-ring: architecture), and
-each failing case found while a step was built, this table gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. A finding stays open until its test or
-run exists and has been run, and the last column names the step of the order
-of work (taffeta-ring: architecture, section 8) that builds it, or what is
-already in place. Severity is high when a binding row of the specification is
-voided or failed, when every Monte Carlo run is void or when CI runs past its
-hour, and medium for a stretch row, a fault check that may miss or a fault of
-planning.
+Each table below holds the findings of one review of the plan
+(taffeta-ring: architecture), or the failing cases met while a step of its
+order of work was built, one finding a row. A row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that
+covers the finding. The last column names the row of ``signoff/pending``
+that holds the finding open, and the reason given there says what is still
+missing, with the best figure so far. The column says none when the fix is
+in place and the test or run beside it exists and has been run. Severity is
+high when a binding row of the specification is voided or failed, when every
+Monte Carlo run is void or when CI runs past its hour, medium for a stretch
+row, a fault check that may miss or a fault of planning, and low for an
+effect that no row is expected to show.
 
 Design review of the first plan
 -------------------------------
 
 Three reviewers read the requirements and the first plan side by side, each
 looking for one kind of failure (O for ordinary operation, L for limits,
-errors and mode changes, B for budgets), and ran small experiments on
-schematic stand-ins, a NAND2 latch, d_cosim modules and toy decks, because the
+errors and mode changes, B for budgets). Their experiments ran on schematic
+stand-ins, a NAND2 latch, d_cosim modules and toy decks, because the
 project's own cells did not exist yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 9 27 16 14
+   :widths: 6 28 8 28 16 14
 
    * - ID
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-     - Where it stands
+     - Pending row
    * - O1
      - A Verilated model that calls ``$fwrite`` kills ngspice 45 with a
        double free, and ``$finish`` hangs it. The d_cosim controller cannot
@@ -42,7 +45,7 @@ project's own cells did not exist yet.
        (taffeta-ring: architecture, section 4.1).
      - A CI test that builds the controller and runs it in a small deck, and
        a post-script test on a garbled and on a truncated log.
-     - Not built (step 6 of the order of work).
+     - ``kit:cell:cfpuf_seq``
    * - O2
      - The arbiter latch's outputs are loaded unequally. With two lvt NAND2
        at tt and a 14-step bisection, 1 fF more on Q than on Q-bar gave
@@ -55,13 +58,13 @@ project's own cells did not exist yet.
      - ``arbiter_offset`` at nine points on the extracted cell, and a bench
        case with 1 fF added on one side that must show about 10 ps, on
        either side.
-     - Not built (step 8 of the order of work).
+     - ``taffeta:spec:arbiter_offset``
    * - O3
      - The CI budget is three times too small (see B1 and B2).
      - high
      - As B1 and B2.
      - As B1 and B2.
-     - As B1 and B2.
+     - ``kit:run:ci_budget``, ``kit:run:characterise``
    * - O4
      - The response law (Coin Flipping PUF paper, Sec. IV-B, Eq. (3)) took
        the wrong time origin, and bridge delays shift every time stamp. The
@@ -74,11 +77,10 @@ project's own cells did not exist yet.
        through bridges of one model with about 1 ps of delay. The study also
        reports the bits with the paper's origin and explains the difference
        (taffeta-ring: architecture, sections 4.1 and 4.2).
-     - A post-script test against hand-computed bits, with edges just before
-       and just past a half-period boundary, and the law row on extracted
-       runs.
-     - Not built (step 6 of the order of work for the bridges, step 7 for
-       the law).
+     - A post-script test against expected bits worked out from its
+       records, with edges just before and just past a half-period
+       boundary, and the law row on extracted runs.
+     - ``kit:stretch:law_agreement``
    * - L1
      - The bias half of the switch-nfet fault may not be caught. A modest
        widening leaves p1 near 0.5. A large one makes every sample print the
@@ -92,10 +94,7 @@ project's own cells did not exist yet.
        is listed (taffeta-ring: architecture, sections 4 and 6).
      - The two ``[[fault]]`` entries in every CI run, and the recorded sweep
        in the repository.
-     - Not built (step 7 of the order of work). In a schematic stand-in of
-       the review of the first change, the straight nfet of mux t in S_1
-       widened from 0.42 to 2.1 um took p1 over 320 bits to 0.625 against
-       0.516, but the catch depends on the width and the challenge list.
+     - ``kit:fault:switch_nfet_wide_bias``
    * - L2
      - The fault patches never reach the built layout. The signoff command
        copies the project and its build, so a patch to a generator with no
@@ -104,12 +103,13 @@ project's own cells did not exist yet.
      - medium
      - Each ``[[fault]]`` has ``build = "make layouts"``. ``make
        check-layout`` depends on the GDS, and the GDS on its generator
-       (taffeta-ring: architecture, section 6).
-     - The faults check in every CI run.
-     - Not built (step 4 of the order of work, the first ``[[fault]]``
-       entries). In place since step 1: ``make layouts`` remakes a cell's
-       layout when its generator or a helper in ``layout/lib`` changes, and
-       each generator starts from an empty cell.
+       (taffeta-ring: architecture, section 6). ``make layouts`` remakes a
+       cell's layout when its generator or a helper in ``layout/lib``
+       changes, and each generator starts from an empty cell.
+     - signoff's faults check in ``signoff run signoff/taffeta.toml``:
+       ``no_dummy`` and ``no_guard_ring`` patch the core's generator and
+       are caught by ``make check-layout``.
+     - none
    * - L3
      - Reset is too short at ss, and the challenge is set after it. The
        slowest settling path (parity, S_8, B_1, S_1 to S_3) takes about 2 ns
@@ -124,7 +124,7 @@ project's own cells did not exist yet.
      - A bench case that runs one challenge twice after different
        predecessors and must give the same T_BR within the step, at ss and
        125 C.
-     - Not built (step 6 of the order of work).
+     - ``kit:case:reset_min_time``
    * - L4
      - The offset bisection probes the latch's metastable point. At ss,
        -40 C both outputs sat at 0.61 V 4 ns after equal edges and parted
@@ -136,7 +136,7 @@ project's own cells did not exist yet.
        bracket (taffeta-ring: architecture, section 4). The record also
        lists the measure in ``may_fail``, which the plan does not state.
      - ``arbiter_offset`` at nine points, and the 1 fF case of O2.
-     - Not built (step 8 of the order of work).
+     - ``taffeta:spec:arbiter_offset``
    * - L5
      - Convergence is misjudged near 100 ns. A BR whose last edge falls
        within Q before 100 ns did converge, but a run cut at 100 ns cannot
@@ -148,7 +148,7 @@ project's own cells did not exist yet.
        BR edge is at or before 100 ns after release (taffeta-ring:
        architecture, section 4.1).
      - A post-script test with a last edge at 99.9 ns and at 100.1 ns.
-     - Not built (step 6 of the order of work).
+     - ``taffeta:spec:convergence``
    * - B1
      - ``cfpuf_mc`` costs 2.5 times its budget. With every ring node loaded,
        T_RO is 5.3 ns and the median T_BR about 27 ns at tt. A two-core
@@ -162,26 +162,21 @@ project's own cells did not exist yet.
        extracted run (taffeta-ring: architecture, sections 4, 4.1 and 7).
      - The timed CI run on two cores (``taskset -c 0,1``), reported in the
        closing note of each issue that adds a bench.
-     - In place: ``.ci/run`` on a clean clone with an empty HOME, under
-       ``taskset -c 0,1``, took 59 s on 2026-12-24 (``make test`` 36 s with
-       the venv set up, ``make signoff`` 23 s). ``cfpuf_mc`` is not built
-       (step 6 of the order of work).
+     - ``kit:run:ci_budget``
    * - B2
      - The bias fault runs last, on one core, with a 60-minute cap. The
        signoff command plants faults after all checks, each with cores /
        faults cores, and the bias entry reruns every ``cfpuf_mc`` sample in
        series. Three points of 10 two-core samples took about 73 minutes.
      - high
-     - The mismatch rows run in CI at tt, 27 C only (20 samples). The 3 x 3
-       grid with mismatch is run by ``make characterise``, and its misses
-       stand in ``signoff/pending`` with the run. The locked specification
-       says so in its conditions and in the reason of each 20-sample row
-       (taffeta-ring: architecture, sections 4.3 and 7).
+     - The mismatch rows run in CI at tt, 27 C only (20 samples), as the
+       locked specification states in its conditions and in the reason of
+       each 20-sample row. The 3 x 3 grid with mismatch is run by ``make
+       characterise``, and its misses stand in ``signoff/pending`` with the
+       run (taffeta-ring: architecture, sections 4.3 and 7).
      - The same timed CI run, and the ``make characterise`` results in the
        datasheet.
-     - In place: the locked specification runs the mismatch rows at tt, 27 C
-       in CI. The timed run with the bias fault is not built (step 7 of the
-       order of work), nor is ``make characterise`` (step 12).
+     - ``kit:run:ci_budget``, ``kit:run:characterise``
    * - B3
      - ``cfpuf_noise`` passes a run's 30-minute limit. Seventeen trnoise
        sources at NT 10 ps made a deck five times slower (90,015 against
@@ -193,18 +188,18 @@ project's own cells did not exist yet.
        bench's ``minutes`` is set from a timed run (taffeta-ring:
        architecture, section 4).
      - The timed run recorded with the bench.
-     - Not built (step 11 of the order of work).
+     - ``kit:stretch:flip_rate``
    * - B4
      - Three steps of the first order of work were each several issues.
        Step 2 held four generators, the check and the whole core, step 4 the
        controller, the bench, the law and the fault, and step 6 about 14
        core-hours of flow runs (a planning fault).
      - medium
-     - The order of work is thirteen steps of about three hours each
+     - The order of work is split into steps of about three hours each
        (taffeta-ring: architecture, section 8).
-     - The issues as filed.
-     - In place: the order of work has thirteen steps, plus a fourteenth for
-       views.
+     - The order of work as it stands: fourteen steps, with steps 5 and 6
+       in two issues each.
+     - none
    * - B5
      - ``cfpuf_crp`` costs 2.4 times its budget, and 1.3 GB a run. A run of
        128 one-core evaluations of about 48 ns took about 6.5 minutes, and
@@ -215,7 +210,7 @@ project's own cells did not exist yet.
        ``done`` and ``i(VDD)`` are saved (taffeta-ring: architecture,
        sections 4.3 and 7).
      - The timed CI run.
-     - Not built (step 10 of the order of work).
+     - ``kit:stretch:lms_accuracy``
    * - B6
      - The 20 ps step itself changes some bits. Against 5 ps, 3 of 60
        evaluations moved T_BR by 2 to 3 ns and 2 of 60 law bits changed (a
@@ -225,26 +220,26 @@ project's own cells did not exist yet.
        5 ps on the extracted core, and 20 ps stands until then
        (taffeta-ring: architecture, section 7).
      - The recorded comparison, with the bench.
-     - Not built (step 6 of the order of work).
+     - ``kit:run:time_step``
 
 Second review of the plan
 -------------------------
 
-The second review read the plan alone and gave three cases, each a failing
-case with the rule that answers it, which led to one reset port with an
-internal splitter, a minimum reset time, and internal tap buffers with
+The second review read the plan alone and gave three failing cases, each
+with the rule that answers it. They led to one reset port with an internal
+splitter, a minimum reset time, and tap buffers inside the core with
 separate port buffers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 9 27 16 14
+   :widths: 6 28 8 28 16 14
 
    * - Case
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-     - Where it stands
+     - Pending row
    * - 1
      - Reset is released before every ring node has settled (positions 3
        and 7 of the BR need four stage delays), so a bit depends on the
@@ -259,9 +254,7 @@ separate port buffers.
        and 4.1).
      - The stated minimum reset time, with the core's settling at ss,
        125 C, and the repeated-challenge case of L3.
-     - Not built (step 5 of the order of work for ``t_rst_min``, step 6 for
-       the controller). Held open by ``kit:case:reset_min_time`` and
-       ``kit:run:t_rst_min``.
+     - ``kit:run:t_rst_min``, ``kit:case:reset_min_time``
    * - 2
      - With separate ``rst`` and ``rst_n`` ports, skew between them moves
        the BR's starting spacing. A skew of 0.1 ns moves a T_BR of 27 ns by
@@ -274,15 +267,19 @@ separate port buffers.
        one common input stage, and the project row ``reset_release_skew``
        holds the reset stages' outputs within 10 ps of each other after
        release (taffeta-ring: architecture, section 2).
-     - The extracted core benches, driven through the one reset port.
-     - Not built (steps 4 and 5 of the order of work). Held open by
-       ``kit:case:one_reset_port`` and ``kit:cell:reset_split``.
+     - ``reset_skew`` on the extracted core, driven through the one reset
+       port, in ``signoff run signoff/taffeta.toml``.
+     - ``taffeta:spec:reset_release_skew``
    * - 3
      - The user's load on ``br_tap`` slows the clock of the capture
        flip-flop. A minimum buffer driving 100 fF needs about 2.4 ns and
        25 uA by the case's estimate, longer than the BR tap's first high
        pulse, so a port wired straight to the flip-flop's clock loses edges
-       (the captured bit then depends on the user's wiring).
+       (the captured bit then depends on the user's wiring). With
+       ``inv_stage`` as the minimum buffer, a schematic ngspice run at tt,
+       27 C, driving 100 fF from a 50 ps input edge, took 2.59 ns between
+       the 0.6 V crossings of input and output, with about 24 uA of average
+       supply current in the first 0.2 ns.
      - high
      - Each tapped node drives a ``tap_buffer``, which clocks
        ``capture_dff`` and feeds a ``port_buffer``, and only the
@@ -291,32 +288,26 @@ separate port buffers.
        architecture, sections 2 and 4).
      - The core benches, with the stated maximum load on ``br_tap`` and
        ``ro_tap``.
-     - Not built (step 4 of the order of work for the buffers, step 5 for
-       the core benches). Held open by ``kit:case:tap_port_buffers``,
-       ``kit:cell:tap_buffer`` and ``kit:cell:port_buffer``. The case's
-       figures hold for ``inv_stage`` as a minimum buffer: a schematic
-       ngspice run at tt, 27 C, driving 100 fF from a 50 ps input edge, took
-       2.59 ns between the 0.6 V crossings of input and output, with about
-       24 uA of average supply current in the first 0.2 ns.
+     - ``kit:case:tap_port_buffers``
 
 Review of the first change to the plan
 --------------------------------------
 
 One reviewer read the requirements and the plan as changed after the second
-review and ran schematic stand-ins with ngspice and the kit's lvt models, and
-C5 came from a Monte Carlo run in the same round of a stand-in of the whole
+review, and ran schematic stand-ins with ngspice and the kit's lvt models.
+C5 came from a Monte Carlo run in the same round, of a stand-in of the whole
 core (20 instances, 16 challenges, 20 ps step).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 9 27 16 14
+   :widths: 6 28 8 28 16 14
 
    * - ID
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-     - Where it stands
+     - Pending row
    * - C1
      - The release-skew row measured the reset inputs, not what sets the
        BR's start. A stand-in splitter matched at the reset inputs at tt
@@ -331,24 +322,22 @@ core (20 instances, 16 challenges, 20 ps step).
        nine points before layout (taffeta-ring: architecture, sections 2
        and 4).
      - ``reset_skew`` on the extracted core at nine points, with both
-       ``rst`` edges, and a schematic sweep recorded before layout.
-     - Not built (step 4 of the order of work for the splitter and its
-       sweep, step 5 for ``reset_skew``). Held open by
-       ``kit:row:reset_release_skew`` and ``kit:cell:reset_split``.
+       ``rst`` edges, in ``signoff run signoff/taffeta.toml``, and the
+       schematic sweep in ``doc/reset_split.md``.
+     - ``taffeta:spec:reset_release_skew``
    * - C2
      - A 50 fF port load breaks the supply-current row. A stand-in at ff,
        -40 C with the BR toggling drew 69 uA from the rings and 132 uA with
-       50 fF on both ports (calculated: 28 uA for the BR port, 12.5 uA for the
-       RO port and 22 uA in the buffers). Scaled to the plan's faster rings
-       that is about 170 to 200 uA, against 150 uA.
+       50 fF on both ports (calculated: 28 uA for the BR port, 12.5 uA for
+       the RO port and 22 uA in the buffers). Scaled to the plan's faster
+       rings that is about 170 to 200 uA, against 150 uA.
      - high
      - The stated port load is 10 fF each, about 13 uA. The supply-current
        budget names ff, -40 C with the slowest-converging challenge as the
        worst case (taffeta-ring: architecture, sections 2 and 7).
      - ``cfpuf_idd`` at nine points with 10 fF on each port and a challenge
        whose BR converges last.
-     - Not built (steps 4 and 5 of the order of work). Held open by
-       ``taffeta:spec:supply_current``.
+     - ``taffeta:spec:supply_current``
    * - C3
      - The release skew depends on the edge rate of ``rst``. Splitter paths
        with different first stages gave 0 ps at tt with a 50 ps fall and
@@ -360,10 +349,9 @@ core (20 instances, 16 challenges, 20 ps step).
        ``rst`` transitions of 1 ns or faster, and the benches and the
        controller drive 1 ns edges (taffeta-ring: architecture, sections 2
        and 4).
-     - ``reset_skew`` with a 50 ps and a 1 ns fall.
-     - Not built (step 4 of the order of work for ``reset_split``, step 5
-       for ``reset_skew``). Held open by ``kit:row:reset_release_skew`` and
-       ``kit:cell:reset_split``.
+     - ``reset_skew`` with a 50 ps and a 1 ns fall, in ``signoff run
+       signoff/taffeta.toml``.
+     - ``taffeta:spec:reset_release_skew``
    * - C4
      - ``signoff sim`` refuses corners that the configuration does not
        declare. ``signoff sim ... --corner sf`` on a configuration with tt,
@@ -375,8 +363,7 @@ core (20 instances, 16 challenges, 20 ps step).
        uses it (taffeta-ring: architecture, section 4.3).
      - The crossing runs of ``make characterise``, recorded in the
        datasheet.
-     - Not built (step 12 of the order of work). Held open by
-       ``kit:run:characterise``.
+     - ``kit:run:characterise``
    * - C5
      - Loading every ring node leaves no convergence margin at the slow
        corner. With a minimum-inverter load on every ring node, tt, 27 C gave
@@ -391,30 +378,29 @@ core (20 instances, 16 challenges, 20 ps step).
      - Only the two tapped nodes, both at position 1, carry a
        ``tap_buffer``, so the two inputs of every switch block stay equally
        loaded (taffeta-ring: architecture, section 2).
-     - ``cfpuf_mc`` at tt in CI, the convergence row at ss, 125 C in ``make
-       characterise``, and the stand-in's figures reproduced on the
-       project's schematic core before layout.
-     - Not built (step 4 of the order of work for the schematic core, step 6
-       for ``cfpuf_mc``, step 12 for ``make characterise``). Held open by
-       ``kit:run:schematic_convergence``, the schematic core's convergence
-       margin over 20 instances at tt, 27 C and ss, 125 C.
+     - ``cfpuf_mc`` at tt in CI and the convergence row at ss, 125 C in
+       ``make characterise``. The stand-in's figures were reproduced on the
+       project's schematic core by ``signoff sim signoff/characterise.toml
+       cfpuf_margin --schematic --samples 20`` at tt and ss
+       (``doc/benches/convergence_margin.md``).
+     - ``taffeta:spec:convergence``, ``kit:run:characterise``
 
 Cases found while building the ring primitives
 ----------------------------------------------
 
-These came up in steps 2 and 3 of the order of work, in the runs recorded in
-``doc/stage_balance.md`` and in the arrays of ``tests/check_layout.test``.
+These were met in steps 2 and 3 of the order of work, in the stage balance
+runs and in the arrays of ``tests/check_layout.test``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 9 27 16 14
+   :widths: 6 28 8 28 16 14
 
    * - ID
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-     - Where it stands
+     - Pending row
    * - R1
      - A reset stage balanced to ``inv_stage`` at tt, 27 C was 35 ps off at
        ss, 125 C, because its delays move differently from the inverter's
@@ -423,29 +409,28 @@ These came up in steps 2 and 3 of the order of work, in the runs recorded in
      - high
      - The reset device at the rail is made as wide as the row allows and
        the ring-input devices small, which narrows the spread. The sizes
-       keep the largest difference at the nine points as small as possible:
-       17.7 ps for ``reset_nor``, 13.4 ps for ``reset_nand``.
+       keep the largest difference at the nine points as small as
+       possible.
      - The stretch rows ``nor_rise_balance``, ``nor_fall_balance``,
-       ``nand_rise_balance`` and ``nand_fall_balance`` in every
-       ``signoff run``, and ``tests/stage_balance.test`` for the bench's
-       sense.
-     - Open. The remaining spread is held by
-       ``kit:case:reset_stage_balance`` until the reset path is sized again
-       with ``reset_split`` (step 4).
+       ``nand_rise_balance`` and ``nand_fall_balance`` in ``signoff run
+       signoff/taffeta.toml``, and ``tests/stage_balance.test`` for the
+       bench's sense.
+     - ``kit:case:reset_stage_balance``
    * - R2
      - The stage before a reset stage is slower for a rising edge at the
-       reset stage's input than for a falling one, by 18 to 27 ps before
-       ``reset_nor`` and 1 to 6 ps before ``reset_nand`` at the nine
-       points, and up to 31 ps before ``reset_nor`` at sf, -40 C. Positions 4 and 8 see the same edge, so every pulse of the
-       bistable ring is stretched or shrunk by both in each revolution.
+       reset stage's input than for a falling one, by 13.9 to 30.5 ps
+       before ``reset_nor`` and 0.7 to 6.5 ps before ``reset_nand`` at the
+       nine points, and by 31.0 ps before ``reset_nor`` at sf, -40 C.
+       Positions 4 and 8 see the same edge, so every pulse of the bistable
+       ring is stretched or shrunk by both in each revolution.
      - high
      - None in the reset stage. A smaller ring-input device lowers the
        load but slows the stage itself. The delay of the whole position
        (the stage before, the switch block and the reset stage) is to be
-       balanced when the reset path is sized with ``reset_split``.
-     - ``stage_balance`` prints the load figures
-       (``nor_load_rise_ps`` and the others) at every run.
-     - Open (step 4). Held by ``kit:case:reset_stage_balance``.
+       balanced when the reset path is sized again.
+     - ``stage_balance`` prints the load figures (``nor_load_rise_ps`` and
+       the others) in every ``signoff run signoff/taffeta.toml``.
+     - ``kit:case:reset_stage_balance``
    * - R3
      - Cells of different widths in rows that share a rail put their rail
        contacts at different places, and cells whose n-wells start at
@@ -456,10 +441,11 @@ These came up in steps 2 and 3 of the order of work, in the runs recorded in
      - Every stage cell has its ndiff top at 1.80 um and its pdiff bottom
        at 2.50 um, so the n-well edge is common, and stage widths and rail
        contacts are on a 0.36 um grid.
-     - ``check-layout-1.7``: rows of ``reset_nand``, ``inv_stage`` and
-       ``reset_nor``, the upper one flipped and mirrored, with a ring, are
-       clean in Magic's full rules and pass the layout check.
-     - Fixed.
+     - ``check-layout-1.7`` in ``tests/check_layout.test``: rows of
+       ``reset_nand``, ``inv_stage`` and ``reset_nor``, the upper one
+       flipped and mirrored, with a ring, are clean in Magic's full rules
+       and pass the layout check.
+     - none
    * - R4
      - A reset stage whose input pad lay outside its outer gates left the
        end dummy more than one pitch from the row's end gate, so the layout
@@ -468,17 +454,17 @@ These came up in steps 2 and 3 of the order of work, in the runs recorded in
      - Both pads of a reset stage sit inside the cell, between its gates
        and the sides, with the gates 0.72 um from the sides and 1.44 um
        apart, as in ``inv_stage``.
-     - ``check-layout-1.7``.
-     - Fixed.
+     - ``check-layout-1.7`` in ``tests/check_layout.test``.
+     - none
    * - R5
      - Two Magic generators run at once in ``build/mag`` overwrite the
        kit's device cells that they share. One extraction then read gates
        of 0.34 um for 0.35 um.
      - medium
      - The Makefile runs one target at a time (``.NOTPARALLEL``).
-     - No test. The build that showed it ran two generators from different
-       sessions in the same folder.
-     - Fixed in the Makefile.
+     - None yet. The build that showed it ran two generators from
+       different sessions in the same folder.
+     - ``kit:case:shared_mag_folder``
 
 Review of the core's drawing
 ----------------------------
@@ -487,21 +473,20 @@ One reviewer read the specification, the plan and a description of how
 step 4 draws ``cfpuf_core`` (left-to-right columns, the bottom row turned
 by 180 degrees, fill dummies, tap buffers in the rows, a 91 um wrap from
 S_8 back to position 1, the strip and its channel), with no other file of
-the project, and gave findings S4-1 to S4-16. Their estimates are rough. S4-17 was found
-while the splitter was sized.
-The drawing was changed before the core was checked: the columns were
-folded, the hops padded, the tracks spread and the VDD rails strapped.
+the project, and gave S4-1 to S4-16 with rough estimates. S4-17 was met
+while the splitter was sized. Before the core was checked, its columns
+were folded, the hops padded, the tracks spread and the VDD rails strapped.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 9 27 16 14
+   :widths: 6 28 8 28 16 14
 
    * - ID
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-     - Where it stands
+     - Pending row
    * - S4-1
      - The bottom row turned by 180 degrees makes the devices of T_p and
        B_p face opposite ways. An orientation effect in silicon (tilted
@@ -511,9 +496,9 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
      - Kept. The switch block already holds mux t as mux b turned by 180
        degrees, and a mirrored bottom row would put B_p's input pad under
        the in_b line that its own output must reach, so the two rows could
-       not be wired alike. The datasheet will state it.
-     - None in simulation.
-     - Open, a silicon risk (step 13, datasheet).
+       not be wired alike. The datasheet states it as a silicon risk.
+     - None in simulation. The datasheet's statement.
+     - ``kit:run:study``
    * - S4-2
      - The layout check sees only the row ends, so a missing fill dummy
        passes, and a ``no_dummy`` patch that removed a fill dummy would
@@ -522,8 +507,9 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
      - ``no_dummy.patch`` removes the named dummy at the right end of the
        top row, beside T_5. The fill dummies are not required by the plan
        and are not checked.
-     - signoff's faults check, ``no_dummy``.
-     - Fault caught; fill gaps unchecked.
+     - signoff's faults check, ``no_dummy``, in ``signoff run
+       signoff/taffeta.toml``.
+     - none
    * - S4-3
      - The check asks for end dummies on every device row, and the switch
        band and strip have none.
@@ -531,16 +517,17 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
      - The check looks only at the rows of the cells it is given, for the
        core ``inv_stage``, ``reset_nor``, ``reset_nand`` and
        ``tap_buffer``. The switch band and the strip are not matched rows.
-     - ``make check-layout`` passes on the clean core in CI.
-     - No change.
+     - ``make check-layout`` on the clean core in CI.
+     - none
    * - S4-4
      - The tap buffers in the rows leave small effects: the br riser near
        RO nodes, and a clock path longer than the data path.
      - low
      - No change. The T/B comparison of the extracted nets (S4-15) covers
        the tapped nodes.
-     - ``benches/net_caps.py``: t1 and b1 differ by 0.074 fF.
-     - Measured.
+     - ``benches/net_caps.py`` on the netlist extracted by ``signoff run
+       signoff/taffeta.toml``: t1 and b1 differ by 0.074 fF.
+     - none
    * - S4-5
      - The 91 um wrap adds about 12 fF on one position of each ring,
        lengthening T_RO and T_BR, and with the hops may take convergence
@@ -550,22 +537,22 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
        wire runs the width of the core, and the two one-column hops are
        lengthened to the others' 26.6 um, so every position drives the
        same wire.
-     - The first evaluations on the extracted core and ``cfpuf_mc``.
-     - Fixed in the layout; measured in steps 5 and 6.
+     - The first evaluations on the extracted core, and ``cfpuf_mc``.
+     - ``taffeta:spec:convergence``
    * - S4-6
      - The wire adds supply current at ff, -40 C.
      - medium
-     - No fix beyond the fold; the wire is in the extracted netlist that
+     - No fix beyond the fold. The wire is in the extracted netlist that
        ``cfpuf_idd`` will run.
      - ``cfpuf_idd``.
-     - Step 5.
+     - ``taffeta:spec:supply_current``
    * - S4-7
      - The wrap gave position 8 two to three times the weight of the
        others in T_BR.
      - medium
      - Every hop is 26.6 um of met3 (S4-5).
      - ``cfpuf_pair`` and the study's LMS weights.
-     - Fixed in the layout; measured in steps 7 and 13.
+     - ``kit:stretch:hd_inter``, ``kit:run:study``
    * - S4-8
      - With the wrap, T_8 and B_8 drove about 12 fF more than T_4 and B_4,
        putting their release 100 to 300 ps apart against the 10 ps of
@@ -574,8 +561,8 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
      - The hops after positions 4 and 8 are now alike, both lengthened to
        the common length.
      - ``reset_release_skew`` on the extracted core at the nine points
-       with both falls, in CI.
-     - Row in place; see signoff/pending.
+       with both falls, in ``signoff run signoff/taffeta.toml``.
+     - ``taffeta:spec:reset_release_skew``
    * - S4-9
      - Hop tracks side by side couple BR and RO nodes, moving edges by
        15 to 30 ps.
@@ -585,23 +572,24 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
        shield.
      - An extraction with and without coupling, run through
        ``cfpuf_mc``.
-     - Spacing done; the comparison is open (step 6).
+     - ``kit:case:hop_coupling``
    * - S4-10
      - ``rst_nand`` and ``rst_nor`` of unequal length, or the splitter far
        from the middle, skew the release.
      - high
      - ``reset_split`` stands in the strip near the middle between the two
        reset columns, and the shorter track is lengthened to the other's
-       length. The extracted nets carry 13.23 and 13.28 fF of wire.
-     - ``reset_release_skew`` on the extracted core in CI.
-     - Row in place; see signoff/pending.
+       length.
+     - ``reset_release_skew`` on the extracted core, in ``signoff run
+       signoff/taffeta.toml``.
+     - ``taffeta:spec:reset_release_skew``
    * - S4-11
      - The clear of ``capture_dff`` taken from the port releases one
        buffer delay after ``rst``.
      - low
-     - No change; the first BR rise comes several stage delays later.
-     - The first evaluations (step 5).
-     - No change.
+     - No change. The first BR rise comes several stage delays later.
+     - The first evaluations on the extracted core.
+     - ``kit:case:capture_clear``
    * - S4-12
      - The supply pins were not placed, the taps sit beside ``rst``, and
        c1 to c7 differ from the plan's c[1:7].
@@ -609,8 +597,9 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
      - ``VDD`` and ``VSS`` are labelled on the switch band's rails. The
        ports are named c1 to c7 because ngspice reads ``c[1]`` as a vector
        index. The port order along the edge is unchanged.
-     - LVS of the core.
-     - Supply pins placed.
+     - signoff's lvs of ``cfpuf_core`` in ``signoff run
+       signoff/taffeta.toml``.
+     - none
    * - S4-13
      - VDD rails run out to the sides would short to the ring, and
        nothing joined the three VDD rails.
@@ -619,8 +608,11 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
        ``tf::guard_ring`` draws them, and two met2 straps, one at each
        side, join the VDD rails of the strip, the switch band and the top
        row.
-     - signoff's drc and lvs of the core.
-     - Fixed.
+     - signoff's drc and lvs of ``cfpuf_core`` in ``signoff run
+       signoff/taffeta.toml``, Magic's DRC count of the ring alone and
+       round one ``inv_stage`` in ``tests/guard_ring.test`` (cases 1.1 and
+       1.2), and ``make check-layout`` for the closed ring.
+     - none
    * - S4-14
      - The ring nets and reset outputs had no fixed names in the layout.
      - medium
@@ -628,40 +620,40 @@ folded, the hops padded, the tracks spread and the VDD rails strapped.
        ``ti1`` to ``ti8``, ``bi1`` to ``bi8``) is labelled in the top cell,
        and the instances have fixed names.
      - ``reset_skew`` probes ``t4``, ``b4``, ``t8`` and ``b8`` on the
-       extracted core in CI.
-     - Fixed.
+       extracted core in ``signoff run signoff/taffeta.toml``.
+     - none
    * - S4-15
-     - Nothing measured the T/B differences of the core's wiring; the
+     - Nothing measured the T/B differences of the core's wiring. The
        select lines crossed only the bottom tracks.
      - medium
      - The select lines run on above the band's centre as far as they
        reach below it, and the ``ro`` line as far up as ``br`` comes down.
        ``benches/net_caps.py`` lists the extracted capacitance of each
-       T/B pair of ring nets. A no-mismatch bench of T_RO by single
-       swapped positions is not built.
-     - ``net_caps.py`` on the extracted core: the largest difference is
-       0.112 fF (ti5 against bi5).
-     - Measured; the bench is open (step 5).
+       T/B pair of ring nets. A bench of T_RO without mismatch, with single
+       positions swapped, is still to be built.
+     - ``benches/net_caps.py`` on the netlist extracted by ``signoff run
+       signoff/taffeta.toml`` (the largest difference is 0.117 fF, ti5
+       against bi5), and the swapped-position bench.
+     - ``kit:case:swapped_positions``
    * - S4-16
      - The strip and the tap buffers share the rows' rails, so rail bounce
        follows one ring.
      - low
      - No change at this size.
      - None.
-     - No change.
+     - none
    * - S4-17
-     - Found while sizing ``reset_split``: B_4 is not held by reset. In the
+     - Met while sizing ``reset_split``: B_4 is not held by reset. In the
        RO's reset state its input (B_3's output) is low, so the NAND's
        output is high of itself and first falls when the RO's first edge
        arrives, 0.86 to 1.62 ns after release on the schematic. The
        project's row ``reset_release_skew`` over T_4, B_4, T_8 and B_8 can
        therefore not be met by any sizing.
      - high
-     - The row is kept as written and stands unmet in signoff/pending.
-       ``reset_skew`` also prints ``start_skew_ps``, the spread of the
-       three outputs that leave reset (T_4, T_8, B_8), on which the
-       splitter was sized: 7.1 ps at worst on the schematic, 81 to 115 ps
-       on the extracted core at tt. Whether the row should name those
-       three is a change of the plan, for its next review.
-     - ``reset_release_skew`` and ``start_skew_ps`` on the extracted core.
-     - Open (step 5).
+     - The row is kept as written. ``reset_skew`` also prints
+       ``start_skew_ps``, the spread of the three outputs that leave reset
+       (T_4, T_8, B_8), on which the splitter was sized. Whether the row
+       should name those three went to the plan's next review.
+     - ``reset_release_skew`` and ``start_skew_ps`` on the extracted core,
+       in ``signoff run signoff/taffeta.toml``.
+     - ``taffeta:spec:reset_release_skew``
