@@ -657,3 +657,185 @@ were folded, the hops padded, the tracks spread and the VDD rails strapped.
      - ``reset_release_skew`` and ``start_skew_ps`` on the extracted core,
        in ``signoff run signoff/taffeta.toml``.
      - ``taffeta:spec:reset_release_skew``
+
+Review of the drawn core
+------------------------
+
+The core as it landed in step 4 was built from a clean clone, extracted by
+``signoff extract`` and run through the project's margin bench (``signoff
+sim signoff/characterise.toml cfpuf_margin``, 20 ps step, 200 ns after
+release, 10 fF on each tap port) with signoff's samples 1 to 6 at tt, 27 C
+and 1 to 2 at ss, 125 C. The drift trials ran the same decks on copies of
+the extracted netlist with four nfet widths changed and the same seeds, so
+each trial pairs with its baseline evaluation by evaluation. D1 to D4
+changed the plan. One reviewer then read the requirements and the changed
+plan with the records of those runs, ran two more ngspice runs of the
+extracted core, and gave E1 to E5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending row
+   * - D1
+     - The release-skew row includes an output that reset never holds. At
+       challenge 0, B_4 (the RO's NAND) has a low input in reset, so its
+       output is high of itself and first falls with the RO's first edge,
+       0.86 to 1.62 ns after release on the schematic and about 3.2 ns on
+       the extracted core at tt. At ss, -40 C with the 1 ns fall it does
+       not fall within the bench's 8 ns, and that run gives no value.
+     - high
+     - The row holds the three outputs that leave their reset level at
+       release, named by role (E4). The limit stays 10 ps (taffeta-ring:
+       architecture, section 2).
+     - ``reset_skew`` at nine points with both falls, in CI.
+     - ``taffeta:spec:reset_release_skew``
+   * - D2
+     - The drawn ring is 2.7 times slower than its schematic, and its
+       convergence fails the row at tt. Extracted at tt, 27 C, T_RO is
+       11.16 ns against 4.11 ns on the schematic, with 5.5 to 5.9 fF of
+       wire on every switch output net and 2.6 to 3.2 fF on every element
+       output, against about 2.6 fF of gate. Without mismatch the BR still
+       toggles at 200 ns (challenges 0 and 27). With mismatch, 96
+       evaluations (6 samples of 16 challenges) gave 92.7 % converged
+       within 100 ns, a median T_BR of 43.9 ns, a 95th percentile of
+       116.8 ns, the longest 197.7 ns and p1 0.552. At ss, 125 C, 32
+       evaluations (2 samples) gave 87.5 %, a median of 44.9 ns and T_RO
+       15.49 ns. The schematic core had 100 % and 99.4 %.
+     - high
+     - The core is drawn for short hops, with the column pitch set by the
+       ring elements, and the RO period target follows from the slow
+       corner (E2; taffeta-ring: architecture, section 2).
+     - Extracted margin runs at tt and at ss, 125 C in the issue that
+       redraws the core, and ``cfpuf_mc`` in CI.
+     - ``kit:case:ring_wiring``, ``taffeta:spec:convergence``
+   * - D3
+     - A narrowing last BR pulse can miss the capture flip-flop. On the
+       schematic core 16 of 320 evaluations at tt and 22 of 320 at ss,
+       125 C kept an earlier capture, their last pulses 56 to 280 ps wide
+       at the port at tt, and the flip-flop needs 704 ps of clock high at
+       ss, 125 C after extraction. On the first drawn core at tt, 5 of 96
+       evaluations have a ``resp`` that differs from the RO tap at the last
+       BR rise.
+     - medium
+     - The law's T_BR comes from the flip-flop's characterised minimum
+       clock widths (E5). Marginal evaluations are listed and go into the
+       noise bench, and the clock path is sized for at most 250 ps at tt
+       and 400 ps at ss, 125 C (taffeta-ring: architecture, section 4.2).
+     - A ``capture_dff`` pulse-width bench at nine points, and the law
+       row's post-script tests.
+     - ``kit:case:runt_capture``
+   * - D4
+     - The balanced ring has a long tail, and a small systematic drift
+       shortens it. The BR's boundaries close by the alternating sum of
+       rise-minus-fall delays around the ring. Mismatch makes that sum
+       random and T_BR grows as its inverse, so some evaluations sit near
+       a zero sum. With the nfets of the inverters of positions 2 and 6
+       (T and B alike) widened from 0.42 to 0.46 um, T_BR without mismatch
+       was 42.8 ns (59.6 ns at 0.44 um, 26.7 ns at 0.50 um). With
+       mismatch, the same 96 evaluations at tt went from 92.7 % to 96.9 %
+       converged (7 fixed, 3 new ones not converged), the median T_BR from
+       43.9 to 27.1 ns, p1 from 0.552 to 0.448 and the inter-instance
+       distance over 15 pairs from 0.487 to 0.479. At 0.50 um, 97.9 %
+       converged, with a median of 21.4 ns, the longest 123.8 ns, p1 0.427
+       and a distance of 0.454. A stronger drift pulls T_BR together, so
+       the RO's phase at T_BR, and the response with it, grows alike
+       across instances. At ss, 125 C the 0.46 um change took 32
+       evaluations from 87.5 % to 84.4 % (four fixed, five new), so a
+       drift set at one corner can cancel the ring's own systematic part
+       at another.
+     - high
+     - The BR's drift is a stated design figure, chosen from a recorded
+       sweep on the extracted core at tt, 27 C, ss, 125 C and ff, -40 C
+       that holds convergence, bias and the inter-instance distance
+       together at all three (taffeta-ring: architecture, section 2).
+     - The sweep with its runs, ``cfpuf_mc`` in CI, and ``make
+       characterise`` at ss and ff.
+     - ``kit:case:br_drift``
+   * - E1
+     - A drift sized at tt flips with the corner. On the extracted core
+       without mismatch at challenge 0, sf, -40 C, the BR converges at
+       74.6 ns (settling at 0) with 0.42 um and still toggles at 205 ns
+       with 0.46 um. The reset stages' share of the alternating sum is
+       -15 ps at tt, -29 ps at ss, -40 C and -42 ps at sf, -40 C (stage
+       balance figures), most of it the load of ``reset_nor`` on the stage
+       before it. At ss, 125 C the 0.46 um change lost one more evaluation
+       of 32, and p1 fell from 0.469 to 0.406.
+     - high
+     - The ring's own part is removed first, by balancing the reset stages
+       and the stages before them under the core's load. The drift is then
+       stated as the nominal T_BR and settled state at the nine points and
+       at sf and fs, -40 and 125 C, with one sign and a band at all of
+       them, and is swept with mismatch at tt, 27 C, ss, 125 C, ss, -40 C,
+       sf, -40 C and ff, -40 C (taffeta-ring: architecture, section 2).
+     - The drift sweep with its runs, and ``make characterise`` at the
+       crossings.
+     - ``kit:case:reset_stage_balance``, ``kit:case:br_drift``
+   * - E2
+     - The 7 ns RO target fits neither the wiring rule nor the slow corner.
+       Wire adds 7.05 ns to the schematic's 4.11 ns, so half the wire gives
+       at least 7.6 ns. T_BR scales with T_RO (2.66 times against 2.72
+       times). At 7 ns, T_RO at ss, 125 C is about 9.7 ns and the window
+       10.3 periods, and the shares converged within 10.3 periods were
+       93.8 % (ss), 90.6 % (ss, 0.46 um) and 94.8 % (tt).
+     - high
+     - The target comes from the slow corner's tail. 97 % converged within
+       12.6 periods (tt and ss pooled), so T_RO is at most 7.9 ns at ss,
+       125 C, about 5.7 ns at tt. With the ring nets' wiring scaled in a
+       copy of the extracted netlist, T_RO at tt, 27 C was 8.07 ns at half
+       and 6.51 ns at a quarter, so 5.7 ns needs about an eighth of the
+       first drawing's wiring. A quarter holds 95 % at ss, 125 C (the
+       pooled 95th percentile was 10.7 periods), and the drift gives the
+       rest of the margin (taffeta-ring: architecture, section 2).
+     - The redrawn core's extracted T_RO at tt and at ss, 125 C, and
+       margin runs.
+     - ``kit:case:ring_wiring``
+   * - E3
+     - The budgets cannot fit CI's hour on two cores. With two cores and
+       four faults the bias fault reruns 20 ``cfpuf_mc`` samples on one
+       core, 40 minutes at 2 core-minutes a sample, after 25 minutes of
+       checks (40 core-minutes of ``cfpuf_mc``, 10 of ``reset_skew``), so
+       65 minutes pass before the other benches and the builds. The
+       0.46 um runs scaled to a 7 ns ring cost about 2.2 core-minutes a
+       sample.
+     - high
+     - At most 1 core-minute a ``cfpuf_mc`` sample, and 0.6 on two cores,
+       where 30 times a sample's cost plus half the other benches and the
+       builds must fit in 60 minutes. Each issue that adds a bench times a
+       whole two-core run (taffeta-ring: architecture, section 7).
+     - The timed two-core CI run in each closing note.
+     - ``kit:run:ci_budget``
+   * - E4
+     - The release row by element never measures the BR's NAND when it is
+       B_4. The BR passes T_4 when c1 xor c2 xor c3 is 0 and B_4 otherwise
+       (64 of 128 challenges, and 8 of the 16: 9, 18, 36, 63, 73, 82, 100
+       and 127). ``reset_skew`` ran challenge 0 only, and ``rst_nand``
+       already couples 0.128 fF onto b4 against 0.106 fF onto t4.
+     - medium
+     - The row is defined by role (the BR's NAND and NOR, the RO's NOR),
+       released at challenges 0 and 1, and the larger figure is kept
+       (taffeta-ring: architecture, section 2).
+     - ``reset_skew`` at both challenges in CI.
+     - ``taffeta:spec:reset_release_skew``
+   * - E5
+     - The law's capture rule misses most of the measured capture misses.
+       At tt, sample 5, challenge 64, ``resp`` is 0 and the BR settles high
+       after a last rise at 54.715 ns with the RO tap at 1.2 V, its RO edge
+       1.3 ns earlier. That high pulse never ends, so a rule on the last
+       high pulse keeps the edge and calls the bit good. Eleven of the 13
+       misses in the five run sets end so. The record held only the last
+       rise, and the post script cannot read a minimum from another bench.
+     - medium
+     - The minimum clock low and high of ``capture_dff`` through
+       ``tap_buffer`` are characterised at nine points and committed. The
+       controller records the last low and high widths and the last rise
+       that meets both, and a bit within 20 % of either minimum is listed
+       as marginal (taffeta-ring: architecture, section 4.2).
+     - The pulse-width bench, and the law row's post-script tests on
+       records made for the test.
+     - ``kit:case:runt_capture``
