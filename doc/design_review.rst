@@ -8,7 +8,8 @@ its severity, the fix or the reason for none, and the test or run that
 covers the finding. The last column names the row of ``signoff/pending``
 that holds the finding open, and the reason given there says what is still
 missing, with the best figure so far. The column says none when the fix is
-in place and the test or run beside it exists and has been run. Severity is
+in place and the test or run beside it exists and has been run, or when a
+finding is kept without a change and names no test. Severity is
 high when a binding row of the specification is voided or failed, when every
 Monte Carlo run is void or when CI runs past its hour, medium for a stretch
 row, a fault check that may miss or a fault of planning, and low for an
