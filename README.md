@@ -12,8 +12,10 @@ its cells: the matched inverter stage `inv_stage`, the reset stages
 `reset_nor` and `reset_nand`, the end cell `dummy_end`, the switch block
 `switch_block`, the challenge parity `parity7`, the reset splitter
 `reset_split`, the `tap_buffer` and `port_buffer`, and the flip-flop
-`capture_dff`. The benches are `switch_skew`, `stage_balance` and
-`reset_skew`. `doc/cfpuf_core.md` describes the core. Every other block of
+`capture_dff`. The benches of the sign-off are `switch_skew`,
+`stage_balance` and `reset_skew`, and `cfpuf_margin`, `port_buffer_load`
+and `capture_dff_timing` are run outside it while designing.
+`doc/cfpuf_core.md` describes the core. Every other block of
 the plan, and every row not met yet, stands in `signoff/pending`.
 
 ## Commands
@@ -23,11 +25,12 @@ the plan, and every row not met yet, stands in `signoff/pending`.
     make test       # the tests: tclsh tests/all.tcl
 
 Both commands install what they use on a fresh machine: the Debian packages
-tcl, tcllib, patch and python3-venv (through apt-get, only where they are missing)
-and numpy, pinned, in a venv under `build/`. The tests run signoff on the
-schematics, build small arrays with Magic, write only under `build/`, and
-take about four minutes on two cores. The suite ends with the line `N passed, N failed` and exits non-zero on a
-failure.
+tcl, tcllib, patch and python3-venv (through apt-get, only where they are
+missing) and numpy, pinned, in a venv under `build/`. The tests run the
+project's benches on the schematics through `signoff sim`, build small
+arrays with Magic, write only under `build/`, and take about four minutes on
+two cores. The suite ends with the line `N passed, N failed` and exits
+non-zero on a failure.
 
 The machine must provide:
 
@@ -97,7 +100,7 @@ patches in `tests/faults/`) that it must catch.
 Stage rows are built by `tf::row_array` (`layout/lib/row_array.tcl`). It
 abuts built cells in rows, flipped or mirrored as asked, with a `dummy_end`
 at both ends, moves a row's left end and leaves an empty band under a row
-where asked, and returns the array's box and every pin for routing.
+where asked (both on the 0.005 um grid), and returns the array's box and every pin for routing.
 `tf::guard_ring` (`layout/lib/guard_ring.tcl`) draws the ring around a box,
 joins the rows' VSS rails to it and ties the rows' n-wells at their ends.
 `layout/lib/route.tcl` holds the vias and wires of the block generators.
@@ -110,8 +113,8 @@ joins the rows' VSS rails to it and ties the rows' n-wells at their ends.
 | `layout/` | Magic Tcl generators, one file a cell, with shared procedures in `layout/lib/` |
 | `checks/` | the layout check (KLayout) |
 | `benches/` | ngspice decks with their control scripts |
-| `signoff/` | the sign-off configuration, the specification and `pending` |
-| `tests/` | the tcltest suite (`*.test`, run by `all.tcl`) and its inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the specification, `pending`, and the configurations of the benches run outside sign-off |
+| `tests/` | the tcltest suite (`*.test`, run by `all.tcl`), its inputs in `tests/cases/` and the deliberate test bugs, as patches, in `tests/faults/` |
 | `doc/` | reports |
 
 `build/` holds everything that is built (layouts, GDS, netlists, runs, the

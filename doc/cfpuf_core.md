@@ -114,11 +114,13 @@ including the wire.
 
 An element's output runs 0.64 um in met2 to the `in_t` (`in_b`) line of its
 switch block and straight into it. A switch output rises (falls) in met2 to a
-met3 track in the gap beside the band and runs to the next position's column,
-where it drops to the element's input. Every hop's met3 track spans 26.56 um.
-Each half has four tracks, 1.40 um apart (about four times met3's spacing, to
-keep the coupling between hops small), and the two tracks of one hop, top and
-bottom, span the same x (design review, S4-9).
+met3 track and runs to the next position's column, where it drops to the
+element's input. Every hop's met3 track spans 26.56 um. Each half of the core
+has four tracks, 1.40 um apart centre to centre (1.10 um clear, against met3's
+0.30 um minimum spacing) to keep the coupling between hops small. The first
+lies 1.21 um inside the switch band's edge, the second in the gap, the third
+over the row's rail and the fourth over the row itself. The two tracks of one
+hop, top and bottom, span the same x (design review, S4-9).
 
 ### Strip wiring
 
@@ -183,7 +185,7 @@ From
 The summed extracted wiring capacitance of each top ring net against its
 bottom copy, in fF, from the same run followed by
 
-python3 benches/net_caps.py build/signoff/taffeta/netlists/cfpuf_core.spice
+    build/venv/bin/python benches/net_caps.py build/signoff/taffeta/netlists/cfpuf_core.spice
 
 | Pair | Top | Bottom | Top - bottom |
 |---|---|---|---|
