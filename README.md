@@ -79,6 +79,7 @@ figure on them names the command that made it.
 | `doc/benches/switch_skew.md` | the `skew` row by point, and the bench's sense |
 | `doc/benches/stage_balance.md` | the reset stages against `inv_stage` by point, the input load, and the bench's sense |
 | `doc/benches/port_buffer_load.md` | `port_buffer` into 10 fF at the specification's corners |
+| `doc/benches/capture_dff_timing.md` | `capture_dff`'s clock to q, setup and minimum clock widths through the tap buffers, at the nine points |
 | `doc/benches/reset_skew.md` | the release of the four reset stages on the schematic and the extracted core |
 | `doc/benches/convergence_margin.md` | the `cfpuf_margin` bench, its records and scripts, and the schematic core without mismatch |
 

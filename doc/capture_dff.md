@@ -77,7 +77,20 @@ seven, and it also runs a copy with the slave's gate on the wrong clock phase
 ## Timing
 
 The clock-to-q delay, setup and minimum clock pulse widths are measured by
-the `capture_dff_timing` bench, whose figures are not yet recorded here.
+the `capture_dff_timing` bench, driven through the core's tap buffers, and
+its report gives them at the nine points on the schematic and after
+extraction. After extraction they are:
+
+| Point | clk to q, rise / fall (ps) | Setup, 1 / 0 (ps) | Minimum clk high (ps) | Minimum clk low (ps) |
+|---|---|---|---|---|
+| tt, 27 C | 1274 / 1204 | -44.0 / 33.6 | 474 | 531 |
+| ss, 125 C | 1798 / 1705 | -62.1 / 49.3 | 684 | 730 |
+| ff, -40 C | 917 / 866 | -28.3 / 19.4 | 342 | 392 |
+
+A BR pulse narrower than the minimum widths is not captured, so a narrow
+last BR pulse leaves `resp` at the capture of the BR's previous rising edge.
+The clock path is to be sized for at most 250 ps at tt, 27 C and 400 ps at
+ss, 125 C (taffeta-ring: architecture, section 4.2), which it misses today.
 
 ## Figures
 

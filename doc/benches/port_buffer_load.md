@@ -22,12 +22,12 @@ holds the specification's three corners and the cells `inv_stage`,
 
 Extracted cells, with 10 fF and 13 fF on the port:
 
-make layouts signoff sim signoff/port_buffer_load.toml port_buffer_load --at
-load_ff=10,13
+    make layouts
+    signoff sim signoff/port_buffer_load.toml port_buffer_load --at load_ff=10,13
 
 Schematics, with 10 fF:
 
-signoff sim signoff/port_buffer_load.toml port_buffer_load --schematic
+    signoff sim signoff/port_buffer_load.toml port_buffer_load --schematic
 
 The first command reads the layouts from `build/mag` (`-D mag=DIR` names
 another folder).

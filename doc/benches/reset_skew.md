@@ -38,9 +38,9 @@ next review (design review, S4-17).
 
 From
 
-signoff sim signoff/taffeta.toml reset_skew --schematic --corner tt signoff
-sim signoff/taffeta.toml reset_skew --schematic --corner ss signoff sim
-signoff/taffeta.toml reset_skew --schematic --corner ff
+    signoff sim signoff/taffeta.toml reset_skew --schematic --corner tt
+    signoff sim signoff/taffeta.toml reset_skew --schematic --corner ss
+    signoff sim signoff/taffeta.toml reset_skew --schematic --corner ff
 
 Delays are in ps from the release. The column "first, last" names the
 earliest and the latest of T_4, T_8 and B_8.
@@ -74,7 +74,8 @@ the row's 10 ps at every point, for the reason above.
 
 From
 
-make layouts signoff sim signoff/taffeta.toml reset_skew
+    make layouts
+    signoff sim signoff/taffeta.toml reset_skew
 
 Delays are in ps from the release.
 

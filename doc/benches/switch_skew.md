@@ -20,7 +20,8 @@ They stay zero except when the bench's sense is checked.
 
 Extracted `switch_block` at the nine points, from
 
-make layouts signoff sim signoff/taffeta.toml switch_skew
+    make layouts
+    signoff sim signoff/taffeta.toml switch_skew
 
 The crossing times are those of `out_t`. `out_b` crossed at the same times to
 the printed precision at every point.
@@ -42,9 +43,8 @@ run through `signoff/characterise.toml`, which includes
 `signoff/taffeta.toml` and adds them (design review, C4). CI does not run
 them.
 
-signoff sim signoff/characterise.toml switch_skew --corner sf --at
-temp=-40,125 signoff sim signoff/characterise.toml switch_skew --corner fs
---at temp=-40,125
+    signoff sim signoff/characterise.toml switch_skew --corner sf --at temp=-40,125
+    signoff sim signoff/characterise.toml switch_skew --corner fs --at temp=-40,125
 
 | Corner | Temp (C) | Straight, outputs fall (ns) | Straight, rise (ns) | Crossed, fall (ns) | Crossed, rise (ns) | `skew_ps` |
 |---|---|---|---|---|---|---|
@@ -62,9 +62,8 @@ devices and the same wiring capacitance (switch_block, section Layout).
 With one driver's source delayed by 10 ps at tt, 27 C the bench reports the
 delay as skew, with either input late:
 
-signoff sim signoff/taffeta.toml switch_skew --schematic --corner tt --at
-temp=27 --at dly_t_ps=10 signoff sim signoff/taffeta.toml switch_skew
---corner tt --at temp=27 --at dly_t_ps=10
+    signoff sim signoff/taffeta.toml switch_skew --schematic --corner tt --at temp=27 --at dly_t_ps=10
+    signoff sim signoff/taffeta.toml switch_skew --corner tt --at temp=27 --at dly_t_ps=10
 
 and the same with `dly_b_ps=10`.
 
