@@ -123,6 +123,27 @@ The margin over 20 samples at the specification's corners is run with
     build/venv/bin/python benches/margin_summary.py build/margin/tt build/margin/ss
 
 with signoff's samples 1 to 20 (`.option seed=N`) and the kit's mismatch
-sections, which gives 320 evaluations at each corner. These runs have not
-been made on the netlists now in `cells/`, so no figure of the margin over
-mismatch is given here.
+sections, which gives 320 evaluations at each corner.
+
+| Figure | tt, 27 C | ss, 125 C |
+|---|---|---|
+| converged within 100 ns | 320 of 320 | 319 of 320 (99.7 %) |
+| T_BR median | 11.94 ns | 19.71 ns |
+| T_BR 95th percentile | 30.12 ns | 47.75 ns |
+| T_BR longest | 89.27 ns | 104.66 ns |
+| T_RO median | 4.114 ns | 5.785 ns |
+| T_RO 95th percentile | 4.158 ns | 5.848 ns |
+| p1 | 0.572 | 0.525 |
+| `resp` equal to the RO tap's level at the last BR rise | 301 of 320 | 300 of 320 |
+
+The schematic core has no wiring, so these figures are the upper bound of
+what a drawn core can reach. The summary lists the 19 and 20 evaluations
+whose `resp` differs from the RO tap's level at the last BR rise. In 35 of
+them the BR settles low after a last pulse of 77 to 513 ps at the port, and
+in 27 of those the pulse is narrower than `capture_dff`'s minimum clock high
+through its tap buffer (309 ps at tt, 27 C and 440 ps at ss, 125 C on the
+schematic, from the `capture_dff_timing` bench), so the flip-flop keeps the
+capture of the BR's previous rising edge. In the other four the BR settles
+high after its last rise, which the flip-flop missed because the low pulse
+before it was too short for the master. In four of the 39 the RO tap was
+between the rails at the last BR rise.
