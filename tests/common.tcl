@@ -6,6 +6,8 @@ namespace eval tf {
     if {![info exists misses]} {
         variable misses [dict create]
     }
+    # a finite decimal number, because string is double also takes nan and inf
+    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # signoff resolves every path of a configuration from where it starts
@@ -177,4 +179,73 @@ proc tf::patched_copy {name patch} {
         error "tf::patched_copy: $patch does not apply:\n$out"
     }
     return $dir
+}
+
+# columns of a wrdata file with one time column and a header row, as a dict
+# keyed by the header's names
+proc tf::wave_read {path names} {
+    if {![file exists $path]} {
+        error "tf::wave_read: $path does not exist"
+    }
+    set f [open $path]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    if {[lindex $lines 0] eq ""} {
+        error "tf::wave_read: $path is empty"
+    }
+    set header [list time {*}$names]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "tf::wave_read: $path line 1 is not the header '$header': '[lindex $lines 0]'"
+    }
+    set columns [lrepeat [llength $header] {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "tf::wave_read: $path line $number has [llength $fields] fields, not [llength $header]: '$line'"
+        }
+        set column 0
+        foreach field $fields {
+            if {![regexp $tf::decimal $field]} {
+                error "tf::wave_read: $path line $number: '$field' is not a number"
+            }
+            lset columns $column end+1 $field
+            incr column
+        }
+    }
+    if {$number < 3} {
+        error "tf::wave_read: $path holds [expr {$number - 1}] samples, fewer than 2"
+    }
+    set wave [dict create path $path]
+    foreach name $header column $columns {
+        dict set wave $name $column
+    }
+    return $wave
+}
+
+# time of the first crossing of LEVEL by SIGNAL going DIRECTION (rise or
+# fall), interpolated linearly between the samples on either side
+proc tf::crossing {wave signal level direction} {
+    set path [dict get $wave path]
+    if {![dict exists $wave $signal]} {
+        error "tf::crossing: $path has no column $signal"
+    }
+    set times [dict get $wave time]
+    set values [dict get $wave $signal]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        switch -- $direction {
+            rise {set crossed [expr {$before < $level && $after >= $level}]}
+            fall {set crossed [expr {$before > $level && $after <= $level}]}
+            default {error "tf::crossing: direction '$direction' is neither rise nor fall"}
+        }
+        if {$crossed} {
+            set start [lindex $times [expr {$i - 1}]]
+            set end [lindex $times $i]
+            return [expr {$start + ($level - $before) * ($end - $start) / ($after - $before)}]
+        }
+    }
+    error "tf::crossing: $signal in $path never crosses $level V going $direction"
 }

@@ -8,9 +8,6 @@ set buffer_rows {port_delay_rise delay_rise_ps port_delay_fall delay_fall_ps
                  port_transition_rise trans_rise_ps port_transition_fall trans_fall_ps}
 set drive_deck tests/cases/port_buffer_drive.sp
 
-# a finite decimal number, because string is double also takes nan and inf
-set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
 # each figure of the second deck must lie within 2 % of the bench's. the two
 # agree to 0.1 ps on the same models, while the rise delay read for the fall
 # is 8.5 % off at tt, 27 C and the transitions differ by 20 %.
@@ -36,75 +33,6 @@ proc bench_figures {name config} {
     return $result
 }
 
-# columns of a wrdata file with one time column and a header row, as a dict
-# keyed by the header's names
-proc wave_read {path names} {
-    if {![file exists $path]} {
-        error "wave_read: $path does not exist"
-    }
-    set f [open $path]
-    set lines [split [string trimright [read $f] \n] \n]
-    close $f
-    if {[lindex $lines 0] eq ""} {
-        error "wave_read: $path is empty"
-    }
-    set header [list time {*}$names]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
-        error "wave_read: $path line 1 is not the header '$header': '[lindex $lines 0]'"
-    }
-    set columns [lrepeat [llength $header] {}]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "wave_read: $path line $number has [llength $fields] fields, not [llength $header]: '$line'"
-        }
-        set column 0
-        foreach field $fields {
-            if {![regexp $::decimal $field]} {
-                error "wave_read: $path line $number: '$field' is not a number"
-            }
-            lset columns $column end+1 $field
-            incr column
-        }
-    }
-    if {$number < 3} {
-        error "wave_read: $path holds [expr {$number - 1}] samples, fewer than 2"
-    }
-    set wave [dict create path $path]
-    foreach name $header column $columns {
-        dict set wave $name $column
-    }
-    return $wave
-}
-
-# time of the first crossing of LEVEL by SIGNAL going DIRECTION (rise or
-# fall), interpolated linearly between the samples on either side
-proc crossing {wave signal level direction} {
-    set path [dict get $wave path]
-    if {![dict exists $wave $signal]} {
-        error "crossing: $path has no column $signal"
-    }
-    set times [dict get $wave time]
-    set values [dict get $wave $signal]
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        set before [lindex $values [expr {$i - 1}]]
-        set after [lindex $values $i]
-        switch -- $direction {
-            rise {set crossed [expr {$before < $level && $after >= $level}]}
-            fall {set crossed [expr {$before > $level && $after <= $level}]}
-            default {error "crossing: direction '$direction' is neither rise nor fall"}
-        }
-        if {$crossed} {
-            set start [lindex $times [expr {$i - 1}]]
-            set end [lindex $times $i]
-            return [expr {$start + ($level - $before) * ($end - $start) / ($after - $before)}]
-        }
-    }
-    error "crossing: $signal in $path never crosses $level V going $direction"
-}
-
 # delays from the tap's 50 % crossing to the port's, transitions from 10 %
 # to 90 % of VDD at the port, in ps
 proc wave_figures {wave vdd} {
@@ -113,14 +41,14 @@ proc wave_figures {wave vdd} {
     set high [expr {0.9 * $vdd}]
     set result [dict create]
     foreach edge {rise fall} {
-        set in [crossing $wave v(tap) $half $edge]
-        set out [crossing $wave v(port) $half $edge]
+        set in [tf::crossing $wave v(tap) $half $edge]
+        set out [tf::crossing $wave v(port) $half $edge]
         dict set result delay_${edge}_ps [expr {1e12 * ($out - $in)}]
     }
-    dict set result trans_rise_ps [expr {1e12 * ([crossing $wave v(port) $high rise] \
-                                                  - [crossing $wave v(port) $low rise])}]
-    dict set result trans_fall_ps [expr {1e12 * ([crossing $wave v(port) $low fall] \
-                                                  - [crossing $wave v(port) $high fall])}]
+    dict set result trans_rise_ps [expr {1e12 * ([tf::crossing $wave v(port) $high rise] \
+                                                  - [tf::crossing $wave v(port) $low rise])}]
+    dict set result trans_fall_ps [expr {1e12 * ([tf::crossing $wave v(port) $low fall] \
+                                                  - [tf::crossing $wave v(port) $high fall])}]
     return $result
 }
 
@@ -157,7 +85,7 @@ proc drive_figures {name} {
     if {$code != 0} {
         error "drive_figures: ngspice exited $code on $run:\n$log"
     }
-    return [wave_figures [wave_read [file join $dir port_buffer_drive.txt] {v(tap) v(port)}] 1.2]
+    return [wave_figures [tf::wave_read [file join $dir port_buffer_drive.txt] {v(tap) v(port)}] 1.2]
 }
 
 # the second deck runs once for every case that compares with it
@@ -237,7 +165,7 @@ test port_buffer-2.5 {a figure missing on one side is an error that names it} -b
 
 # the measurement on small waveforms
 test port_buffer-3.1 {delays and transitions from a waveform with straight edges} -body {
-    set wave [wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
+    set wave [tf::wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
     set result {}
     dict for {name value} [wave_figures $wave 1.2] {
         lappend result $name [format %.3f $value]
@@ -246,37 +174,37 @@ test port_buffer-3.1 {delays and transitions from a waveform with straight edges
 } -result {delay_rise_ps 200.000 delay_fall_ps 300.000 trans_rise_ps 80.000 trans_fall_ps 160.000}
 
 test port_buffer-3.2 {the first rising crossing is taken, after an earlier fall and before a later rise} -body {
-    set wave [wave_read tests/cases/port_buffer_wave_two_rises.txt {v(tap) v(port)}]
-    list [format %.3e [crossing $wave v(port) 0.6 rise]] [format %.3e [crossing $wave v(port) 0.6 fall]]
+    set wave [tf::wave_read tests/cases/port_buffer_wave_two_rises.txt {v(tap) v(port)}]
+    list [format %.3e [tf::crossing $wave v(port) 0.6 rise]] [format %.3e [tf::crossing $wave v(port) 0.6 fall]]
 } -result {2.500e-10 5.000e-11}
 
 test port_buffer-3.3 {a signal that never crosses the level is an error that names the file} -body {
-    set wave [wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
-    crossing $wave v(port) 1.3 rise
-} -returnCodes error -result "crossing: v(port) in tests/cases/port_buffer_wave_ramps.txt never crosses 1.3 V going rise"
+    set wave [tf::wave_read tests/cases/port_buffer_wave_ramps.txt {v(tap) v(port)}]
+    tf::crossing $wave v(port) 1.3 rise
+} -returnCodes error -result "tf::crossing: v(port) in tests/cases/port_buffer_wave_ramps.txt never crosses 1.3 V going rise"
 
 test port_buffer-3.4 {a garbled sample is an error that names the file and line} -body {
-    wave_read tests/cases/port_buffer_wave_garbled.txt {v(tap) v(port)}
-} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_garbled.txt line 4: '6.0000e-01x' is not a number"
+    tf::wave_read tests/cases/port_buffer_wave_garbled.txt {v(tap) v(port)}
+} -returnCodes error -result "tf::wave_read: tests/cases/port_buffer_wave_garbled.txt line 4: '6.0000e-01x' is not a number"
 
 test port_buffer-3.5 {a short row is an error that names the file and line} -body {
-    wave_read tests/cases/port_buffer_wave_short_row.txt {v(tap) v(port)}
-} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_short_row.txt line 3 has 2 fields, not 3: ' 1.00000000e-10  6.00000000e-01'"
+    tf::wave_read tests/cases/port_buffer_wave_short_row.txt {v(tap) v(port)}
+} -returnCodes error -result "tf::wave_read: tests/cases/port_buffer_wave_short_row.txt line 3 has 2 fields, not 3: ' 1.00000000e-10  6.00000000e-01'"
 
 test port_buffer-3.6 {columns other than the expected ones are an error} -body {
-    wave_read tests/cases/port_buffer_wave_ramps.txt {v(port) v(tap)}
-} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_ramps.txt line 1 is not the header 'time v(port) v(tap)': ' time            v(tap)          v(port)        '"
+    tf::wave_read tests/cases/port_buffer_wave_ramps.txt {v(port) v(tap)}
+} -returnCodes error -result "tf::wave_read: tests/cases/port_buffer_wave_ramps.txt line 1 is not the header 'time v(port) v(tap)': ' time            v(tap)          v(port)        '"
 
 test port_buffer-3.7 {a missing waveform file is an error that names it} -body {
-    wave_read tests/cases/absent/port_buffer_drive.txt {v(tap) v(port)}
-} -returnCodes error -result "wave_read: tests/cases/absent/port_buffer_drive.txt does not exist"
+    tf::wave_read tests/cases/absent/port_buffer_drive.txt {v(tap) v(port)}
+} -returnCodes error -result "tf::wave_read: tests/cases/absent/port_buffer_drive.txt does not exist"
 
 test port_buffer-3.8 {a waveform file with a header and no samples is an error} -body {
-    wave_read tests/cases/port_buffer_wave_header_only.txt {v(tap) v(port)}
-} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_header_only.txt holds 0 samples, fewer than 2"
+    tf::wave_read tests/cases/port_buffer_wave_header_only.txt {v(tap) v(port)}
+} -returnCodes error -result "tf::wave_read: tests/cases/port_buffer_wave_header_only.txt holds 0 samples, fewer than 2"
 
 test port_buffer-3.9 {an empty waveform file is an error} -body {
-    wave_read tests/cases/port_buffer_wave_empty.txt {v(tap) v(port)}
-} -returnCodes error -result "wave_read: tests/cases/port_buffer_wave_empty.txt is empty"
+    tf::wave_read tests/cases/port_buffer_wave_empty.txt {v(tap) v(port)}
+} -returnCodes error -result "tf::wave_read: tests/cases/port_buffer_wave_empty.txt is empty"
 
 cleanupTests
