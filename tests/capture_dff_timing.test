@@ -17,7 +17,7 @@ proc timing_run {name benches} {
         close $f
     }
     set figures [dict create]
-    foreach row {dff_setup_1 dff_min_clk_high} {
+    foreach row {dff_clk_q_rise dff_clk_q_fall dff_setup_1 dff_min_clk_high} {
         if {[tf::has_figure $out $row]} {
             dict set figures $row [lindex [tf::figures $out $row] 0 1]
         }
@@ -37,8 +37,8 @@ proc between {value low high} {
 
 test capture_dff_timing-1.1 {the searches end inside their brackets, away from both ends} -body {
     lassign [timing_run capture_dff_timing-1.1 benches] code log ::clean
-    if {$code != 0 || [dict size $::clean] != 2} {
-        error "expected setup_1 and min_clk_high figures, signoff exited $code with '$::clean':\n$log"
+    if {$code != 0 || [dict size $::clean] != 4} {
+        error "expected clk to q, setup_1 and min_clk_high figures, signoff exited $code with '$::clean':\n$log"
     }
     list [between [dict get $::clean dff_setup_1] -100 100] \
         [between [dict get $::clean dff_min_clk_high] 150 1000]
@@ -73,5 +73,264 @@ test capture_dff_timing-1.4 {a missing deck is an error and leaves no figure} -b
     list [expr {$code != 0}] [dict size $figures] \
         [regexp {no file tests/cases/absent/capture_dff_timing.sp} $log]
 } -result {1 0 1}
+
+# the second means: capture_dff_drive.sp run by plain ngspice, measured here
+set drive_deck tests/cases/capture_dff_drive.sp
+set width_line {.param clk_high=2n}
+set vdd 1.2
+# q is read 4 ns after each clock edge at the tap buffer's input, in ns
+set read_times {6.5 11}
+
+# the clock to q figures of the second deck must lie within 2 % of the
+# bench's. the two agree to 0.01 ps on the same models, while the rise and
+# the fall differ by 10 % at tt, 27 C, so a swap or a factor of 2 is caught.
+set tolerance 0.02
+
+proc ns {seconds} {
+    return [format %.3f [expr {1e9 * $seconds}]]
+}
+
+# DECK run by plain ngspice with CLK_HIGH seconds of clock high at the tap
+# buffer's input; returns its waveforms
+proc drive_wave {name deck clk_high} {
+    if {![file exists $deck]} {
+        error "drive_wave: deck $deck does not exist"
+    }
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "drive_wave: ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "drive_wave: PDK_ROOT is not set, and $deck reads the kit's models from it"
+    }
+    set f [open $deck]
+    set lines [split [read $f] \n]
+    close $f
+    set at [lsearch -all -exact $lines $::width_line]
+    if {[llength $at] != 1} {
+        error "drive_wave: $deck holds '$::width_line' [llength $at] times, not once"
+    }
+    lset lines [lindex $at 0] [format {.param clk_high=%.6g} $clk_high]
+    set cells [file normalize cells]
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) ../../cells/ $cells/] [join $lines \n]]
+
+    set dir [tf::run_dir $name]
+    file mkdir $dir
+    set run [file join $dir [file tail $deck]]
+    set f [open $run w]
+    puts -nonewline $f $text
+    close $f
+
+    # wrdata writes into the folder that ngspice starts in
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::run {*}$exe -b [file tail $run]] code log
+    } finally {
+        cd $here
+    }
+    if {$code != 0} {
+        error "drive_wave: ngspice exited $code on $run:\n$log"
+    }
+    return [tf::wave_read [file join $dir capture_dff_drive.txt] {v(clk) v(q)}]
+}
+
+# the samples of WAVE from TIME on
+proc wave_after {wave time} {
+    set times [dict get $wave time]
+    set first 0
+    while {$first < [llength $times] && [lindex $times $first] < $time} {
+        incr first
+    }
+    set result [dict create]
+    dict for {name values} $wave {
+        if {$name eq "path"} {
+            dict set result path $values
+        } else {
+            dict set result $name [lrange $values $first end]
+        }
+    }
+    return $result
+}
+
+# SIGNAL at TIME in seconds, interpolated linearly
+proc value_at {wave signal time} {
+    set path [dict get $wave path]
+    set times [dict get $wave time]
+    set values [dict get $wave $signal]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "value_at: $path runs from [ns [lindex $times 0]] to [ns [lindex $times end]] ns, not to [ns $time] ns"
+    }
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set end [lindex $times $i]
+        if {$end >= $time} {
+            set start [lindex $times [expr {$i - 1}]]
+            set before [lindex $values [expr {$i - 1}]]
+            set after [lindex $values $i]
+            if {$end == $start} {
+                return $after
+            }
+            return [expr {$before + ($after - $before) * ($time - $start) / ($end - $start)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# clk to q of the captured 1 and of the captured 0 in ps, 0.6 V crossings at
+# the pins. q must move after the clock edge that captured it and before the
+# next, so that no delay is read from the wrong edge.
+proc clk_q_figures {wave} {
+    set half [expr {$::vdd / 2}]
+    set path [dict get $wave path]
+    set clk_rise [tf::crossing $wave v(clk) $half rise]
+    set clk_fall [tf::crossing [wave_after $wave $clk_rise] v(clk) $half fall]
+    set clk_rise2 [tf::crossing [wave_after $wave $clk_fall] v(clk) $half rise]
+    set q_rise [tf::crossing $wave v(q) $half rise]
+    set q_fall [tf::crossing $wave v(q) $half fall]
+    if {$q_rise <= $clk_rise || $q_rise >= $clk_rise2} {
+        error "clk_q_figures: q in $path rises at [ns $q_rise] ns, not between the clock edges at [ns $clk_rise] and [ns $clk_rise2] ns"
+    }
+    if {$q_fall <= $clk_rise2} {
+        error "clk_q_figures: q in $path falls at [ns $q_fall] ns, before the second clock edge at [ns $clk_rise2] ns"
+    }
+    return [dict create dff_clk_q_rise [expr {1e12 * ($q_rise - $clk_rise)}] \
+                dff_clk_q_fall [expr {1e12 * ($q_fall - $clk_rise2)}]]
+}
+
+# the first clock high at the pin in ps, 0.6 V to 0.6 V
+proc clk_high_at_pin {wave} {
+    set half [expr {$::vdd / 2}]
+    set rise [tf::crossing $wave v(clk) $half rise]
+    set fall [tf::crossing [wave_after $wave $rise] v(clk) $half fall]
+    return [expr {1e12 * ($fall - $rise)}]
+}
+
+# q at each read time as 1 or 0, each within 10 % of VDD of its rail, as the
+# bench reads it
+proc q_levels {wave} {
+    set levels {}
+    foreach time $::read_times {
+        set value [value_at $wave v(q) [expr {1e-9 * $time}]]
+        if {$value >= 0.9 * $::vdd} {
+            lappend levels 1
+        } elseif {$value <= 0.1 * $::vdd} {
+            lappend levels 0
+        } else {
+            error "q_levels: q in [dict get $wave path] is [format %.3f $value] V at $time ns, within 10 % of VDD of neither rail"
+        }
+    }
+    return $levels
+}
+
+# names of the figures where OWN is off BENCH by more than TOLERANCE of BENCH
+proc off_bench {bench own tolerance} {
+    set off {}
+    foreach name {dff_clk_q_rise dff_clk_q_fall} {
+        foreach {side figures} [list bench $bench own $own] {
+            if {![dict exists $figures $name]} {
+                error "off_bench: the $side figures hold no $name"
+            }
+        }
+        set reference [dict get $bench $name]
+        if {abs([dict get $own $name] - $reference) > $tolerance * abs($reference)} {
+            lappend off $name
+        }
+    }
+    return $off
+}
+
+# a run of the second deck whose clock high at the pin lies within 1 % of
+# TARGET ps, by the secant method on the width at the input, 6 runs at most.
+# the input width is searched because the tap buffer stretches a 2 ns pulse
+# by 75 ps and a 265 ps one by only 6 ps. returns {pin-width wave}.
+proc pulse_run {name target} {
+    set tried {}
+    for {set count 0} {$count < 6} {incr count} {
+        switch -- $count {
+            0 {set width $target}
+            1 {set width [expr {$target - 40.0}]}
+            default {
+                lassign [lrange $tried end-3 end] width0 pin0 width1 pin1
+                if {$pin1 == $pin0} {
+                    error "pulse_run: inputs of $width0 and $width1 ps both give $pin1 ps at the pin"
+                }
+                set width [expr {$width1 + ($target - $pin1) * ($width1 - $width0) / ($pin1 - $pin0)}]
+            }
+        }
+        set wave [drive_wave $name-$count $::drive_deck [expr {1e-12 * $width}]]
+        set pin [clk_high_at_pin $wave]
+        if {abs($pin - $target) <= 0.01 * $target} {
+            return [list $pin $wave]
+        }
+        lappend tried $width $pin
+    }
+    error "pulse_run: no clock high within 1 % of $target ps at the pin in 6 runs (input, pin in ps: $tried)"
+}
+
+# the tolerance at its edge, with each side the larger in turn
+set reference_figures {dff_clk_q_rise 900.0 dff_clk_q_fall 800.0}
+
+test capture_dff_timing-3.1 {delays 1.9 % off either way are within the tolerance} -body {
+    off_bench $reference_figures {dff_clk_q_rise 917.1 dff_clk_q_fall 784.8} 0.02
+} -result {}
+
+test capture_dff_timing-3.2 {delays 2.1 % off either way are outside it} -body {
+    off_bench $reference_figures {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} 0.02
+} -result {dff_clk_q_rise dff_clk_q_fall}
+
+test capture_dff_timing-3.3 {the bench's delays 2.1 % off ours either way are outside it} -body {
+    off_bench {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} $reference_figures 0.02
+} -result {dff_clk_q_rise dff_clk_q_fall}
+
+test capture_dff_timing-3.4 {delays with rise and fall swapped, or one twice the other, are outside it} -body {
+    list [off_bench $reference_figures {dff_clk_q_rise 800.0 dff_clk_q_fall 900.0} 0.02] \
+        [off_bench $reference_figures {dff_clk_q_rise 1800.0 dff_clk_q_fall 800.0} 0.02]
+} -result {{dff_clk_q_rise dff_clk_q_fall} dff_clk_q_rise}
+
+test capture_dff_timing-3.5 {a delay missing on one side is an error that names it} -body {
+    off_bench {dff_clk_q_rise 900.0} $reference_figures 0.02
+} -returnCodes error -result "off_bench: the bench figures hold no dff_clk_q_fall"
+
+# the measurement on small waveforms
+test capture_dff_timing-4.1 {clk to q, clock high and q from a waveform with straight edges} -body {
+    set wave [tf::wave_read tests/cases/capture_dff_wave_ramps.txt {v(clk) v(q)}]
+    set result {}
+    dict for {name value} [clk_q_figures $wave] {
+        lappend result $name [format %.3f $value]
+    }
+    list {*}$result [format %.3f [clk_high_at_pin $wave]] [q_levels $wave]
+} -result {dff_clk_q_rise 900.000 dff_clk_q_fall 800.000 2100.000 {1 0}}
+
+test capture_dff_timing-4.2 {q that rises only after the second clock edge is an error} -body {
+    clk_q_figures [tf::wave_read tests/cases/capture_dff_wave_late_rise.txt {v(clk) v(q)}]
+} -returnCodes error -result "clk_q_figures: q in tests/cases/capture_dff_wave_late_rise.txt rises at 7.500 ns, not between the clock edges at 2.100 and 7.100 ns"
+
+test capture_dff_timing-4.3 {q that falls before the second clock edge is an error} -body {
+    clk_q_figures [tf::wave_read tests/cases/capture_dff_wave_early_fall.txt {v(clk) v(q)}]
+} -returnCodes error -result "clk_q_figures: q in tests/cases/capture_dff_wave_early_fall.txt falls at 5.200 ns, before the second clock edge at 7.100 ns"
+
+test capture_dff_timing-4.4 {q at 1.09 V and 0.11 V reads as 1 and 0} -body {
+    q_levels [tf::wave_read tests/cases/capture_dff_wave_near_rails.txt {v(clk) v(q)}]
+} -result {1 0}
+
+test capture_dff_timing-4.5 {q at 1.07 V is an error that names the file and time} -body {
+    q_levels [tf::wave_read tests/cases/capture_dff_wave_off_high.txt {v(clk) v(q)}]
+} -returnCodes error -result "q_levels: q in tests/cases/capture_dff_wave_off_high.txt is 1.070 V at 6.5 ns, within 10 % of VDD of neither rail"
+
+test capture_dff_timing-4.6 {q at 0.13 V is an error that names the file and time} -body {
+    q_levels [tf::wave_read tests/cases/capture_dff_wave_off_low.txt {v(clk) v(q)}]
+} -returnCodes error -result "q_levels: q in tests/cases/capture_dff_wave_off_low.txt is 0.130 V at 11 ns, within 10 % of VDD of neither rail"
+
+test capture_dff_timing-4.7 {a waveform that ends before a read time is an error that names it} -body {
+    q_levels [tf::wave_read tests/cases/capture_dff_wave_short.txt {v(clk) v(q)}]
+} -returnCodes error -result "value_at: tests/cases/capture_dff_wave_short.txt runs from 0.000 to 9.000 ns, not to 11.000 ns"
+
+test capture_dff_timing-4.8 {a deck without the clock high line is an error that names it} -body {
+    drive_wave capture_dff_timing-4.8 tests/cases/port_buffer_drive.sp 2e-9
+} -returnCodes error -result "drive_wave: tests/cases/port_buffer_drive.sp holds '.param clk_high=2n' 0 times, not once"
+
+test capture_dff_timing-4.9 {a missing deck is an error that names it} -body {
+    drive_wave capture_dff_timing-4.9 tests/cases/absent/capture_dff_drive.sp 2e-9
+} -returnCodes error -result "drive_wave: deck tests/cases/absent/capture_dff_drive.sp does not exist"
 
 cleanupTests
