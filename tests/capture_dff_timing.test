@@ -267,6 +267,57 @@ proc pulse_run {name target} {
     error "pulse_run: no clock high within 1 % of $target ps at the pin in 6 runs (input, pin in ps: $tried)"
 }
 
+proc clean_figure {row} {
+    if {![info exists ::clean]} {
+        error "needs the figures of capture_dff_timing-1.1"
+    }
+    if {![dict exists $::clean $row]} {
+        error "capture_dff_timing-1.1 left no figure of $row"
+    }
+    return [dict get $::clean $row]
+}
+
+# captures of a 1 and a 0 with setup of 1.5 ns and a 2 ns clock high
+proc drive {} {
+    if {![info exists ::drive]} {
+        set ::drive [clk_q_figures [drive_wave capture_dff_timing-drive $::drive_deck 2e-9]]
+    }
+    return $::drive
+}
+
+test capture_dff_timing-2.1 {the published clk to q delays match a second deck at tt, 27 C} -body {
+    set bench [dict create]
+    foreach row {dff_clk_q_rise dff_clk_q_fall} {
+        dict set bench $row [clean_figure $row]
+    }
+    puts [format "clk to q, rise and fall of q: bench %.2f and %.2f ps, second deck %.2f and %.2f ps" \
+              {*}[dict values $bench] {*}[dict values [drive]]]
+    off_bench $bench [drive] $tolerance
+} -result {}
+
+test capture_dff_timing-2.2 {a bench that gives each clk to q delay the other's name is caught} -body {
+    lassign [faulty_run capture_dff_timing-2.2 dff_timing_swapped_clk_q.patch] code log figures
+    off_bench $figures [drive] $tolerance
+} -result {dff_clk_q_rise dff_clk_q_fall}
+
+# a clock high at the pin just wider and just narrower than the bench's
+# minimum, each captures a 1 at the first edge and a 0 at the second or not
+test capture_dff_timing-2.3 {a clock high 1.1 times the minimum at the pin captures the 1 and the 0} -body {
+    set minimum [clean_figure dff_min_clk_high]
+    lassign [pulse_run capture_dff_timing-2.3 [expr {1.1 * $minimum}]] pin wave
+    puts [format "clock high at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
+              $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
+    list [expr {abs($pin / $minimum - 1.1) <= 0.011}] [q_levels $wave]
+} -result {1 {1 0}}
+
+test capture_dff_timing-2.4 {a clock high 0.9 times the minimum at the pin captures nothing} -body {
+    set minimum [clean_figure dff_min_clk_high]
+    lassign [pulse_run capture_dff_timing-2.4 [expr {0.9 * $minimum}]] pin wave
+    puts [format "clock high at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
+              $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
+    list [expr {abs($pin / $minimum - 0.9) <= 0.009}] [q_levels $wave]
+} -result {1 {0 0}}
+
 # the tolerance at its edge, with each side the larger in turn
 set reference_figures {dff_clk_q_rise 900.0 dff_clk_q_fall 800.0}
 
