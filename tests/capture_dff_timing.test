@@ -75,7 +75,7 @@ test capture_dff_timing-1.4 {a missing deck is an error and leaves no figure} -b
 } -result {1 0 1}
 
 # the second means: capture_dff_drive.sp run by plain ngspice, measured here
-set drive_deck tests/cases/capture_dff_drive.sp
+set dff_deck tests/cases/capture_dff_drive.sp
 set width_line {.param clk_high=2n}
 set vdd 1.2
 # q is read 4 ns after each clock edge at the tap buffer's input, in ns
@@ -257,7 +257,7 @@ proc pulse_run {name target} {
                 set width [expr {$width1 + ($target - $pin1) * ($width1 - $width0) / ($pin1 - $pin0)}]
             }
         }
-        set wave [drive_wave $name-$count $::drive_deck [expr {1e-12 * $width}]]
+        set wave [drive_wave $name-$count $::dff_deck [expr {1e-12 * $width}]]
         set pin [clk_high_at_pin $wave]
         if {abs($pin - $target) <= 0.01 * $target} {
             return [list $pin $wave]
@@ -278,11 +278,11 @@ proc clean_figure {row} {
 }
 
 # captures of a 1 and a 0 with setup of 1.5 ns and a 2 ns clock high
-proc drive {} {
-    if {![info exists ::drive]} {
-        set ::drive [clk_q_figures [drive_wave capture_dff_timing-drive $::drive_deck 2e-9]]
+proc drive_clk_q {} {
+    if {![info exists ::drive_clk_q]} {
+        set ::drive_clk_q [clk_q_figures [drive_wave capture_dff_timing-drive $::dff_deck 2e-9]]
     }
-    return $::drive
+    return $::drive_clk_q
 }
 
 test capture_dff_timing-2.1 {the published clk to q delays match a second deck at tt, 27 C} -body {
@@ -291,13 +291,13 @@ test capture_dff_timing-2.1 {the published clk to q delays match a second deck a
         dict set bench $row [clean_figure $row]
     }
     puts [format "clk to q, rise and fall of q: bench %.2f and %.2f ps, second deck %.2f and %.2f ps" \
-              {*}[dict values $bench] {*}[dict values [drive]]]
-    off_bench $bench [drive] $tolerance
+              {*}[dict values $bench] {*}[dict values [drive_clk_q]]]
+    off_bench $bench [drive_clk_q] $tolerance
 } -result {}
 
 test capture_dff_timing-2.2 {a bench that gives each clk to q delay the other's name is caught} -body {
     lassign [faulty_run capture_dff_timing-2.2 dff_timing_swapped_clk_q.patch] code log figures
-    off_bench $figures [drive] $tolerance
+    off_bench $figures [drive_clk_q] $tolerance
 } -result {dff_clk_q_rise dff_clk_q_fall}
 
 # a clock high at the pin just wider and just narrower than the bench's
