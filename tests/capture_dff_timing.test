@@ -17,7 +17,7 @@ proc timing_run {name benches} {
         close $f
     }
     set figures [dict create]
-    foreach row {dff_clk_q_rise dff_clk_q_fall dff_setup_1 dff_min_clk_high} {
+    foreach row {dff_clk_q_rise dff_clk_q_fall dff_setup_1 dff_setup_0 dff_min_clk_high dff_min_clk_low} {
         if {[tf::has_figure $out $row]} {
             dict set figures $row [lindex [tf::figures $out $row] 0 1]
         }
@@ -37,12 +37,14 @@ proc between {value low high} {
 
 test capture_dff_timing-1.1 {the searches end inside their brackets, away from both ends} -body {
     lassign [timing_run capture_dff_timing-1.1 benches] code log ::clean
-    if {$code != 0 || [dict size $::clean] != 4} {
-        error "expected clk to q, setup_1 and min_clk_high figures, signoff exited $code with '$::clean':\n$log"
+    if {$code != 0 || [dict size $::clean] != 6} {
+        error "expected clk to q, setup and minimum clock figures, signoff exited $code with '$::clean':\n$log"
     }
     list [between [dict get $::clean dff_setup_1] -100 100] \
-        [between [dict get $::clean dff_min_clk_high] 150 1000]
-} -result {1 1}
+        [between [dict get $::clean dff_setup_0] -100 100] \
+        [between [dict get $::clean dff_min_clk_high] 150 1000] \
+        [between [dict get $::clean dff_min_clk_low] 150 1000]
+} -result {1 1 1 1}
 
 test capture_dff_timing-1.2 {a pass test that takes a wrong q for a right one fails the bracket check, and no figure is printed} -body {
     lassign [faulty_run capture_dff_timing-1.2 dff_timing_inverted_pass.patch] code log figures
@@ -74,9 +76,10 @@ test capture_dff_timing-1.4 {a missing deck is an error and leaves no figure} -b
         [regexp {no file tests/cases/absent/capture_dff_timing.sp} $log]
 } -result {1 0 1}
 
-# the second means: capture_dff_drive.sp run by plain ngspice, measured here
+# the second means: capture_dff_drive.sp and capture_dff_drive_low.sp run by
+# plain ngspice, measured here
 set dff_deck tests/cases/capture_dff_drive.sp
-set width_line {.param clk_high=2n}
+set dff_low_deck tests/cases/capture_dff_drive_low.sp
 set vdd 1.2
 # q is read 4 ns after each clock edge at the tap buffer's input, in ns
 set read_times {6.5 11}
@@ -90,9 +93,9 @@ proc ns {seconds} {
     return [format %.3f [expr {1e9 * $seconds}]]
 }
 
-# DECK run by plain ngspice with CLK_HIGH seconds of clock high at the tap
-# buffer's input; returns its waveforms
-proc drive_wave {name deck clk_high} {
+# DECK run by plain ngspice with each .param line named in SETTINGS set to
+# its value there in seconds; returns its waveforms
+proc drive_wave {name deck settings} {
     if {![file exists $deck]} {
         error "drive_wave: deck $deck does not exist"
     }
@@ -106,11 +109,13 @@ proc drive_wave {name deck clk_high} {
     set f [open $deck]
     set lines [split [read $f] \n]
     close $f
-    set at [lsearch -all -exact $lines $::width_line]
-    if {[llength $at] != 1} {
-        error "drive_wave: $deck holds '$::width_line' [llength $at] times, not once"
+    dict for {parameter value} $settings {
+        set at [lsearch -all -regexp $lines "^\\.param $parameter="]
+        if {[llength $at] != 1} {
+            error "drive_wave: $deck sets $parameter on [llength $at] .param lines, not one"
+        }
+        lset lines [lindex $at 0] [format {.param %s=%.9g} $parameter $value]
     }
-    lset lines [lindex $at 0] [format {.param clk_high=%.6g} $clk_high]
     set cells [file normalize cells]
     set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) ../../cells/ $cells/] [join $lines \n]]
 
@@ -132,7 +137,8 @@ proc drive_wave {name deck clk_high} {
     if {$code != 0} {
         error "drive_wave: ngspice exited $code on $run:\n$log"
     }
-    return [tf::wave_read [file join $dir capture_dff_drive.txt] {v(clk) v(q)}]
+    set path [file join $dir [file rootname [file tail $deck]].txt]
+    return [tf::wave_read $path {v(clk) v(d) v(q)}]
 }
 
 # the samples of WAVE from TIME on
@@ -197,12 +203,17 @@ proc clk_q_figures {wave} {
                 dff_clk_q_fall [expr {1e12 * ($q_fall - $clk_rise2)}]]
 }
 
-# the first clock high at the pin in ps, 0.6 V to 0.6 V
-proc clk_high_at_pin {wave} {
+# the first clock LEVEL (high or low) at the pin in ps, 0.6 V to 0.6 V
+proc clk_pulse_at_pin {wave level} {
+    switch -- $level {
+        high {lassign {rise fall} first second}
+        low {lassign {fall rise} first second}
+        default {error "clk_pulse_at_pin: level '$level' is neither high nor low"}
+    }
     set half [expr {$::vdd / 2}]
-    set rise [tf::crossing $wave v(clk) $half rise]
-    set fall [tf::crossing [wave_after $wave $rise] v(clk) $half fall]
-    return [expr {1e12 * ($fall - $rise)}]
+    set start [tf::crossing $wave v(clk) $half $first]
+    set end [tf::crossing [wave_after $wave $start] v(clk) $half $second]
+    return [expr {1e12 * ($end - $start)}]
 }
 
 # q at each read time as 1 or 0, each within 10 % of VDD of its rail, as the
@@ -239,16 +250,26 @@ proc off_bench {bench own tolerance} {
     return $off
 }
 
-# a run of the second deck whose clock high at the pin lies within 1 % of
-# TARGET ps, by the secant method on the width at the input, 6 runs at most.
-# the input width is searched because the tap buffer stretches a 2 ns pulse
-# by 75 ps and a 265 ps one by only 6 ps. returns {pin-width wave}.
-proc pulse_run {name target} {
+# a run of a second deck whose first clock LEVEL (high or low) at the pin
+# lies within 1 % of TARGET ps, 6 runs at most. the tap buffer stretches a
+# 2 ns high pulse by 75 ps and a 265 ps one by only 6 ps, and shortens a
+# 450 ps low pulse by 107 ps, so a low starts 100 ps wider at the input. the
+# width there is then moved by the error at the pin, and after that by the
+# secant method. returns {pin-width wave}.
+proc pulse_run {name target level} {
+    switch -- $level {
+        high {lassign [list $::dff_deck clk_high 0.0] deck parameter lead}
+        low {lassign [list $::dff_low_deck clk_low 100.0] deck parameter lead}
+        default {error "pulse_run: level '$level' is neither high nor low"}
+    }
+    if {![string is double -strict $target] || $target <= 0} {
+        error "pulse_run: no clock $level of '$target' ps can be driven"
+    }
     set tried {}
     for {set count 0} {$count < 6} {incr count} {
         switch -- $count {
-            0 {set width $target}
-            1 {set width [expr {$target - 40.0}]}
+            0 {set width [expr {$target + $lead}]}
+            1 {set width [expr {$width + $target - $pin}]}
             default {
                 lassign [lrange $tried end-3 end] width0 pin0 width1 pin1
                 if {$pin1 == $pin0} {
@@ -257,14 +278,14 @@ proc pulse_run {name target} {
                 set width [expr {$width1 + ($target - $pin1) * ($width1 - $width0) / ($pin1 - $pin0)}]
             }
         }
-        set wave [drive_wave $name-$count $::dff_deck [expr {1e-12 * $width}]]
-        set pin [clk_high_at_pin $wave]
+        set wave [drive_wave $name-$count $deck [list $parameter [expr {1e-12 * $width}]]]
+        set pin [clk_pulse_at_pin $wave $level]
         if {abs($pin - $target) <= 0.01 * $target} {
             return [list $pin $wave]
         }
         lappend tried $width $pin
     }
-    error "pulse_run: no clock high within 1 % of $target ps at the pin in 6 runs (input, pin in ps: $tried)"
+    error "pulse_run: no clock $level within 1 % of $target ps at the pin in 6 runs (input, pin in ps: $tried)"
 }
 
 proc clean_figure {row} {
@@ -280,7 +301,7 @@ proc clean_figure {row} {
 # captures of a 1 and a 0 with setup of 1.5 ns and a 2 ns clock high
 proc drive_clk_q {} {
     if {![info exists ::drive_clk_q]} {
-        set ::drive_clk_q [clk_q_figures [drive_wave capture_dff_timing-drive $::dff_deck 2e-9]]
+        set ::drive_clk_q [clk_q_figures [drive_wave capture_dff_timing-drive $::dff_deck {}]]
     }
     return $::drive_clk_q
 }
@@ -304,7 +325,7 @@ test capture_dff_timing-2.2 {a bench that gives each clk to q delay the other's 
 # minimum, each captures a 1 at the first edge and a 0 at the second or not
 test capture_dff_timing-2.3 {a clock high 1.1 times the minimum at the pin captures the 1 and the 0} -body {
     set minimum [clean_figure dff_min_clk_high]
-    lassign [pulse_run capture_dff_timing-2.3 [expr {1.1 * $minimum}]] pin wave
+    lassign [pulse_run capture_dff_timing-2.3 [expr {1.1 * $minimum}] high] pin wave
     puts [format "clock high at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
               $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
     list [expr {abs($pin / $minimum - 1.1) <= 0.011}] [q_levels $wave]
@@ -312,11 +333,47 @@ test capture_dff_timing-2.3 {a clock high 1.1 times the minimum at the pin captu
 
 test capture_dff_timing-2.4 {a clock high 0.9 times the minimum at the pin captures nothing} -body {
     set minimum [clean_figure dff_min_clk_high]
-    lassign [pulse_run capture_dff_timing-2.4 [expr {0.9 * $minimum}]] pin wave
+    lassign [pulse_run capture_dff_timing-2.4 [expr {0.9 * $minimum}] high] pin wave
     puts [format "clock high at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
               $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
     list [expr {abs($pin / $minimum - 0.9) <= 0.009}] [q_levels $wave]
 } -result {1 {0 0}}
+
+# the same for a clock low at the pin before each rising edge, the clock
+# starting high. the master takes a 1 from a low of between 315 and 318 ps
+# at the pin on, and a 0 only from the bench's figure on, so at 0.9 times the
+# 1 may be taken or not, and the pair never is.
+test capture_dff_timing-2.5 {a clock low 1.1 times the minimum at the pin captures the 1 and the 0} -body {
+    set minimum [clean_figure dff_min_clk_low]
+    lassign [pulse_run capture_dff_timing-2.5 [expr {1.1 * $minimum}] low] pin wave
+    puts [format "clock low at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
+              $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
+    list [expr {abs($pin / $minimum - 1.1) <= 0.011}] [q_levels $wave]
+} -result {1 {1 0}}
+
+test capture_dff_timing-2.6 {a clock low 0.9 times the minimum at the pin does not capture the 1 and the 0} -body {
+    set minimum [clean_figure dff_min_clk_low]
+    lassign [pulse_run capture_dff_timing-2.6 [expr {0.9 * $minimum}] low] pin wave
+    puts [format "clock low at the pin %.1f ps, %.3f of the bench's %.1f ps: q %s" \
+              $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
+    list [expr {abs($pin / $minimum - 0.9) <= 0.009}] [expr {[q_levels $wave] in {{0 0} {1 1}}}]
+} -result {1 1}
+
+# the minimum clock high is 11 % below the minimum low, so a bench that gave
+# it the low's name would fail the 1.1 times run
+test capture_dff_timing-2.7 {a clock low 1.1 times the minimum clock high at the pin takes the 1 and misses the 0} -body {
+    set minimum [clean_figure dff_min_clk_high]
+    lassign [pulse_run capture_dff_timing-2.7 [expr {1.1 * $minimum}] low] pin wave
+    puts [format "clock low at the pin %.1f ps, %.3f of the bench's minimum high of %.1f ps: q %s" \
+              $pin [expr {$pin / $minimum}] $minimum [q_levels $wave]]
+    q_levels $wave
+} -result {1 1}
+
+# a bench that read the low pulse between the wrong edges would print it
+# negated, and no pulse of that width can be driven
+test capture_dff_timing-2.8 {a negated minimum clock low is an error that names it} -body {
+    pulse_run capture_dff_timing-2.8 -382.679 low
+} -returnCodes error -result "pulse_run: no clock low of '-382.679' ps can be driven"
 
 # the tolerance at its edge, with each side the larger in turn
 set reference_figures {dff_clk_q_rise 900.0 dff_clk_q_fall 800.0}
@@ -349,7 +406,7 @@ test capture_dff_timing-4.1 {clk to q, clock high and q from a waveform with str
     dict for {name value} [clk_q_figures $wave] {
         lappend result $name [format %.3f $value]
     }
-    list {*}$result [format %.3f [clk_high_at_pin $wave]] [q_levels $wave]
+    list {*}$result [format %.3f [clk_pulse_at_pin $wave high]] [q_levels $wave]
 } -result {dff_clk_q_rise 900.000 dff_clk_q_fall 800.000 2100.000 {1 0}}
 
 test capture_dff_timing-4.2 {q that rises only after the second clock edge is an error} -body {
@@ -377,11 +434,20 @@ test capture_dff_timing-4.7 {a waveform that ends before a read time is an error
 } -returnCodes error -result "value_at: tests/cases/capture_dff_wave_short.txt runs from 0.000 to 9.000 ns, not to 11.000 ns"
 
 test capture_dff_timing-4.8 {a deck without the clock high line is an error that names it} -body {
-    drive_wave capture_dff_timing-4.8 tests/cases/port_buffer_drive.sp 2e-9
-} -returnCodes error -result "drive_wave: tests/cases/port_buffer_drive.sp holds '.param clk_high=2n' 0 times, not once"
+    drive_wave capture_dff_timing-4.8 tests/cases/port_buffer_drive.sp {clk_high 2e-9}
+} -returnCodes error -result "drive_wave: tests/cases/port_buffer_drive.sp sets clk_high on 0 .param lines, not one"
 
 test capture_dff_timing-4.9 {a missing deck is an error that names it} -body {
-    drive_wave capture_dff_timing-4.9 tests/cases/absent/capture_dff_drive.sp 2e-9
+    drive_wave capture_dff_timing-4.9 tests/cases/absent/capture_dff_drive.sp {clk_high 2e-9}
 } -returnCodes error -result "drive_wave: deck tests/cases/absent/capture_dff_drive.sp does not exist"
+
+test capture_dff_timing-4.10 {clock low and high from a waveform with straight edges} -body {
+    set wave [tf::wave_read tests/cases/capture_dff_wave_edges.txt {v(clk) v(d) v(q)}]
+    list [format %.3f [clk_pulse_at_pin $wave low]] [format %.3f [clk_pulse_at_pin $wave high]]
+} -result {500.000 2000.000}
+
+test capture_dff_timing-4.11 {a clock width that is not a number is an error that names it} -body {
+    pulse_run capture_dff_timing-4.11 {} low
+} -returnCodes error -result "pulse_run: no clock low of '' ps can be driven"
 
 cleanupTests

@@ -37,8 +37,8 @@ cq q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q)
+save v(clk) v(d) v(q)
 tran 1p 11.213n 0 2p
-wrdata capture_dff_drive.txt v(clk) v(q)
+wrdata capture_dff_drive.txt v(clk) v(d) v(q)
 .endc
 .end
