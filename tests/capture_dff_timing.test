@@ -216,6 +216,24 @@ proc clk_pulse_at_pin {wave level} {
     return [expr {1e12 * ($end - $start)}]
 }
 
+# d to clk at the pins in ps, 0.6 V crossings, as the bench reads it: the
+# first d rise to the first clk rise for the 1 (EDGE rise), the first d fall
+# to the second clk rise for the 0 (EDGE fall)
+proc setup_at_pin {wave edge} {
+    set half [expr {$::vdd / 2}]
+    set clk [tf::crossing $wave v(clk) $half rise]
+    switch -- $edge {
+        rise {}
+        fall {
+            set clk_fall [tf::crossing [wave_after $wave $clk] v(clk) $half fall]
+            set clk [tf::crossing [wave_after $wave $clk_fall] v(clk) $half rise]
+        }
+        default {error "setup_at_pin: edge '$edge' is neither rise nor fall"}
+    }
+    set d [tf::crossing $wave v(d) $half $edge]
+    return [expr {1e12 * ($clk - $d)}]
+}
+
 # q at each read time as 1 or 0, each within 10 % of VDD of its rail, as the
 # bench reads it
 proc q_levels {wave} {
@@ -286,6 +304,34 @@ proc pulse_run {name target level} {
         lappend tried $width $pin
     }
     error "pulse_run: no clock $level within 1 % of $target ps at the pin in 6 runs (input, pin in ps: $tried)"
+}
+
+# a run of the second deck whose d to clk time at the pins lies within
+# SETUP_TOLERANCE of TARGET ps, for the 1 (EDGE rise) or the 0 (EDGE fall).
+# d is moved at the input by the error at the pin, 4 runs at most, because
+# a shift there passes through the tap buffer almost unchanged. returns
+# {pin-time wave}.
+proc setup_run {name target edge} {
+    switch -- $edge {
+        rise {lassign {d_rise 2500.0} parameter clock}
+        fall {lassign {d_fall 7000.0} parameter clock}
+        default {error "setup_run: edge '$edge' is neither rise nor fall"}
+    }
+    if {![string is double -strict $target]} {
+        error "setup_run: the d to clk time '$target' is not a number"
+    }
+    set time [expr {$clock - $target}]
+    set tried {}
+    for {set count 0} {$count < 4} {incr count} {
+        set wave [drive_wave $name-$count $::dff_deck [list $parameter [expr {1e-12 * $time}]]]
+        set pin [setup_at_pin $wave $edge]
+        if {abs($pin - $target) <= $::setup_tolerance} {
+            return [list $pin $wave]
+        }
+        lappend tried $time $pin
+        set time [expr {$time + $pin - $target}]
+    }
+    error "setup_run: no d to clk time within $::setup_tolerance ps of $target ps at the pins in 4 runs (d at the input, time at the pins in ps: $tried)"
 }
 
 proc clean_figure {row} {
@@ -375,6 +421,59 @@ test capture_dff_timing-2.8 {a negated minimum clock low is an error that names 
     pulse_run capture_dff_timing-2.8 -382.679 low
 } -returnCodes error -result "pulse_run: no clock low of '-382.679' ps can be driven"
 
+# d is moved 5 ps either side of the bench's setup, d to clk at the pins, a
+# negative setup meaning that d may arrive after clk. the second deck's
+# decisions lie within 0.3 ps of the bench's figures (the 1 is taken from
+# between -25.70 and -25.60 ps, the 0 from between 14.67 and 14.93 ps), and
+# q reads at a rail in the runs that bound them. 5 ps is also below half the
+# smaller setup, so a figure of the wrong sign, or off by a factor of 2, puts
+# both runs on the same side.
+set setup_margin 5.0
+set setup_tolerance 0.5
+
+proc setup_case {name row edge offset} {
+    set figure [clean_figure $row]
+    set target [expr {$figure + $offset}]
+    lassign [setup_run $name $target $edge] pin wave
+    puts [format "d to clk at the pins %.2f ps, %+.2f ps from the bench's %s of %.2f ps: q %s" \
+              $pin [expr {$pin - $figure}] $row $figure [q_levels $wave]]
+    list [expr {abs($pin - $target) <= $::setup_tolerance}] [q_levels $wave]
+}
+
+test capture_dff_timing-2.9 {d rising 5 ps before the setup of a 1 is captured} -body {
+    setup_case capture_dff_timing-2.9 dff_setup_1 rise $setup_margin
+} -result {1 {1 0}}
+
+test capture_dff_timing-2.10 {d rising 5 ps after the setup of a 1 is not} -body {
+    setup_case capture_dff_timing-2.10 dff_setup_1 rise -$setup_margin
+} -result {1 {0 0}}
+
+test capture_dff_timing-2.11 {d falling 5 ps before the setup of a 0 is captured} -body {
+    setup_case capture_dff_timing-2.11 dff_setup_0 fall $setup_margin
+} -result {1 {1 0}}
+
+test capture_dff_timing-2.12 {d falling 5 ps after the setup of a 0 is not} -body {
+    setup_case capture_dff_timing-2.12 dff_setup_0 fall -$setup_margin
+} -result {1 {1 1}}
+
+# with the setups swapped, d of the 1 at the 0's setup less the margin is
+# still captured and d of the 0 at the 1's setup plus the margin is not. the
+# other two runs are left out, because they place d earlier than in 2.9 and
+# later than in 2.12 and would pass.
+test capture_dff_timing-2.13 {a bench that gives each setup the other's name is caught} -body {
+    lassign [faulty_run capture_dff_timing-2.13 dff_timing_swapped_setup.patch] code log figures
+    foreach row {dff_setup_1 dff_setup_0} {
+        if {![dict exists $figures $row]} {
+            error "the bench with swapped setups left no figure of $row, signoff exited $code:\n$log"
+        }
+    }
+    set one [expr {[dict get $figures dff_setup_1] - $setup_margin}]
+    set zero [expr {[dict get $figures dff_setup_0] + $setup_margin}]
+    lassign [setup_run capture_dff_timing-2.13-1 $one rise] - wave_one
+    lassign [setup_run capture_dff_timing-2.13-0 $zero fall] - wave_zero
+    list [q_levels $wave_one] [q_levels $wave_zero]
+} -result {{1 0} {1 1}}
+
 # the tolerance at its edge, with each side the larger in turn
 set reference_figures {dff_clk_q_rise 900.0 dff_clk_q_fall 800.0}
 
@@ -441,13 +540,30 @@ test capture_dff_timing-4.9 {a missing deck is an error that names it} -body {
     drive_wave capture_dff_timing-4.9 tests/cases/absent/capture_dff_drive.sp {clk_high 2e-9}
 } -returnCodes error -result "drive_wave: deck tests/cases/absent/capture_dff_drive.sp does not exist"
 
-test capture_dff_timing-4.10 {clock low and high from a waveform with straight edges} -body {
+test capture_dff_timing-4.10 {clock low and high and d to clk of each level from a waveform with straight edges} -body {
     set wave [tf::wave_read tests/cases/capture_dff_wave_edges.txt {v(clk) v(d) v(q)}]
-    list [format %.3f [clk_pulse_at_pin $wave low]] [format %.3f [clk_pulse_at_pin $wave high]]
-} -result {500.000 2000.000}
+    set result {}
+    foreach value [list [clk_pulse_at_pin $wave low] [clk_pulse_at_pin $wave high] \
+                       [setup_at_pin $wave rise] [setup_at_pin $wave fall]] {
+        lappend result [format %.3f $value]
+    }
+    set result
+} -result {500.000 2000.000 -20.000 15.000}
 
-test capture_dff_timing-4.11 {a clock width that is not a number is an error that names it} -body {
-    pulse_run capture_dff_timing-4.11 {} low
+test capture_dff_timing-4.11 {d that never falls is an error that names the file} -body {
+    setup_at_pin [tf::wave_read tests/cases/capture_dff_wave_no_d_fall.txt {v(clk) v(d) v(q)}] fall
+} -returnCodes error -result "tf::crossing: v(d) in tests/cases/capture_dff_wave_no_d_fall.txt never crosses 0.6 V going fall"
+
+test capture_dff_timing-4.12 {a d to clk time that is not a number is an error that names it} -body {
+    setup_run capture_dff_timing-4.12 -25.5ps rise
+} -returnCodes error -result "setup_run: the d to clk time '-25.5ps' is not a number"
+
+test capture_dff_timing-4.13 {a d edge other than rise or fall is an error that names it} -body {
+    setup_run capture_dff_timing-4.13 -25.5 high
+} -returnCodes error -result "setup_run: edge 'high' is neither rise nor fall"
+
+test capture_dff_timing-4.14 {a clock width that is not a number is an error that names it} -body {
+    pulse_run capture_dff_timing-4.14 {} low
 } -returnCodes error -result "pulse_run: no clock low of '' ps can be driven"
 
 cleanupTests

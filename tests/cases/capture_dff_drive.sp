@@ -11,16 +11,18 @@
 .include ../../cells/capture_dff.spice
 .temp 27
 
-* clock high time at the tap buffer's input, 50 % to 50 %
+* clock high time and the d edges at the tap buffers' inputs, 50 % points
 .param clk_high=2n
+.param d_rise=1n
+.param d_fall=5.5n
 
-* clr falls at 0.3 ns, d rises at 1 ns and falls at 5.5 ns, clk rises at
-* 2.5 ns and 7 ns, every edge 100 ps from rail to rail
+* clr falls at 0.3 ns, clk rises at 2.5 ns and 7 ns, every edge 100 ps from
+* rail to rail
 vdd VDD 0 1.2
 vss VSS 0 0
 vclr clr 0 pwl(0 1.2 0.25n 1.2 0.35n 0)
 vclk clk_in 0 pulse(0 1.2 2.45n 100p 100p {clk_high-100p} 4.5n)
-vd d_in 0 pwl(0 0 0.95n 0 1.05n 1.2 5.45n 1.2 5.55n 0)
+vd d_in 0 pwl(0 0 {d_rise-50p} 0 {d_rise+50p} 1.2 {d_fall-50p} 1.2 {d_fall+50p} 0)
 
 * each tap buffer also drives a port buffer into 10 fF, as in the core
 xtap_clk clk_in clk VDD VSS tap_buffer
