@@ -28,7 +28,12 @@ The bench has its own configuration, `signoff/capture_dff_timing.toml`, with
 the cells `inv_stage`, `tap_buffer`, `port_buffer` and `capture_dff`. It
 gates nothing. `tests/capture_dff_timing.test` runs it on the schematic at
 tt, 27 C and checks that a bench whose pass test is inverted prints no
-figure.
+figure. It also compares every figure there with plain decks
+(`tests/cases/capture_dff_drive.sp` and `capture_dff_drive_low.sp`) whose
+waveforms are measured in Tcl. Clock to q agrees to 0.01 ps. The flip-flop
+captures with the clock high or low pulse at 1.1 times the bench's minimum
+and the setup 5 ps longer than the bench's, and fails to capture the pair at
+0.9 times and 5 ps shorter.
 
 ## Figures
 
