@@ -88,6 +88,7 @@ set read_times {6.5 11}
 # bench's. the two agree to 0.01 ps on the same models, while the rise and
 # the fall differ by 10 % at tt, 27 C, so a swap or a factor of 2 is caught.
 set tolerance 0.02
+set clk_q_rows {dff_clk_q_rise dff_clk_q_fall}
 
 proc ns {seconds} {
     return [format %.3f [expr {1e9 * $seconds}]]
@@ -96,49 +97,8 @@ proc ns {seconds} {
 # DECK run by plain ngspice with each .param line named in SETTINGS set to
 # its value there in seconds; returns its waveforms
 proc drive_wave {name deck settings} {
-    if {![file exists $deck]} {
-        error "drive_wave: deck $deck does not exist"
-    }
-    set exe [auto_execok ngspice]
-    if {$exe eq ""} {
-        error "drive_wave: ngspice is not on PATH"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "drive_wave: PDK_ROOT is not set, and $deck reads the kit's models from it"
-    }
-    set f [open $deck]
-    set lines [split [read $f] \n]
-    close $f
-    dict for {parameter value} $settings {
-        set at [lsearch -all -regexp $lines "^\\.param $parameter="]
-        if {[llength $at] != 1} {
-            error "drive_wave: $deck sets $parameter on [llength $at] .param lines, not one"
-        }
-        lset lines [lindex $at 0] [format {.param %s=%.9g} $parameter $value]
-    }
-    set cells [file normalize cells]
-    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) ../../cells/ $cells/] [join $lines \n]]
-
-    set dir [tf::run_dir $name]
-    file mkdir $dir
-    set run [file join $dir [file tail $deck]]
-    set f [open $run w]
-    puts -nonewline $f $text
-    close $f
-
-    # wrdata writes into the folder that ngspice starts in
-    set here [pwd]
-    cd $dir
-    try {
-        lassign [tf::run {*}$exe -b [file tail $run]] code log
-    } finally {
-        cd $here
-    }
-    if {$code != 0} {
-        error "drive_wave: ngspice exited $code on $run:\n$log"
-    }
-    set path [file join $dir [file rootname [file tail $deck]].txt]
-    return [tf::wave_read $path {v(clk) v(d) v(q)}]
+    lassign [tf::plain_run $name $deck $settings] dir
+    return [tf::wave_read [file join $dir [file rootname [file tail $deck]].txt] {v(clk) v(d) v(q)}]
 }
 
 # the samples of WAVE from TIME on
@@ -251,23 +211,6 @@ proc q_levels {wave} {
     return $levels
 }
 
-# names of the figures where OWN is off BENCH by more than TOLERANCE of BENCH
-proc off_bench {bench own tolerance} {
-    set off {}
-    foreach name {dff_clk_q_rise dff_clk_q_fall} {
-        foreach {side figures} [list bench $bench own $own] {
-            if {![dict exists $figures $name]} {
-                error "off_bench: the $side figures hold no $name"
-            }
-        }
-        set reference [dict get $bench $name]
-        if {abs([dict get $own $name] - $reference) > $tolerance * abs($reference)} {
-            lappend off $name
-        }
-    }
-    return $off
-}
-
 # a run of a second deck whose first clock LEVEL (high or low) at the pin
 # lies within 1 % of TARGET ps, 6 runs at most. the tap buffer stretches a
 # 2 ns high pulse by 75 ps and a 265 ps one by only 6 ps, and shortens a
@@ -359,12 +302,12 @@ test capture_dff_timing-2.1 {the published clk to q delays match a second deck a
     }
     puts [format "clk to q, rise and fall of q: bench %.2f and %.2f ps, second deck %.2f and %.2f ps" \
               {*}[dict values $bench] {*}[dict values [drive_clk_q]]]
-    off_bench $bench [drive_clk_q] $tolerance
+    tf::off_tolerance $clk_q_rows $bench [drive_clk_q] $tolerance
 } -result {}
 
 test capture_dff_timing-2.2 {a bench that gives each clk to q delay the other's name is caught} -body {
     lassign [faulty_run capture_dff_timing-2.2 dff_timing_swapped_clk_q.patch] code log figures
-    off_bench $figures [drive_clk_q] $tolerance
+    tf::off_tolerance $clk_q_rows $figures [drive_clk_q] $tolerance
 } -result {dff_clk_q_rise dff_clk_q_fall}
 
 # a clock high at the pin just wider and just narrower than the bench's
@@ -478,25 +421,25 @@ test capture_dff_timing-2.13 {a bench that gives each setup the other's name is 
 set reference_figures {dff_clk_q_rise 900.0 dff_clk_q_fall 800.0}
 
 test capture_dff_timing-3.1 {delays 1.9 % off either way are within the tolerance} -body {
-    off_bench $reference_figures {dff_clk_q_rise 917.1 dff_clk_q_fall 784.8} 0.02
+    tf::off_tolerance $clk_q_rows $reference_figures {dff_clk_q_rise 917.1 dff_clk_q_fall 784.8} 0.02
 } -result {}
 
 test capture_dff_timing-3.2 {delays 2.1 % off either way are outside it} -body {
-    off_bench $reference_figures {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} 0.02
+    tf::off_tolerance $clk_q_rows $reference_figures {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} 0.02
 } -result {dff_clk_q_rise dff_clk_q_fall}
 
 test capture_dff_timing-3.3 {the bench's delays 2.1 % off ours either way are outside it} -body {
-    off_bench {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} $reference_figures 0.02
+    tf::off_tolerance $clk_q_rows {dff_clk_q_rise 918.9 dff_clk_q_fall 783.2} $reference_figures 0.02
 } -result {dff_clk_q_rise dff_clk_q_fall}
 
 test capture_dff_timing-3.4 {delays with rise and fall swapped, or one twice the other, are outside it} -body {
-    list [off_bench $reference_figures {dff_clk_q_rise 800.0 dff_clk_q_fall 900.0} 0.02] \
-        [off_bench $reference_figures {dff_clk_q_rise 1800.0 dff_clk_q_fall 800.0} 0.02]
+    list [tf::off_tolerance $clk_q_rows $reference_figures {dff_clk_q_rise 800.0 dff_clk_q_fall 900.0} 0.02] \
+        [tf::off_tolerance $clk_q_rows $reference_figures {dff_clk_q_rise 1800.0 dff_clk_q_fall 800.0} 0.02]
 } -result {{dff_clk_q_rise dff_clk_q_fall} dff_clk_q_rise}
 
 test capture_dff_timing-3.5 {a delay missing on one side is an error that names it} -body {
-    off_bench {dff_clk_q_rise 900.0} $reference_figures 0.02
-} -returnCodes error -result "off_bench: the bench figures hold no dff_clk_q_fall"
+    tf::off_tolerance $clk_q_rows {dff_clk_q_rise 900.0} $reference_figures 0.02
+} -returnCodes error -result "tf::off_tolerance: the bench figures hold no dff_clk_q_fall"
 
 # the measurement on small waveforms
 test capture_dff_timing-4.1 {clk to q, clock high and q from a waveform with straight edges} -body {
@@ -534,11 +477,11 @@ test capture_dff_timing-4.7 {a waveform that ends before a read time is an error
 
 test capture_dff_timing-4.8 {a deck without the clock high line is an error that names it} -body {
     drive_wave capture_dff_timing-4.8 tests/cases/port_buffer_drive.sp {clk_high 2e-9}
-} -returnCodes error -result "drive_wave: tests/cases/port_buffer_drive.sp sets clk_high on 0 .param lines, not one"
+} -returnCodes error -result "tf::plain_run: tests/cases/port_buffer_drive.sp sets clk_high on 0 .param lines, not one"
 
 test capture_dff_timing-4.9 {a missing deck is an error that names it} -body {
     drive_wave capture_dff_timing-4.9 tests/cases/absent/capture_dff_drive.sp {clk_high 2e-9}
-} -returnCodes error -result "drive_wave: deck tests/cases/absent/capture_dff_drive.sp does not exist"
+} -returnCodes error -result "tf::plain_run: deck tests/cases/absent/capture_dff_drive.sp does not exist"
 
 test capture_dff_timing-4.10 {clock low and high and d to clk of each level from a waveform with straight edges} -body {
     set wave [tf::wave_read tests/cases/capture_dff_wave_edges.txt {v(clk) v(d) v(q)}]

@@ -249,3 +249,90 @@ proc tf::crossing {wave signal level direction} {
     }
     error "tf::crossing: $signal in $path never crosses $level V going $direction"
 }
+
+# DECK run by plain ngspice in a run folder of its own, with $PDK_ROOT, $ROOT
+# and $RUN (the folder) spelled out, the cells read from cells/, each .param
+# line named in SETTINGS set to its value, and with SPINIT the kit's start-up
+# file beside it; returns {folder log}
+proc tf::plain_run {name deck {settings {}} {spinit 0}} {
+    if {![file exists $deck]} {
+        error "tf::plain_run: deck $deck does not exist"
+    }
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} {
+        error "tf::plain_run: ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "tf::plain_run: PDK_ROOT is not set, and $deck reads the kit's models from it"
+    }
+    set f [open $deck]
+    set lines [split [read $f] \n]
+    close $f
+    dict for {parameter value} $settings {
+        set at [lsearch -all -regexp $lines "^\\.param $parameter="]
+        if {[llength $at] != 1} {
+            error "tf::plain_run: $deck sets $parameter on [llength $at] .param lines, not one"
+        }
+        lset lines [lindex $at 0] [format {.param %s=%.9g} $parameter $value]
+    }
+
+    set dir [file normalize [tf::run_dir $name]]
+    file mkdir $dir
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$ROOT} $tf::root {$RUN} $dir \
+                              ../../cells/ [file join $tf::root cells]/] [join $lines \n]]
+    set run [file join $dir [file tail $deck]]
+    set f [open $run w]
+    puts -nonewline $f $text
+    close $f
+    if {$spinit} {
+        file copy [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $dir .spiceinit]
+    }
+
+    # wrdata writes into the folder that ngspice starts in
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::run {*}$exe -b [file tail $run]] code log
+    } finally {
+        cd $here
+    }
+    if {$code != 0} {
+        error "tf::plain_run: ngspice exited $code on $run:\n$log"
+    }
+    return [list $dir $log]
+}
+
+# values printed as "NAME = VALUE" in the run logs of a signoff --out folder
+proc tf::printed {out bench name} {
+    set logs [glob -nocomplain -directory [file join $out spec $bench] */run.log]
+    if {![llength $logs]} {
+        error "tf::printed: no run log under [file join $out spec $bench]"
+    }
+    set values {}
+    foreach log $logs {
+        set f [open $log]
+        set text [read $f]
+        close $f
+        foreach {- value} [regexp -all -inline -line "^$name = (.*)\$" $text] {
+            lappend values [string trim $value]
+        }
+    }
+    return $values
+}
+
+# the figures of NAMES where OWN is off BENCH by more than TOLERANCE of BENCH
+proc tf::off_tolerance {names bench own tolerance} {
+    set off {}
+    foreach name $names {
+        foreach {side figures} [list bench $bench own $own] {
+            if {![dict exists $figures $name]} {
+                error "tf::off_tolerance: the $side figures hold no $name"
+            }
+        }
+        set reference [dict get $bench $name]
+        if {abs([dict get $own $name] - $reference) > $tolerance * abs($reference)} {
+            lappend off $name
+        }
+    }
+    return $off
+}

@@ -62,34 +62,7 @@ proc records {run} {
 # of its measures, the challenge it applied, the count of RO rises and the
 # final levels of br_tap and resp
 proc plain_run {name} {
-    set exe [auto_execok ngspice]
-    if {$exe eq ""} {
-        error "plain_run: ngspice is not on PATH"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "plain_run: PDK_ROOT is not set, and $::plain_deck reads the kit's models from it"
-    }
-    set dir [file normalize [tf::run_dir $name]]
-    file mkdir $dir
-    set f [open $::plain_deck]
-    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$ROOT} $tf::root {$RUN} $dir] [read $f]]
-    close $f
-    set f [open [file join $dir margin_plain.sp] w]
-    puts -nonewline $f $text
-    close $f
-    # the kit's start-up file, as its own header asks
-    file copy [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $dir .spiceinit]
-
-    set here [pwd]
-    cd $dir
-    try {
-        lassign [tf::run {*}$exe -b margin_plain.sp] code log
-    } finally {
-        cd $here
-    }
-    if {$code != 0} {
-        error "plain_run: ngspice exited $code on $::plain_deck:\n$log"
-    }
+    lassign [tf::plain_run $name $::plain_deck {} 1] dir log
 
     set result [dict create]
     foreach name {br_last_cross br_last_rise ro_first_rise ro_last_rise} {

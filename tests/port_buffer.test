@@ -55,36 +55,7 @@ proc wave_figures {wave vdd} {
 # the second means: port_buffer_drive.sp run by plain ngspice, its waveforms
 # measured here
 proc drive_figures {name} {
-    set exe [auto_execok ngspice]
-    if {$exe eq ""} {
-        error "drive_figures: ngspice is not on PATH"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "drive_figures: PDK_ROOT is not set, and $::drive_deck reads the kit's models from it"
-    }
-    set f [open $::drive_deck]
-    set text [read $f]
-    close $f
-    set cells [file normalize cells]
-    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) ../../cells/ $cells/] $text]
-    set dir [tf::run_dir $name]
-    file mkdir $dir
-    set run [file join $dir [file tail $::drive_deck]]
-    set f [open $run w]
-    puts -nonewline $f $text
-    close $f
-
-    # wrdata writes into the folder that ngspice starts in
-    set here [pwd]
-    cd $dir
-    try {
-        lassign [tf::run {*}$exe -b [file tail $run]] code log
-    } finally {
-        cd $here
-    }
-    if {$code != 0} {
-        error "drive_figures: ngspice exited $code on $run:\n$log"
-    }
+    lassign [tf::plain_run $name $::drive_deck] dir
     return [wave_figures [tf::wave_read [file join $dir port_buffer_drive.txt] {v(tap) v(port)}] 1.2]
 }
 
@@ -94,23 +65,6 @@ proc drive {} {
         set ::drive [drive_figures port_buffer-drive]
     }
     return $::drive
-}
-
-# names of the figures where OWN is off BENCH by more than TOLERANCE of BENCH
-proc off_tolerance {bench own tolerance} {
-    set off {}
-    foreach name $::buffer_figures {
-        foreach {side figures} [list bench $bench own $own] {
-            if {![dict exists $figures $name]} {
-                error "off_tolerance: the $side figures hold no $name"
-            }
-        }
-        set reference [dict get $bench $name]
-        if {abs([dict get $own $name] - $reference) > $tolerance * abs($reference)} {
-            lappend off $name
-        }
-    }
-    return $off
 }
 
 proc figure_line {label figures} {
@@ -125,43 +79,43 @@ test port_buffer-1.1 {the published delays and transitions into 10 fF match a se
     set bench [bench_figures port_buffer-1.1 signoff/port_buffer_load.toml]
     puts [figure_line "port_buffer_load through signoff sim" $bench]
     puts [figure_line "second deck, measured in Tcl" [drive]]
-    off_tolerance $bench [drive] $tolerance
+    tf::off_tolerance $buffer_figures $bench [drive] $tolerance
 } -result {}
 
 test port_buffer-1.2 {a bench that reports each delay on the other edge is caught} -body {
     set dir [tf::patched_copy port_buffer-1.2-fault tests/faults/port_buffer_load_swapped_delay.patch]
     set bench [bench_figures port_buffer-1.2 [file join $dir signoff/port_buffer_load.toml]]
-    off_tolerance $bench [drive] $tolerance
+    tf::off_tolerance $buffer_figures $bench [drive] $tolerance
 } -result {delay_rise_ps delay_fall_ps}
 
 test port_buffer-1.3 {a bench that loads the port with 20 fF is caught} -body {
     set dir [tf::patched_copy port_buffer-1.3-fault tests/faults/port_buffer_load_double_load.patch]
     set bench [bench_figures port_buffer-1.3 [file join $dir signoff/port_buffer_load.toml]]
-    off_tolerance $bench [drive] $tolerance
+    tf::off_tolerance $buffer_figures $bench [drive] $tolerance
 } -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
 
 # the tolerance at its edge, with each side the larger in turn
 set reference_figures {delay_rise_ps 200.0 delay_fall_ps 200.0 trans_rise_ps 100.0 trans_fall_ps 100.0}
 
 test port_buffer-2.1 {figures 1.9 % off either way are within the tolerance} -body {
-    off_tolerance $reference_figures {delay_rise_ps 203.8 delay_fall_ps 196.2 trans_rise_ps 101.9 trans_fall_ps 98.1} 0.02
+    tf::off_tolerance $buffer_figures $reference_figures {delay_rise_ps 203.8 delay_fall_ps 196.2 trans_rise_ps 101.9 trans_fall_ps 98.1} 0.02
 } -result {}
 
 test port_buffer-2.2 {figures 2.1 % off either way are outside it} -body {
-    off_tolerance $reference_figures {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} 0.02
+    tf::off_tolerance $buffer_figures $reference_figures {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} 0.02
 } -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
 
 test port_buffer-2.3 {the bench's figures 2.1 % off ours either way are outside it} -body {
-    off_tolerance {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} $reference_figures 0.02
+    tf::off_tolerance $buffer_figures {delay_rise_ps 204.2 delay_fall_ps 195.8 trans_rise_ps 102.1 trans_fall_ps 97.9} $reference_figures 0.02
 } -result {delay_rise_ps delay_fall_ps trans_rise_ps trans_fall_ps}
 
 test port_buffer-2.4 {a figure twice or half the reference is outside it} -body {
-    off_tolerance $reference_figures {delay_rise_ps 400.0 delay_fall_ps 100.0 trans_rise_ps 100.0 trans_fall_ps 100.0} 0.02
+    tf::off_tolerance $buffer_figures $reference_figures {delay_rise_ps 400.0 delay_fall_ps 100.0 trans_rise_ps 100.0 trans_fall_ps 100.0} 0.02
 } -result {delay_rise_ps delay_fall_ps}
 
 test port_buffer-2.5 {a figure missing on one side is an error that names it} -body {
-    off_tolerance $reference_figures {delay_rise_ps 200.0 delay_fall_ps 200.0 trans_rise_ps 100.0} 0.02
-} -returnCodes error -result "off_tolerance: the own figures hold no trans_fall_ps"
+    tf::off_tolerance $buffer_figures $reference_figures {delay_rise_ps 200.0 delay_fall_ps 200.0 trans_rise_ps 100.0} 0.02
+} -returnCodes error -result "tf::off_tolerance: the own figures hold no trans_fall_ps"
 
 # the measurement on small waveforms
 test port_buffer-3.1 {delays and transitions from a waveform with straight edges} -body {

@@ -35,24 +35,6 @@ proc spread_read {name shifts release start} {
     return [lsort -real -stride 2 $read]
 }
 
-# values printed as "NAME = VALUE" in the run logs of a signoff --out folder
-proc printed {out bench name} {
-    set logs [glob -nocomplain -directory [file join $out spec $bench] */run.log]
-    if {![llength $logs]} {
-        error "no run log under [file join $out spec $bench]"
-    }
-    set values {}
-    foreach log $logs {
-        set f [open $log]
-        set text [read $f]
-        close $f
-        foreach {- value} [regexp -all -inline -line "^$name = (.*)\$" $text] {
-            lappend values [string trim $value]
-        }
-    }
-    return $values
-}
-
 test reset-1.1 {equal reset paths read no spread} -body {
     spread_read reset-1.1 even 0 0
 } -result {5e-11 {1 1} 1e-09 {1 1}}
@@ -76,17 +58,17 @@ test reset-1.5 {B_4 20 ps late counts in release_skew_ps and not in start_skew_p
 # a reset net that never crosses within the run
 test reset-2.1 {B_8 missing leaves both figures without a number} -body {
     set out [reset_sim reset-2.1 b8_missing]
-    set release [printed $out reset_skew release_skew_ps]
-    set start [printed $out reset_skew start_skew_ps]
+    set release [tf::printed $out reset_skew release_skew_ps]
+    set start [tf::printed $out reset_skew start_skew_ps]
     list [llength $release] [lsearch -all -inline -regexp $release {[0-9]}] \
         [llength $start] [lsearch -all -inline -regexp $start {[0-9]}]
 } -result {2 {} 2 {}}
 
 test reset-2.2 {B_4 missing leaves release_skew_ps without a number and start_skew_ps at 0} -body {
     set out [reset_sim reset-2.2 b4_missing]
-    set release [printed $out reset_skew release_skew_ps]
+    set release [tf::printed $out reset_skew release_skew_ps]
     list [llength $release] [lsearch -all -inline -regexp $release {[0-9]}] \
-        [printed $out reset_skew start_skew_ps]
+        [tf::printed $out reset_skew start_skew_ps]
 } -result {2 {} {0 0}}
 
 cleanupTests

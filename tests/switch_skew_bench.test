@@ -59,24 +59,6 @@ proc larger_read {name patch cases} {
 # 10 ps on one select and 3 ps on the other, in both orders
 set select_cases {{10 10 3 3} {3 3 10 10}}
 
-# values printed as "NAME = VALUE" in the run logs of a signoff --out folder
-proc printed {out bench name} {
-    set logs [glob -nocomplain -directory [file join $out spec $bench] */run.log]
-    if {![llength $logs]} {
-        error "no run log under [file join $out spec $bench]"
-    }
-    set values {}
-    foreach log $logs {
-        set f [open $log]
-        set text [read $f]
-        close $f
-        foreach {- value} [regexp -all -inline -line "^$name = (.*)\$" $text] {
-            lappend values [string trim $value]
-        }
-    }
-    return $values
-}
-
 foreach {id path} {1.1 dly_t_ps 1.2 dly_b_ps} {
     test skew-$id "10 ps before the $path driver reads as 10 ps of skew" -body {
         lassign [skew_run skew-$id $path=10] point skew
@@ -127,7 +109,7 @@ test skew-3.1 {a missing crossing leaves the bench's skew_ps without a number} -
     if {$code ni {0 1}} {
         error "signoff sim exited $code:\n$log"
     }
-    set values [printed $out switch_skew skew_ps]
+    set values [tf::printed $out switch_skew skew_ps]
     list [llength $values] [lsearch -all -inline -regexp $values {[0-9]}]
 } -result {1 {}}
 
