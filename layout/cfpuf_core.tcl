@@ -8,68 +8,69 @@ set positions 8
 set nand_at   4
 set nor_at    8
 # the positions are folded so that every hop spans two columns except 4 to 5
-# and 8 to 1, which span one. no wire runs the width of the core, and the two
-# reset positions drive hops of one length.
+# and 8 to 1, which span one. no wire runs the width of the core.
 set order {1 8 2 7 3 6 4 5}
-set pitch     12.96   ;# nine dummy_end widths
 set unit      1.44    ;# inv_stage and dummy_end width
 
 # switch block size and ports
+# the switch blocks abut, so the column pitch is the block's width.
 set switch_info [tf::mag_info switch_block.mag]
-lassign [dict get $switch_info abutment] - - switch_width switch_height
+lassign [dict get $switch_info abutment] - - pitch switch_height
 proc port_centre {info name} {
     return [tf::centre [lrange [dict get $info ports $name] 1 4]]
 }
-lassign [port_centre $switch_info out_t] switch_centre switch_out_t
-lassign [port_centre $switch_info out_b] - switch_out_b
 lassign [port_centre $switch_info in_t] switch_in_t
 lassign [port_centre $switch_info in_b] switch_in_b
-
-# in_t and in_b line ends, 0.16 past the out_b and out_t levels
-set line_bottom [expr {$switch_out_b - 0.16}]
-set line_top    [expr {$switch_out_t + 0.16}]
-if {abs($switch_in_t - $switch_centre - ($switch_centre - $switch_in_b)) > 1e-6} {
-    error "cfpuf_core: switch_block's in_t and in_b are not placed alike about its centre"
+lassign [port_centre $switch_info out_t] switch_out_t
+lassign [port_centre $switch_info out_b] switch_out_b
+lassign [port_centre $switch_info sel] switch_sel
+if {abs($switch_in_t + $switch_in_b - $pitch) > 1e-6 || abs($switch_out_t + $switch_out_b - $pitch) > 1e-6} {
+    error "cfpuf_core: switch_block's top and bottom ports are not placed alike about its centre"
 }
-set in_offset [expr {$switch_in_t - $switch_centre}]
 
-# the mirrored bottom row needs inv_stage's input pad to sit as far left of
-# its output as in_b sits left of the switch block's centre
+# inv_stage's input and output pads
 set stage_info [tf::mag_info inv_stage.mag]
 lassign [port_centre $stage_info a] stage_a stage_gap
-lassign [port_centre $stage_info y] stage_out
-if {abs(($stage_out - $stage_a) - $in_offset) > 1e-6} {
-    error "cfpuf_core: inv_stage's a to y distance is not switch_block's in_b to centre distance"
+lassign [port_centre $stage_info y] stage_y
+set stage_step [expr {$stage_y - $stage_a}]
+
+# element pads in a column
+# T_p's output sits over in_t and its input 0.64 um to the left, beside the
+# riser of out_t; B_p is the same turned by 180 degrees about the switch
+# block's centre.
+set top_out   $switch_in_t
+set top_in    [expr {$switch_in_t - $stage_step}]
+set bottom_out $switch_in_b
+set bottom_in  [expr {$switch_in_b + $stage_step}]
+if {abs($top_in - $switch_out_t) < 0.40} {
+    error "cfpuf_core: T_p's input at $top_in um is too close to out_t's riser at $switch_out_t um"
 }
 
 # vertical plan
+# the rows keep 0.45 um from the switch band, so that the hop tracks beside
+# the band clear the reset taps at the row gap.
 set row_height $tf::row_height
-set band_gap   1.60   ;# ring tracks
+set band_gap   0.45
 set y_strip    0.0
-set y_bottom   $row_height   ;# bottom row, VDD below
+set y_bottom   $row_height
 set y_switch   [expr {2 * $row_height + $band_gap}]
 set y_band_top [expr {$y_switch + $switch_height}]
-set y_top      [expr {$y_band_top + $band_gap}]   ;# top row, VSS below
+set y_top      [expr {$y_band_top + $band_gap}]
 set y_end      [expr {$y_top + $row_height}]
 set gap_top    [expr {$y_top + $stage_gap}]
 set gap_bottom [expr {2 * $row_height - $stage_gap}]
 set y_centre   [expr {$y_switch + $switch_height / 2.0}]
 
-# column of a position
 proc column {p} {
     global order
     return [lsearch -exact $order $p]
 }
-proc column_centre {p} {
-    global pitch switch_centre
-    return [expr {[column $p] * $pitch + $switch_centre}]
+proc column_x {p} {
+    global pitch
+    return [expr {[column $p] * $pitch}]
 }
 
 # ring rows
-# the bottom row is the top row turned by 180 degrees, so that its inputs sit
-# right of their outputs as in_t sits right of in_b. T_p and B_p then see
-# wiring of the same length, because the switch block is its own half turned
-# by 180 degrees.
 proc element {p} {
     global nand_at nor_at
     if {$p == $nand_at} { return reset_nand }
@@ -82,6 +83,13 @@ proc fill {count} {
 proc width {cell} {
     return [expr {$cell in {reset_nand reset_nor tap_buffer} ? 2.88 : 1.44}]
 }
+# output from a cell's left edge, in the top row and turned in the bottom row
+proc top_output {cell} {
+    return 1.04
+}
+proc bottom_output {cell} {
+    return [expr {$cell eq "inv_stage" ? 0.40 : 1.84}]
+}
 
 set top_cells {}
 set top_names {}
@@ -89,43 +97,35 @@ set bottom_cells {}
 set bottom_names {}
 foreach p $order {
     set cell [element $p]
+    set x [column_x $p]
 
-    # position 1 with its taps
+    # position 1 with its taps and the RO's extra inverter
     if {$p == 1} {
+        set left [expr {$x + $top_out - [top_output $cell]}]
         lappend top_cells $cell tap_buffer
         lappend top_names t1 tap_br
-        set top_right [expr {[column_centre 1] - 1.04 + 1.44 + 2.88}]
+        set x_top [expr {$left - $unit}]
+        set top_right [expr {$left + 1.44 + 2.88}]
+        set left [expr {$x + $bottom_out - [bottom_output $cell]}]
         lappend bottom_cells tap_buffer inv_stage inv_stage
         lappend bottom_names tap_ro b1 b1a
-        set bottom_right [expr {[column_centre 1] - 0.40 + 2.88}]
+        set x_bottom [expr {$left - 2.88 - $unit}]
+        set bottom_right [expr {$left + 2 * 1.44}]
         continue
     }
 
-    # top row, output 1.04 right of the left edge
-    set left [expr {[column_centre $p] - 1.04}]
-    set count [expr {round(($left - $top_right) / $unit)}]
-    if {abs($left - $top_right - $count * $unit) > 1e-6} {
-        error "cfpuf_core: top row position $p is off the dummy grid"
+    foreach row {top bottom} {
+        set left [expr {$x + [set ${row}_out] - [${row}_output $cell]}]
+        set right [set ${row}_right]
+        set count [expr {round(($left - $right) / $unit)}]
+        if {$count < 0 || abs($left - $right - $count * $unit) > 1e-6} {
+            error "cfpuf_core: $row row position $p at $left um is off the dummy grid from $right um"
+        }
+        lappend ${row}_cells {*}[fill $count] $cell
+        lappend ${row}_names {*}[lrepeat $count fill] [string index $row 0]$p
+        set ${row}_right [expr {$left + [width $cell]}]
     }
-    lappend top_cells {*}[fill $count] $cell
-    lappend top_names {*}[lrepeat $count fill] t$p
-    set top_right [expr {$left + [width $cell]}]
-
-    # bottom row, mirrored
-    # the output is 0.40 from an inverter's left edge, 1.84 from a reset
-    # stage's
-    set left [expr {[column_centre $p] - ($cell eq "inv_stage" ? 0.40 : 1.84)}]
-    set count [expr {round(($left - $bottom_right) / $unit)}]
-    if {abs($left - $bottom_right - $count * $unit) > 1e-6} {
-        error "cfpuf_core: bottom row position $p is off the dummy grid"
-    }
-    lappend bottom_cells {*}[fill $count] $cell
-    lappend bottom_names {*}[lrepeat $count fill] b$p
-    set bottom_right [expr {$left + [width $cell]}]
 }
-set x_top    [expr {[column_centre 1] - 1.04 - $unit}]
-set x_bottom [expr {[column_centre 1] - 0.40 - 2.88 - $unit}]
-
 # support strip, on the bottom row's contact grid
 # reset_split goes last, near the middle between the two reset columns.
 set strip_cells {port_buffer capture_dff port_buffer parity7 reset_split}
@@ -151,125 +151,102 @@ proc pin {row names name port} {
 
 # switch blocks
 for {set p 1} {$p <= $positions} {incr p} {
-    set x [expr {[column $p] * $pitch}]
     box values 0 0 0 0
-    getcell switch_block 0 child 0 0 parent [tf::u $x]i [tf::u $y_switch]i
+    getcell switch_block 0 child 0 0 parent [tf::u [column_x $p]]i [tf::u $y_switch]i
     identify s$p
     select clear
 }
 
-# rails, taps and n-well between switch blocks
-# the n-well edge is the switch block's, 0.31 below its pdiff, which starts
-# 0.35 above out_b.
-set switch_nwell [expr {$switch_out_b + 0.35 - 0.31}]
-for {set p 1} {$p < $positions} {incr p} {
-    set x1 [expr {($p - 1) * $pitch + $switch_width}]
-    set x2 [expr {$p * $pitch}]
-    foreach y [list $y_switch $y_band_top] {
-        tf::rect psd $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-        tf::rect li $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
-        tf::rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
-    }
-    tf::rect nwell $x1 [expr {$y_switch + $switch_nwell}] $x2 [expr {$y_band_top - $switch_nwell}]
-    tf::rect nsd $x1 [expr {$y_centre - 0.17}] $x2 [expr {$y_centre + 0.17}]
-    tf::rect li $x1 [expr {$y_centre - 0.13}] $x2 [expr {$y_centre + 0.13}]
-    tf::rect m1 $x1 [expr {$y_centre - 0.24}] $x2 [expr {$y_centre + 0.24}]
+# the band's outer VSS rails joined to the rows' across the gaps
+set x_band_right [expr {$positions * $pitch}]
+foreach {y1 y2} [list [expr {2 * $row_height}] $y_switch $y_band_top $y_top] {
+    tf::rect psd 0 [expr {$y1 - 0.17}] $x_band_right [expr {$y2 + 0.17}]
+    tf::rect li 0 [expr {$y1 - 0.13}] $x_band_right [expr {$y2 + 0.13}]
+    tf::rect m1 0 [expr {$y1 - 0.24}] $x_band_right [expr {$y2 + 0.24}]
 }
 
-# ring wiring
-set y_out_t [expr {$y_switch + $switch_out_t}]
-set y_out_b [expr {$y_switch + $switch_out_b}]
-set y_in_top    [expr {$y_switch + $line_top}]
-set y_in_bottom [expr {$y_switch + $line_bottom}]
-
-# four met3 tracks a half
-# the tracks are 1.40 um apart (1.10 um clear, against met3's 0.30) to keep
-# the coupling between hops small. from 1.21 um inside the band edge they
-# reach out past the gap, so the third lies over the row's rail and the
-# fourth over the row.
-set tracks {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend tracks [expr {1.21 - 1.40 * $k}]
-}
-
-# element outputs to in_t and in_b, 0.64 um jogs
+# element outputs down to in_t and up to in_b
 for {set p 1} {$p <= $positions} {incr p} {
-    set x [column_centre $p]
-    set x_in_t [expr {$x + $in_offset}]
-    set x_in_b [expr {$x - $in_offset}]
+    set x [column_x $p]
+    set x_t [expr {$x + $switch_in_t}]
+    set x_b [expr {$x + $switch_in_b}]
     lassign [pin 3 $top_names t$p y] x_top_out
     lassign [pin 2 $bottom_names b$p y] x_bottom_out
-    if {abs($x_top_out - $x) > 1e-6 || abs($x_bottom_out - $x) > 1e-6} {
-        error "cfpuf_core: the outputs of T_$p and B_$p are at x $x_top_out and $x_bottom_out um, not on the column centre $x"
+    if {abs($x_top_out - $x_t) > 1e-6 || abs($x_bottom_out - $x_b) > 1e-6} {
+        error "cfpuf_core: the outputs of T_$p and B_$p are at x $x_top_out and $x_bottom_out um, not over in_t and in_b at $x_t and $x_b"
     }
-    tf::via1 $x_top_out $gap_top
-    tf::wire m2 $x_top_out $gap_top $x_in_t $gap_top
-    tf::wire m2 $x_in_t $gap_top $x_in_t $y_in_top
-    tf::via1 $x_bottom_out $gap_bottom
-    tf::wire m2 $x_bottom_out $gap_bottom $x_in_b $gap_bottom
-    tf::wire m2 $x_in_b $gap_bottom $x_in_b $y_in_bottom
-    tf::net_label t$p m2 $x_top_out $gap_top
-    tf::net_label [expr {$p == 1 ? "b1" : "b$p"}] m2 $x_bottom_out $gap_bottom
+    tf::via1 $x_t $gap_top
+    tf::wire m2 $x_t $gap_top $x_t $y_band_top
+    tf::via1 $x_b $gap_bottom
+    tf::wire m2 $x_b $gap_bottom $x_b $y_switch
+    tf::net_label t$p m2 $x_t $gap_top
+    tf::net_label b$p m2 $x_b $gap_bottom
 }
 
 # hops
+# a hop leaves its switch block on out_t's riser and ends on the next
+# element's input pad. each hop's top and bottom tracks are drawn equally
+# long, the shorter one running on past its end.
 set hops {}
 for {set p 1} {$p <= $positions} {incr p} {
     set next [expr {$p % $positions + 1}]
+    set x [column_x $p]
     lassign [pin 3 $top_names t$next a] x_top_input
     lassign [pin 2 $bottom_names [expr {$next == 1 ? "b1a" : "b$next"}] a] x_bottom_input
-    set points [list [column_centre $p] $x_top_input $x_bottom_input]
-    lappend hops [list $p [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $x_top_input $x_bottom_input $next]
-}
-# the two one-column hops are lengthened to the others' length, towards the
-# middle of the core, so that every position drives the same wire
-set longest 0.0
-foreach hop $hops {
-    set longest [expr {max($longest, [lindex $hop 2] - [lindex $hop 1])}]
-}
-set middle [expr {($positions * $pitch) / 2.0}]
-set padded {}
-foreach hop $hops {
-    lassign $hop p x1 x2
-    set extra [expr {$longest - ($x2 - $x1)}]
-    if {$extra > 0.01} {
-        if {($x1 + $x2) / 2.0 < $middle} {
-            set x2 [expr {$x2 + $extra}]
+    set x_top_riser [expr {$x + $switch_out_t}]
+    set x_bottom_riser [expr {$x + $switch_out_b}]
+    set length [expr {max(abs($x_top_input - $x_top_riser), abs($x_bottom_input - $x_bottom_riser))}]
+    set spans {}
+    foreach {riser input} [list $x_top_riser $x_top_input $x_bottom_riser $x_bottom_input] {
+        set x1 [expr {min($riser, $input)}]
+        set x2 [expr {max($riser, $input)}]
+        # run on away from the riser
+        if {$input > $riser} {
+            set x2 [expr {$x1 + $length}]
         } else {
-            set x1 [expr {$x1 - $extra}]
+            set x1 [expr {$x2 - $length}]
         }
+        lappend spans $x1 $x2
     }
-    lappend padded [lreplace $hop 1 2 $x1 $x2]
+    lappend hops [list $p $next $x_top_riser $x_top_input $x_bottom_riser $x_bottom_input {*}$spans]
 }
-set hops $padded
 
-# hop tracks by the left-edge rule
-# the top and bottom tracks of a hop span the same x, the union of both
-# ends, so that out_t and out_b of a switch block drive equal wires.
-set ends {}
-foreach hop [lsort -real -index 1 $hops] {
-    lassign $hop p x1 x2 x_top_input x_bottom_input next
-    set k 0
-    while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.60} {
-        incr k
+# hop tracks by the left-edge rule, top and bottom apart
+# a riser and its drop add up to the same length on every track, so a hop's
+# top and bottom wires stay equal whichever tracks they take.
+set tracks {0.45 1.10 1.75}
+foreach {side index} {top 6 bottom 8} {
+    set spans {}
+    foreach hop $hops {
+        lappend spans [list [lindex $hop 0] [lindex $hop $index] [lindex $hop [expr {$index + 1}]]]
     }
-    if {$k >= [llength $tracks]} {
-        error "cfpuf_core: the hop from position $p needs a fifth track"
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span p x1 x2
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.65} {
+            incr k
+        }
+        if {$k >= [llength $tracks]} {
+            error "cfpuf_core: the $side hop from position $p needs a track more than the [llength $tracks] beside the band"
+        }
+        if {$k == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $k $x2
+        }
+        dict set track_of $side $p [lindex $tracks $k]
     }
-    if {$k == [llength $ends]} {
-        lappend ends $x2
-    } else {
-        lset ends $k $x2
-    }
-    set y_top_track [expr {$y_band_top - [lindex $tracks $k]}]
-    set y_bottom_track [expr {$y_switch + [lindex $tracks $k]}]
-    set x [column_centre $p]
-
-    foreach {y_out y_track x_input y_gap net} [list $y_out_t $y_top_track $x_top_input $gap_top ti$next \
-                                                    $y_out_b $y_bottom_track $x_bottom_input $gap_bottom bi$next] {
-        tf::via1 $x $y_out
-        tf::wire m2 $x $y_out $x $y_track
-        tf::via2 $x $y_track
+}
+foreach hop $hops {
+    lassign $hop p next x_top_riser x_top_input x_bottom_riser x_bottom_input t1 t2 b1 b2
+    set y_top_track [expr {$y_band_top + [dict get $track_of top $p]}]
+    set y_bottom_track [expr {$y_switch - [dict get $track_of bottom $p]}]
+    foreach {x_riser y_edge y_track x1 x2 x_input y_gap net} [list \
+            $x_top_riser $y_band_top $y_top_track $t1 $t2 $x_top_input $gap_top ti$next \
+            $x_bottom_riser $y_switch $y_bottom_track $b1 $b2 $x_bottom_input $gap_bottom bi$next] {
+        tf::wire m2 $x_riser $y_edge $x_riser $y_track
+        tf::via2 $x_riser $y_track
         tf::wire m3 $x1 $y_track $x2 $y_track
         tf::via2 $x_input $y_track
         tf::wire m2 $x_input $y_track $x_input $y_gap
@@ -278,15 +255,17 @@ foreach hop [lsort -real -index 1 $hops] {
     }
 }
 
-# B_1a to B_1b, and the tap jogs
+# B_1a to B_1, and the tap jogs
 lassign [pin 2 $bottom_names b1a y] x1
 lassign [pin 2 $bottom_names b1 a] x2
 tf::wire m1 $x1 $gap_bottom $x2 $gap_bottom
 tf::net_label b1a m1 $x1 $gap_bottom
 lassign [pin 3 $top_names tap_br a] x1
-tf::wire m1 [column_centre 1] $gap_top $x1 $gap_top
+tf::wire m1 [expr {[column_x 1] + $top_out}] $gap_top $x1 $gap_top
 lassign [pin 2 $bottom_names tap_ro a] x1
-tf::wire m1 [column_centre 1] $gap_bottom $x1 $gap_bottom
+tf::wire m1 [expr {[column_x 1] + $bottom_out}] $gap_bottom $x1 $gap_bottom
+
+set middle [expr {($positions * $pitch) / 2.0}]
 
 # strip wiring in the channel
 proc strip_pin {name port} {
@@ -297,10 +276,12 @@ proc strip_pin {name port} {
 # met4 landing on each select bar
 set x_select {}
 for {set p 1} {$p <= $positions} {incr p} {
-    lappend x_select [expr {[column_centre $p] + 4.0}]
+    lappend x_select [expr {[column_x $p] + $switch_sel}]
 }
-set x_br [lindex [pin 3 $top_names tap_br y] 0]
-set x_ro [lindex [pin 2 $bottom_names tap_ro y] 0]
+# the tap outputs are taken over their pfets, clear of the hop risers in the
+# gap
+lassign [pin 3 $top_names tap_br y] x_br y_br
+lassign [pin 2 $bottom_names tap_ro y] x_ro y_ro
 lassign [pin 3 $top_names t$nand_at rst_n] x_nand_top
 lassign [pin 2 $bottom_names b$nand_at rst_n] x_nand_bottom
 lassign [pin 3 $top_names t$nor_at rst] x_nor_top
@@ -308,8 +289,8 @@ lassign [pin 2 $bottom_names b$nor_at rst] x_nor_bottom
 
 # nets: pads {instance port}, lines {x y_end}, port 1 for a core port
 set nets [dict create \
-    ro       [dict create pads {{port_ro a} {dff d}} lines [list [list $x_ro $gap_bottom]]] \
-    br       [dict create pads {{port_br a} {dff clk}} lines [list [list $x_br $gap_top]]] \
+    ro       [dict create pads {{port_ro a} {dff d}} lines [list [list $x_ro $y_ro]]] \
+    br       [dict create pads {{port_br a} {dff clk}} lines [list [list $x_br $y_br]]] \
     rst      [dict create pads {{split rst_in} {dff clr}} port 1] \
     resp     [dict create pads {{dff q}} port 1] \
     br_tap   [dict create pads {{port_br y}} port 1] \
@@ -451,15 +432,15 @@ foreach line $met4_lines {
     lassign $line net x y1 y2
     if {abs($y2 - $y_centre) < 1e-6} {
         set y2 [expr {2 * $y_centre - $y_bottom}]
-    } elseif {abs($y2 - $gap_bottom) < 1e-6} {
-        set y2 $gap_top
+    } elseif {abs($y2 - $y_ro) < 1e-6} {
+        set y2 [expr {2 * $y_centre - $y_ro}]
     }
     tf::wire m4 $x $y1 $x $y2
     tf::via3 $x [dict get $track_of $net]
 }
 
 # line ends in the rows and on the switch blocks' select bars
-foreach {net x y} [list br $x_br $gap_top ro $x_ro $gap_bottom \
+foreach {net x y} [list br $x_br $y_br ro $x_ro $y_ro \
                        rst_nand $x_nand_top $gap_top rst_nor $x_nor_top $gap_top] {
     tf::stack $x $y m1 m4
 }
@@ -474,7 +455,7 @@ foreach {x_bottom_pad x_top_pad} [list $x_nand_bottom $x_nand_top $x_nor_bottom 
 
 # core box, with room for the VDD straps
 set x_left  0.0
-set x_right [expr {($positions - 1) * $pitch + $switch_width}]
+set x_right [expr {$positions * $pitch}]
 foreach row [dict get $array rows] {
     lassign [dict get $row box] x1 - x2 -
     set x_left  [expr {min($x_left, $x1)}]
@@ -523,15 +504,24 @@ set vdd [lsort -unique -real [concat $vdd [list $y_centre]]]
 
 # switch band rails out to the guard ring
 foreach y [list $y_switch $y_band_top $y_centre] {
-    foreach {x_from x_to} [list $x_left 0.0 [expr {($positions - 1) * $pitch + $switch_width}] $x_right] {
+    foreach {x_from x_to} [list $x_left 0.0 $x_band_right $x_right] {
         tf::rect m1 $x_from [expr {$y - 0.24}] $x_to [expr {$y + 0.24}]
         tf::rect li $x_from [expr {$y - 0.13}] $x_to [expr {$y + 0.13}]
         if {$y == $y_centre} {
             tf::rect nsd $x_from [expr {$y - 0.17}] $x_to [expr {$y + 0.17}]
-            tf::rect nwell $x_from [expr {$y_switch + $switch_nwell}] $x_to [expr {$y_band_top - $switch_nwell}]
+            tf::rect nwell $x_from [expr {$y - 0.42}] $x_to [expr {$y + 0.42}]
         } else {
             tf::rect psd $x_from [expr {$y - 0.17}] $x_to [expr {$y + 0.17}]
         }
+    }
+}
+
+# the band's outer rails joined to the rows' beside the band
+foreach {y1 y2} [list [expr {2 * $row_height}] $y_switch $y_band_top $y_top] {
+    foreach {x_from x_to} [list $x_left 0.0 $x_band_right $x_right] {
+        tf::rect psd $x_from [expr {$y1 - 0.17}] $x_to [expr {$y2 + 0.17}]
+        tf::rect li $x_from [expr {$y1 - 0.13}] $x_to [expr {$y2 + 0.13}]
+        tf::rect m1 $x_from [expr {$y1 - 0.24}] $x_to [expr {$y2 + 0.24}]
     }
 }
 
