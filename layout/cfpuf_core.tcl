@@ -127,9 +127,9 @@ foreach p $order {
     }
 }
 # support strip, on the bottom row's contact grid
-# reset_split goes last, near the middle between the two reset columns.
-set strip_cells {port_buffer capture_dff port_buffer parity7 reset_split}
-set strip_names {port_ro dff port_br parity split}
+# reset_split stands beside the ring, near the two reset columns.
+set strip_cells {port_buffer capture_dff port_buffer reset_split parity7}
+set strip_names {port_ro dff port_br split parity}
 set x_strip $x_bottom
 
 tf::new_cell cfpuf_core
