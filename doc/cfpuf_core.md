@@ -73,54 +73,61 @@ the other. `rst` clears `capture_dff` through the cell's own clear buffer, so
 
 ## Floorplan
 
-The positions stand in columns of 12.96 um (nine `dummy_end` widths), in the
-order 1, 8, 2, 7, 3, 6, 4, 5 from left to right. Every hop from S_p to
+The positions stand in columns of 4.32 um, the width of `switch_block`, in
+the order 1, 8, 2, 7, 3, 6, 4, 5 from left to right. Every hop from S_p to
 position p + 1 then spans two columns except 4 to 5 and 8 to 1, which span
-one and are lengthened to the others' length, so every position drives the
-same wire and no wire runs the width of the core (design review, S4-5 and
-S4-7). Each column holds T_p in the top row, S_p in the switch band and B_p
-in the bottom row.
+one, and no wire runs the width of the core (design review, S4-5 and S4-7).
+Each column holds T_p in the top row, S_p in the switch band and B_p in the
+bottom row. The switch blocks abut, so the band is one row of eight blocks
+whose rails join.
 
 | Band, bottom to top | Height (um) | Contents |
 |---|---|---|
-| channel | 5.85 | seven met3 tracks 0.70 um apart, met4 lines and the port pins |
-| strip | 4.32 | `port_buffer` (`ro_tap`), `capture_dff`, `port_buffer` (`br_tap`), `parity7`, `reset_split` |
+| channel | 7.25 | nine met3 tracks 0.70 um apart, met4 lines and the port pins |
+| strip | 4.32 | `port_buffer` (`ro_tap`), `capture_dff`, `port_buffer` (`br_tap`), `reset_split`, `parity7` |
 | bottom row | 4.32 | B elements, turned by 180 degrees, sharing the strip's VDD rail |
-| gap | 1.60 | ring tracks |
-| switch band | 8.16 | S_1 to S_8, 0.40 um apart, the gaps filled with rails, taps and n-well |
-| gap | 1.60 | ring tracks |
+| gap | 0.45 | the rows' and the band's VSS rails, joined |
+| switch band | 7.86 | S_1 to S_8, abutted |
+| gap | 0.45 | as below the band |
 | top row | 4.32 | T elements |
 
 The channel runs from the strip's VSS rail to 0.15 um below the port pins,
-and the guard ring's inner edge lies 0.48 um below that. The rows are placed
-by the row arrayer with one `dummy_end` at each end, directly beside the
-row's end element, and are filled with `dummy_end` between the elements, so
-every element has an element or a dummy on both sides.
+and the guard ring's inner edge lies 0.48 um below that. The strip, 70.2 um
+long, sets the core's width; the ring rows end 35 um from the left edge. The
+rows are placed by the row arrayer with one `dummy_end` at each end, directly
+beside the row's end element, and are filled with `dummy_end` between the
+elements, so every element has an element or a dummy on both sides.
 
-The bottom row is the top row turned by 180 degrees, because the switch block
-is its own half turned by 180 degrees (`in_t` 0.64 um right of its centre,
-`in_b` 0.64 um left). Each T_p and B_p then reaches its switch block, and is
-reached from the previous one, by wiring of the same shape and length. The
-devices of T_p and B_p therefore face opposite ways, as those of mux t and
-mux b already do inside the switch block. The kit's models have no term for
-the orientation, which stays a silicon risk (design review, S4-1).
+The bottom row is the top row with each column turned by 180 degrees about
+its switch block's centre, as the switch block's lower half is its upper half
+turned. T_p's output stands over `in_t` (1.755 um into the column) with its
+input 0.64 um to the left, and B_p's output stands under `in_b` (2.565 um)
+with its input 0.64 um to the right. Each T_p and B_p then reaches its switch
+block, and is reached from the previous one, by wiring of the same shape and
+length. The devices of T_p and B_p therefore face opposite ways, as those of
+mux t and mux b already do inside the switch block. The kit's models have no
+term for the orientation, which stays a silicon risk (design review, S4-1).
 
 The two `tap_buffer`s stand in the ring rows, `tap_br` right of T_1 and
 `tap_ro` left of B_1b, each joined to its node by a 0.80 um met1 jog and
 placed as each other's image, so that the two inputs of S_1 carry equal loads
-including the wire.
+including the wire. B_1a stands right of B_1b and abuts B_8.
 
 ### Ring wiring
 
-An element's output runs 0.64 um in met2 to the `in_t` (`in_b`) line of its
-switch block and straight into it. A switch output rises (falls) in met2 to a
-met3 track and runs to the next position's column, where it drops to the
-element's input. Every hop's met3 track spans 26.56 um. Each half of the core
-has four tracks, 1.40 um apart centre to centre (1.10 um clear, against met3's
-0.30 um minimum spacing) to keep the coupling between hops small. The first
-lies 1.21 um inside the switch band's edge, the second in the gap, the third
-over the row's rail and the fourth over the row itself. The two tracks of one
-hop, top and bottom, span the same x (design review, S4-9).
+An element's output drops (rises) straight in met2 into `in_t` (`in_b`) of
+its switch block. A switch output leaves the block on its turned-aside pin,
+rises (falls) in met2 to a met3 track beside the band and runs to the next
+position's column, where it rises (falls) to the element's input pad. The
+tracks lie 0.45, 1.10 and 1.75 um out from the band's edge, 0.65 um apart,
+between the band and the row's gap, and each half takes its tracks by the
+left-edge rule. A riser and its drop add up to the same length on every
+track, so the top and bottom wires of a hop are equally long whichever tracks
+they take. Because the riser stands 0.50 um left of the input pad in the top
+row and 0.50 um right of it in the bottom row, the top and bottom tracks of a
+hop differ by 1.00 um, and the shorter one runs on by that much past its end.
+The 0.45 um gaps keep the outer track clear of the met3 where the reset
+lines land at the row gap.
 
 ### Strip wiring
 
@@ -132,10 +139,11 @@ the switch band's centre run on above it as far as they reach below it, and
 the `ro` line runs as far up as `br` comes down, so that the top and bottom
 ring tracks cross the same met4 (design review, S4-15).
 
-`reset_split` stands near the middle between the two reset columns, and the
-shorter of the `rst_nor` and `rst_nand` tracks is lengthened to the other's
-length, because the two reset nets must carry the same wiring (reset_split,
-and design review, S4-10).
+`reset_split` stands beside the ring, between the port buffers and `parity7`,
+near the two reset columns, and the shorter of the `rst_nor` and `rst_nand`
+tracks is lengthened to the other's length, because the two reset nets must
+carry the same wiring (reset_split, and design review, S4-10). Each reset
+line rises 1.035 um from the select line of its column.
 
 ### Supplies and guard ring
 
@@ -152,7 +160,7 @@ S4-13).
 row of those cells must end in a `dummy_end` device within one device pitch
 at both ends, and a closed ring of contacted p+ tap with met1 over it must
 enclose every device. On the core as built it prints
-`check_layout: cfpuf_core: pass (4 rows, 559 gates)`.
+`check_layout: cfpuf_core: pass (4 rows, 391 gates)`.
 
 Two faults of signoff's faults check plant a layout error in a copy of the
 project, rebuild the layouts with `make layouts`, and require
@@ -179,8 +187,8 @@ From
 | Magic full DRC (generator) | 0 errors |
 | drc | no violation |
 | lvs | 316 devices and 13 ports match (the shorted dummies are dropped) |
-| area (`cfpuf_core.area_um2`) | 3451.3 um2, against the `core_area` limit of 15,000 um2 |
-| wiring (`cfpuf_core.wiring_fF`) | 519.8 fF |
+| area (`cfpuf_core.area_um2`) | 2390.1 um2 (77.45 um by 30.86 um), against the `core_area` limit of 15,000 um2 |
+| wiring (`cfpuf_core.wiring_fF`) | 407.7 fF |
 
 The summed extracted wiring capacitance of each top ring net against its
 bottom copy, in fF, from the same run followed by
@@ -189,24 +197,24 @@ bottom copy, in fF, from the same run followed by
 
 | Pair | Top | Bottom | Top - bottom |
 |---|---|---|---|
-| t1/b1 | 3.157 | 3.083 | 0.074 |
-| t2/b2 | 2.779 | 2.807 | -0.028 |
-| t3/b3 | 2.697 | 2.667 | 0.030 |
-| t4/b4 | 3.015 | 3.031 | -0.016 |
-| t5/b5 | 2.620 | 2.672 | -0.052 |
-| t6/b6 | 2.665 | 2.672 | -0.007 |
-| t7/b7 | 2.758 | 2.758 | 0.000 |
-| t8/b8 | 2.899 | 2.908 | -0.009 |
-| ti1/bi1 | 5.722 | 5.660 | 0.062 |
-| ti2/bi2 | 5.909 | 5.922 | -0.013 |
-| ti3/bi3 | 5.504 | 5.432 | 0.072 |
-| ti4/bi4 | 5.594 | 5.618 | -0.024 |
-| ti5/bi5 | 5.784 | 5.901 | -0.117 |
-| ti6/bi6 | 5.565 | 5.625 | -0.060 |
-| ti7/bi7 | 5.502 | 5.488 | 0.014 |
-| ti8/bi8 | 5.585 | 5.636 | -0.051 |
+| t1/b1 | 3.637 | 3.471 | 0.166 |
+| t2/b2 | 3.158 | 3.163 | -0.005 |
+| t3/b3 | 3.156 | 3.147 | 0.010 |
+| t4/b4 | 3.351 | 3.383 | -0.033 |
+| t5/b5 | 3.047 | 3.149 | -0.102 |
+| t6/b6 | 3.143 | 3.156 | -0.013 |
+| t7/b7 | 3.152 | 3.156 | -0.004 |
+| t8/b8 | 3.405 | 3.441 | -0.036 |
+| ti1/bi1 | 2.744 | 2.807 | -0.063 |
+| ti2/bi2 | 3.845 | 3.814 | 0.032 |
+| ti3/bi3 | 4.015 | 3.939 | 0.076 |
+| ti4/bi4 | 3.658 | 3.765 | -0.107 |
+| ti5/bi5 | 2.980 | 3.000 | -0.020 |
+| ti6/bi6 | 3.914 | 3.926 | -0.012 |
+| ti7/bi7 | 3.805 | 3.822 | -0.018 |
+| ti8/bi8 | 3.755 | 3.715 | 0.040 |
 
-The largest difference is 0.117 fF, on `ti5` against `bi5`. The release of
+The largest difference is 0.166 fF, on `t1` against `b1`, whose loads differ by design (the taps and B_1a); among the other pairs it is 0.106 fF, on `ti4` against `bi4`. The first drawn core, with 12.96 um columns and 26.56 um hops, carried 2.6 to 3.2 fF on each element output and 5.5 to 5.9 fF on each switch output (design review, D2). The release of
 the reset stages on the schematic and on the extracted core is given in
 reset_skew bench, and the convergence of the schematic core in Convergence
 margin (cfpuf_margin bench).

@@ -20,11 +20,11 @@ without mismatch) holds the difference between the two paths, and the
 
 | Port | Direction | Pin |
 |---|---|---|
-| `in_t` | in | met2 line 0.64 um right of the block's centre, through both halves |
-| `in_b` | in | met2 line 0.64 um left of the centre, through both halves |
+| `in_t` | in | met2, 1.755 um from the left edge at the top edge, where the element above meets it |
+| `in_b` | in | met2, 2.565 um from the left edge at the bottom edge |
 | `sel` | in | met3 bar over the middle VDD rail, low for straight and high for crossed |
-| `out_t` | out | met1 strap in the upper half, on the centre line |
-| `out_b` | out | met1 strap in the lower half, on the centre line |
+| `out_t` | out | met2, 0.615 um from the left edge at the top edge |
+| `out_b` | out | met2, 3.705 um from the left edge at the bottom edge |
 | `VDD` | supply | met1 rail across the middle |
 | `VSS` | supply | met1 rails along the bottom and top edges |
 
@@ -46,26 +46,41 @@ and `TF_sw_l`.
 
 ## Layout
 
-The cell is 12.56 um by 8.16 um. Mux b fills the lower half, from the VSS
-rail at the bottom to the shared VDD rail in the middle, and mux t is mux b
-turned by 180 degrees about the block's centre. In each half the two pass
-nfets are one two-finger device and the two pass pfets another, over the
-contacts `in_b`, the output and `in_t`. The left finger is the straight path
-of mux b and the right one its crossed path. The gate pads sit between each
-device and its rail, and the select lines reach two met2 spines beside the
-half's select buffer, whose pfets are level with the pass pfets so that one
-n-well edge serves the half. The two buffers join through a met3 bar over the
-VDD rail, which `in_t` and `in_b` cross alike. Met2 straps at both sides join
-the two VSS rails.
+The cell is 4.32 um by 7.86 um, three `dummy_end` widths, so that the switch
+blocks of `cfpuf_core` abut and the ring elements above and below them set
+the column pitch. Mux b fills the lower half, from the VSS rail at the bottom
+to the shared VDD rail in the middle, and mux t is mux b turned by 180
+degrees about the block's centre. Each half is one select buffer pair and one
+pass pair side by side, each drawn as a two-finger nfet and a two-finger
+pfet. The buffer pair shares its source contacts (`sel_t`, rails, `sel_b`
+from left to right), and its two drains are joined in met2 so that both gate
+pads fit in the gap between the devices. The pass pair stands on the
+contacts `in_b`, the output and `in_t`, with the straight path on the left
+finger and the crossed path on the right. Its gate pads sit between each
+device and its rail and reach the buffer's drains through one met2 spine for
+`sel_t` and the `sel_b` drain line. `sel` enters at the buffer's first gate
+and runs in met3 up to a bar over the VDD rail, which joins the two halves.
 
-The half height follows from the devices and is rounded up to a 0.34 um grid
-(4.08 um for the default sizes). The generator stops with an error when a
-select buffer does not fit under its pfet.
+Because the halves are turned about the centre, the two pass pairs stand
+diagonally: mux b's at the right of the lower half and mux t's at the left of
+the upper half. `in_t` and `in_b` each run from the upper pair to the lower
+one with a jog 0.15 um off the middle, one above it and one below. `in_t`
+continues to the top edge, under the element that drives it, and `in_b` to
+the bottom edge. `out_t` turns 0.50 um aside near the top edge and `out_b`
+near the bottom edge, so that the core's hop wiring keeps clear of the
+element inputs above and below. Met2 straps at both side edges join the two
+VSS rails. Their vias stay inside the cell, and their met2 reaches the edge,
+so that abutted blocks merge their straps without overlapping contacts.
 
-`in_t` and `in_b` must carry the same wiring. An earlier drawing in which
-`in_b` crossed more of the select wiring than `in_t` missed the `skew` row at
-ss, -40 C, so the upper half is kept the exact image of the lower and neither
-input line is routed past anything that the other does not pass.
+The half height follows from the devices and the jogs (3.93 um for the
+default sizes). The generator stops with an error when a select buffer does
+not fit above the VSS rail or when the pass and buffer diffusions come closer
+than 0.27 um.
+
+`in_t` and `in_b` must carry the same wiring, and so must `out_t` and
+`out_b`. An earlier drawing in which `in_b` crossed more of the select wiring
+than `in_t` missed the `skew` row at ss, -40 C, so the upper half is kept the
+exact image of the lower and the straps at both edges are drawn alike.
 
 ## Figures
 
@@ -79,8 +94,8 @@ From
 | Magic full DRC (generator) | 0 errors |
 | drc | no violation |
 | lvs | 16 devices and 7 ports match |
-| area (`switch_block.area_um2`) | 113.05 um2 |
-| wiring (`switch_block.wiring_fF`) | 22.11 fF |
+| area (`switch_block.area_um2`) | 39.546 um2 |
+| wiring (`switch_block.wiring_fF`) | 16.50 fF |
 
 The skew by point, and the check that the bench sees a skew, are in
 switch_skew bench, sections Figures and Sense of the bench.

@@ -18,7 +18,7 @@ They stay zero except when the bench's sense is checked.
 
 ## Figures
 
-Extracted `switch_block` at the nine points, from
+Extracted `switch_block` (4.32 um by 7.86 um) at the nine points, from
 
     make layouts
     signoff sim signoff/taffeta.toml switch_skew
@@ -28,15 +28,15 @@ the printed precision at every point.
 
 | Corner | Temp (C) | Straight, outputs fall (ns) | Straight, rise (ns) | Crossed, fall (ns) | Crossed, rise (ns) | `skew_ps` |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1.1783 | 3.3258 | 6.1795 | 8.3254 | 0 |
-| tt | 27 | 1.2025 | 3.3244 | 6.2036 | 8.3239 | 0 |
-| tt | 125 | 1.2381 | 3.3219 | 6.2389 | 8.3215 | 0 |
-| ss | -40 | 1.2211 | 3.4651 | 6.2225 | 8.4647 | 0 |
-| ss | 27 | 1.2531 | 3.4497 | 6.2544 | 8.4492 | 0 |
-| ss | 125 | 1.3004 | 3.4278 | 6.3015 | 8.4274 | 0 |
-| ff | -40 | 1.1479 | 3.2458 | 6.1489 | 8.2454 | 0 |
-| ff | 27 | 1.1666 | 3.2506 | 6.1675 | 8.2502 | 0 |
-| ff | 125 | 1.1957 | 3.2564 | 6.1964 | 8.2560 | 0 |
+| tt | -40 | 1.1964 | 3.3605 | 6.1976 | 8.3598 | 0 |
+| tt | 27 | 1.2224 | 3.3568 | 6.2235 | 8.3561 | 0 |
+| tt | 125 | 1.2604 | 3.3519 | 6.2614 | 8.3512 | 0 |
+| ss | -40 | 1.2454 | 3.5185 | 6.2469 | 8.5176 | 0 |
+| ss | 27 | 1.2798 | 3.4977 | 6.2813 | 8.4968 | 0 |
+| ss | 125 | 1.3302 | 3.4699 | 6.3316 | 8.4690 | 0 |
+| ff | -40 | 1.1618 | 3.2701 | 6.1628 | 8.2695 | 0 |
+| ff | 27 | 1.1819 | 3.2742 | 6.1828 | 8.2735 | 0 |
+| ff | 125 | 1.2129 | 3.2790 | 6.2137 | 8.2784 | 0 |
 
 The skewed corners sf and fs, which lie beyond the specification's grid, are
 run through `signoff/characterise.toml`, which includes
@@ -48,10 +48,10 @@ them.
 
 | Corner | Temp (C) | Straight, outputs fall (ns) | Straight, rise (ns) | Crossed, fall (ns) | Crossed, rise (ns) | `skew_ps` |
 |---|---|---|---|---|---|---|
-| sf | -40 | 1.1537 | 3.4305 | 6.1554 | 8.4300 | 0 |
-| sf | 125 | 1.2073 | 3.3720 | 6.2087 | 8.3716 | 0 |
-| fs | -40 | 1.2105 | 3.2764 | 6.2113 | 8.2759 | 0 |
-| fs | 125 | 1.2803 | 3.2964 | 6.2808 | 8.2960 | 0 |
+| sf | -40 | 1.1699 | 3.4789 | 6.1718 | 8.4776 | 0 |
+| sf | 125 | 1.2275 | 3.4085 | 6.2290 | 8.4076 | 0 |
+| fs | -40 | 1.2312 | 3.3036 | 6.2320 | 8.3030 | 0 |
+| fs | 125 | 1.3056 | 3.3226 | 6.3061 | 8.3220 | 0 |
 
 The outputs cross together because the upper half of the layout is the lower
 half turned by 180 degrees, so the extraction gives both paths the same
@@ -70,7 +70,7 @@ and the same with `dly_b_ps=10`.
 | Netlist | `dly_t_ps` = 10 | `dly_b_ps` = 10 |
 |---|---|---|
 | schematic | 10.034 ps | 10.034 ps |
-| extracted | 9.678 ps | 9.678 ps |
+| extracted | 9.569 ps | 9.569 ps |
 
 The few tenths of a ps are cross-talk between the two paths when their edges
 are not simultaneous. `tests/switch_skew_bench.test` runs the schematic cases
