@@ -167,6 +167,8 @@ def main(argv):
                     "under OUT/spec/cfpuf_margin/ is one sample. Samples are grouped by the corner and "
                     "temperature that ngspice reports.")
     parser.add_argument("--challenges", default=CHALLENGES, help="the challenge list of the deck")
+    parser.add_argument("--nominal", action="store_true",
+                        help="also list each evaluation of the runs without mismatch")
     parser.add_argument("out", nargs="+", metavar="OUT")
     args = parser.parse_args(argv)
     try:
@@ -205,6 +207,20 @@ def main(argv):
             pulse = f", last BR pulse {record['t_br_edge_ps'] - record['t_br_last_rise_ps']} ps"
         print(f"- {record['log']}, challenge {record['challenge']}: resp {record['response']}, "
               f"BR tap's last rise at {record['t_br_last_rise_ps'] / 1000:.3f} ns, RO tap {record['ro_at_rise']:.3f} V{pulse}")
+
+    if args.nominal:
+        print("\n| corner | temp (C) | challenge | BR tap at the end | BR tap's last edge after release (ns) | "
+              "converged within 100 ns | T_RO (ns) |")
+        print("|---|---|---|---|---|---|---|")
+        for (corner, vdd, temp, kind), runs in sorted(groups.items()):
+            if kind != "nominal":
+                continue
+            for record in sorted((record for run in runs for record in run), key=lambda record: record["challenge"]):
+                edge = "-"
+                if record["t_br_edge_ps"] is not None:
+                    edge = f"{(record['t_br_edge_ps'] - record['t_release_ps']) / 1000:.2f}"
+                print(f"| {corner} | {temp:g} | {record['challenge']} | {record['br_final']} | {edge} | "
+                      f"{'yes' if record['converged'] else 'no'} | {record['t_ro_period_ps'] / 1000:.3f} |")
     return 0
 
 

@@ -52,6 +52,14 @@ test margin-1.5 {samples and a run without mismatch stay apart in the folders th
     list $code [table_rows $text]
 } -result {0 {{| tt | 27 | 2 | 8 | 87.5 % | 30.00 | 99.00 | 120.00 | 4.050 | 4.430 | 0.625 | 1 | 6 of 7 |} {| tt | 27 | 1 nominal | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 2 of 3 |}}}
 
+test margin-1.6 {--nominal lists each evaluation of the run without mismatch, and none of the samples} -body {
+    set out [margin_out margin-1.6 {tt_sample2 tt_temp_27.0_sample_1} {tt_sample1 tt_temp_27.0}]
+    lassign [summary --nominal $out] code text
+    set lines [split [string trim $text] \n]
+    set at [lsearch -glob $lines "| corner | temp (C) | challenge |*"]
+    list $code [lrange $lines [expr {$at + 2}] end]
+} -result {0 {{| tt | 27 | 0 | 0 | - | yes | 4.000 |} {| tt | 27 | 9 | 1 | - | yes | 4.200 |} {| tt | 27 | 18 | 1 | 120.30 | no | 3.800 |} {| tt | 27 | 27 | 0 | - | yes | 4.100 |}}}
+
 test margin-1.3 {each response other than the RO tap's level is listed, with the last BR pulse where measured} -body {
     set tt [margin_out margin-1.3-tt {tt_sample1 tt_sample_1} {tt_sample2 tt_sample_2}]
     set ss [margin_out margin-1.3-ss {ss_sample1 ss_sample_1}]
