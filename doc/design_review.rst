@@ -337,8 +337,9 @@ core (20 instances, 16 challenges, 20 ps step).
        budget names ff, -40 C with the slowest-converging challenge as the
        worst case (taffeta-ring: architecture, sections 2 and 7).
      - ``cfpuf_idd`` at nine points with 10 fF on each port and a challenge
-       whose BR converges last.
-     - ``taffeta:spec:supply_current``
+       whose BR converges last, in ``signoff run signoff/taffeta.toml``
+       (``doc/benches/cfpuf_idd.md``).
+     - ``kit:case:idd_slowest_challenge``
    * - C3
      - The release skew depends on the edge rate of ``rst``. Splitter paths
        with different first stages gave 0 ps at tt with a 50 ps fall and
@@ -544,9 +545,11 @@ were folded, the hops padded, the tracks spread and the VDD rails strapped.
      - The wire adds supply current at ff, -40 C.
      - medium
      - No fix beyond the fold. The wire is in the extracted netlist that
-       ``cfpuf_idd`` will run.
-     - ``cfpuf_idd``.
-     - ``taffeta:spec:supply_current``
+       ``cfpuf_idd`` runs.
+     - ``cfpuf_idd`` at nine points in ``signoff run
+       signoff/taffeta.toml``: 121.9 uA at most, at ff, 125 C, and
+       96.8 uA at ff, -40 C (``doc/benches/cfpuf_idd.md``).
+     - none
    * - S4-7
      - The wrap gave position 8 two to three times the weight of the
        others in T_BR.
