@@ -124,8 +124,8 @@ def run_point(log):
     return title[1], float(title[2]), float(title[3])
 
 
-def run_logs(out):
-    folder = Path(out) / "spec" / BENCH
+def run_logs(out, bench=BENCH):
+    folder = Path(out) / "spec" / bench
     if not folder.is_dir():
         raise RecordError(f"{out}: no run folder {folder}")
     logs = sorted(folder.glob("*/run.log"))
@@ -167,6 +167,7 @@ def main(argv):
                     "under OUT/spec/cfpuf_margin/ is one sample. Samples are grouped by the corner and "
                     "temperature that ngspice reports.")
     parser.add_argument("--challenges", default=CHALLENGES, help="the challenge list of the deck")
+    parser.add_argument("--bench", default=BENCH, help="the bench whose run logs are read (default %(default)s)")
     parser.add_argument("--nominal", action="store_true",
                         help="also list each evaluation of the runs without mismatch")
     parser.add_argument("out", nargs="+", metavar="OUT")
@@ -175,7 +176,7 @@ def main(argv):
         challenges = read_challenges(args.challenges)
         groups = {}
         for out in args.out:
-            for log in run_logs(out):
+            for log in run_logs(out, args.bench):
                 # signoff names a sample's folder CORNER_sample_SEED and a run without mismatch CORNER,
                 # with the point between them under --at (tt_temp_27.0_sample_1)
                 kind = "mismatch" if re.fullmatch(r"\S+_sample_\d+", log.parent.name) else "nominal"

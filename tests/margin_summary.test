@@ -60,6 +60,16 @@ test margin-1.6 {--nominal lists each evaluation of the run without mismatch, an
     list $code [lrange $lines [expr {$at + 2}] end]
 } -result {0 {{| tt | 27 | 0 | 0 | - | yes | 4.000 |} {| tt | 27 | 9 | 1 | - | yes | 4.200 |} {| tt | 27 | 18 | 1 | 120.30 | no | 3.800 |} {| tt | 27 | 27 | 0 | - | yes | 4.100 |}}}
 
+test margin-1.7 {--bench reads the run logs of another bench, and the default bench's folder is then missing} -body {
+    set out [tf::run_dir margin-1.7]
+    set folder [file join $out spec cfpuf_drift tt_temp_27.0]
+    file mkdir $folder
+    file copy tests/cases/margin_tt_sample1.txt [file join $folder run.log]
+    lassign [summary --bench cfpuf_drift $out] code text
+    lassign [summary $out] refused message
+    list $code [lindex [table_rows $text] 0] $refused [string match "*no run folder*spec/cfpuf_margin*" $message]
+} -result {0 {| tt | 27 | 1 nominal | 4 | 75.0 % | 30.00 | 111.00 | 120.00 | 4.050 | 4.185 | 0.500 | 1 | 2 of 3 |} 1 1}
+
 test margin-1.3 {each response other than the RO tap's level is listed, with the last BR pulse where measured} -body {
     set tt [margin_out margin-1.3-tt {tt_sample1 tt_sample_1} {tt_sample2 tt_sample_2}]
     set ss [margin_out margin-1.3-ss {ss_sample1 ss_sample_1}]
