@@ -35,10 +35,10 @@ save i(vdd) v(br_tap) v(ro_tap)
 set names = ( )
 
 * the challenges, c1 the least significant bit. 0 sets every switch straight
-* and 127 every switch crossed. 1 and 27 are placeholders until the challenge
-* whose BR converges last without mismatch is found on the redrawn core, which
-* then takes the place of one of them.
-foreach challenge 0 1 27 127
+* and 127 every switch crossed. of the 16 challenges, 36 is the one whose BR
+* makes its last edge latest without mismatch at tt, 27 C (197.7 ns after
+* release, cfpuf_margin with --samples 0).
+foreach challenge 0 27 36 127
   let rest = $challenge
   let k = 1
   while k le 7
