@@ -336,10 +336,10 @@ core (20 instances, 16 challenges, 20 ps step).
      - The stated port load is 10 fF each, about 13 uA. The supply-current
        budget names ff, -40 C with the slowest-converging challenge as the
        worst case (taffeta-ring: architecture, sections 2 and 7).
-     - ``cfpuf_idd`` at nine points with 10 fF on each port and a challenge
-       whose BR converges last, in ``signoff run signoff/taffeta.toml``
-       (``doc/benches/cfpuf_idd.md``).
-     - ``kit:case:idd_slowest_challenge``
+     - ``cfpuf_idd`` at nine points with 10 fF on each port and challenge
+       36, whose BR makes its last edge latest, in ``signoff run
+       signoff/taffeta.toml`` (``doc/benches/cfpuf_idd.md``).
+     - none
    * - C3
      - The release skew depends on the edge rate of ``rst``. Splitter paths
        with different first stages gave 0 ps at tt with a 50 ps fall and
@@ -547,8 +547,8 @@ were folded, the hops padded, the tracks spread and the VDD rails strapped.
      - No fix beyond the fold. The wire is in the extracted netlist that
        ``cfpuf_idd`` runs.
      - ``cfpuf_idd`` at nine points in ``signoff run
-       signoff/taffeta.toml``: 121.9 uA at most, at ff, 125 C, and
-       96.8 uA at ff, -40 C (``doc/benches/cfpuf_idd.md``).
+       signoff/taffeta.toml``: 116.5 uA at most, at ff, 125 C, and
+       103.4 uA at ff, -40 C (``doc/benches/cfpuf_idd.md``).
      - none
    * - S4-7
      - The wrap gave position 8 two to three times the weight of the

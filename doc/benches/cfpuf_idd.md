@@ -29,11 +29,19 @@ default, because a default would win over signoff's value in the control
 vectors derived from it.
 
 The challenges stand on the deck's one `foreach challenge` line: 0 (every
-switch straight), 1, 27 and 127 (every switch crossed). The plan asks for one
-challenge whose BR converges last without mismatch. That challenge is to be
-found on the redrawn core and will take the place of 1 or 27, which are
-placeholders until then (`kit:case:idd_slowest_challenge` in
-`signoff/pending`).
+switch straight), 27, 36 and 127 (every switch crossed). The plan asks for
+one challenge whose BR converges last without mismatch, because that
+challenge keeps the BR and its tap path switching longest. Of the 16
+challenges of `tests/cases/challenges16.txt`, 36 is the one whose BR makes
+its last edge latest without mismatch at tt, 27 C, 197.7 ns after release,
+from
+
+    signoff sim signoff/characterise.toml cfpuf_margin --corner tt --at temp=27 --samples 0 -j 1 --out build/margin_tt27
+
+(`t_br_last_rise_ps` less `t_release_ps` in its `crp` record, also its
+last edge). That edge lies 2.3 ns before the 200 ns watch ends, less than
+the BR's edge interval of about 2.5 ns there, so challenge 36 may not settle
+at all without mismatch. Challenge 100 follows at 177.0 ns.
 
 ngspice gives a source's current as the current into its + terminal, which
 is negative while `vdd` supplies the core. The deck negates the average of
@@ -89,66 +97,73 @@ the cases hold for any list. It checks that
 
 ## Figures
 
-The core is the first drawn core, whose ring wiring is to be cut to about
-an eighth (`kit:case:ring_wiring`). Its figures stand until the redrawn core
-is run with the same commands.
+The figures are those of the core redrawn for short hops (doc/cfpuf_core.md,
+Floorplan). On the first drawn core the row read 48.9 to 121.9 uA, with the
+BR still toggling at the window's end at most points.
 
 ### Extracted core at the nine points
 
 From
 
     make layouts
-    signoff sim signoff/taffeta.toml cfpuf_idd -j 3
+    signoff sim signoff/taffeta.toml cfpuf_idd -j 2 --out build/idd9
 
 The currents are in uA. The BR's last edge is the range of `br_last_ns` in
-the four challenges' `window` records, in ns after release. The rises are those of
-challenge 0. The current in reset is the VDD current of challenge 0's
-operating point (`vdd#branch` under "Initial Transient Solution" in the
-run's log), the leakage with both rings held.
+the four challenges' `window` records, in ns after release, and the rises
+are the ranges over the same records. The current in reset is the VDD
+current of challenge 0's operating point (`vdd#branch` under "Initial
+Transient Solution" in the run's log), the leakage with both rings held.
 
-| Corner | Temp (C) | 0 | 1 | 27 | 127 | `idd_ua` | BR's last edge (ns) | BR rises | RO rises | In reset (uA) |
+| Corner | Temp (C) | 0 | 27 | 36 | 127 | `idd_ua` | BR's last edge (ns) | BR rises | RO rises | In reset (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 70.44 | 70.11 | 70.64 | 69.99 | 70.64 | 96.2 to 99.6 | 18 | 10 | 0.001 |
-| tt | 27 | 71.02 | 70.89 | 70.79 | 70.38 | 71.02 | 98.1 to 99.2 | 18 | 9 | 0.18 |
-| tt | 125 | 82.26 | 82.01 | 82.41 | 82.51 | 82.51 | 97.5 to 100.0 | 17 | 9 | 9.4 |
-| ss | -40 | 48.81 | 48.84 | 48.89 | 48.71 | 48.89 | 96.6 to 99.9 | 13 | 7 | 0.000 |
-| ss | 27 | 50.23 | 50.15 | 50.00 | 50.17 | 50.23 | 97.3 to 99.3 | 13 | 7 | 0.007 |
-| ss | 125 | 54.46 | 54.41 | 54.36 | 53.93 | 54.46 | 96.9 to 99.5 | 13 | 7 | 1.2 |
-| ff | -40 | 96.82 | 96.80 | 96.56 | 88.78 | 96.82 | 88.1 to 99.3 | 25 | 13 | 0.07 |
-| ff | 27 | 99.17 | 99.02 | 99.01 | 99.00 | 99.17 | 98.5 to 100.0 | 23 | 12 | 3.1 |
-| ff | 125 | 121.86 | 108.63 | 115.36 | 115.15 | 121.86 | 55.2 to 73.4 | 16 | 11 | 43.3 |
+| tt | -40 | 64.97 | 61.38 | 75.83 | 75.72 | 75.83 | 71.4 to 99.3 | 15 to 21 | 11 | 0.001 |
+| tt | 27 | 75.84 | 71.79 | 75.75 | 75.68 | 75.84 | 89.7 to 98.8 | 18 to 20 | 10 | 0.18 |
+| tt | 125 | 87.22 | 87.37 | 86.98 | 87.37 | 87.37 | 97.8 to 99.4 | 19 | 10 | 9.4 |
+| ss | -40 | 46.65 | 44.68 | 52.92 | 52.11 | 52.92 | 74.4 to 99.8 | 11 to 15 | 8 | 0.000 |
+| ss | 27 | 53.76 | 53.66 | 53.85 | 53.80 | 53.85 | 95.9 to 97.7 | 14 | 8 | 0.007 |
+| ss | 125 | 57.72 | 57.68 | 58.07 | 57.74 | 58.07 | 98.5 to 99.6 | 14 | 7 to 8 | 1.2 |
+| ff | -40 | 76.82 | 70.40 | 103.43 | 81.71 | 103.43 | 50.6 to 99.8 | 14 to 28 | 14 | 0.07 |
+| ff | 27 | 85.51 | 76.96 | 105.56 | 82.96 | 105.56 | 57.6 to 98.7 | 15 to 26 | 13 | 3.1 |
+| ff | 125 | 111.77 | 107.91 | 116.55 | 112.76 | 116.55 | 45.3 to 58.0 | 11 to 14 | 13 | 43.3 |
 
-The row is met at every point. The largest figure is 121.9 uA at ff, 125 C,
-for challenge 0. Except at ff, 125 C and for challenge 127 at ff, -40 C, the
-BR's last edge lies within one BR revolution of the window's end, so the BR
-was still toggling when the window closed, and the four challenges differ by
-about 1 % at most. Where the BR converged the challenges spread, and the one
-whose BR converged last drew the most: at ff, 125 C challenge 0 (73.4 ns)
-drew 121.9 uA and challenge 1 (55.2 ns) 108.6 uA, and at ff, -40 C
-challenge 127 (88.1 ns) drew 8 % less than the others. The worst point is
-ff, 125 C and not ff, -40 C as the plan expected, because 43 uA of leakage
-flows there in reset and the rings' own current is added on top.
+The row is met at every point. The largest figure is 116.5 uA at ff, 125 C,
+for challenge 36, and 43 uA of it flows in reset as well. Challenge 36 sets
+`idd_ua` at seven of the nine points and lies within 0.1 uA (tt, 27 C) and
+0.4 uA (tt, 125 C) of it at the other two.
+
+The current follows the time that the BR keeps toggling. At tt and ss at
+27 and 125 C nearly every BR toggles to the window's end, and the four
+challenges differ by 1 % or less. The exception is challenge 27 at tt, 27 C,
+whose BR stops at 89.7 ns and which draws 5 % less. At -40 C and at ff,
+27 C some BRs settle well inside the window. There challenge 36 toggles to
+the end and draws the most, 23 % to 47 % more than the others at ff, -40 C
+and ff, 27 C (103.4 uA against 70.4 to 81.7 uA at ff, -40 C). At ff, 125 C
+every BR settles by 58 ns, and the leakage makes this the worst point
+rather than ff, -40 C.
 
 The schematic core at tt, 27 C, from
 
-    signoff sim signoff/taffeta.toml cfpuf_idd --schematic --corner tt --at temp=27 -j 1
+    signoff sim signoff/taffeta.toml cfpuf_idd --schematic --corner tt --at temp=27 -j 1 --out build/idd_sch
 
 drew 40.75 to 40.78 uA over the four challenges, with 24 RO rises and 6 BR
-rises in the window, and its BR converged 13.05 ns after release.
+rises in the window, and its BR made its last edge 13.05 ns after release
+for every challenge.
 
 ### Run time
 
-One run of the bench at tt, 27 C, extraction included, took 1 min 52 s on
+The nine points with `-j 2` took 8 min 53 s of wall time and 16.1
+core-minutes, about 1.8 core-minutes a point, with the machine shared by
+other jobs. One point at tt, 27 C, extraction included, took 1 min 45 s on
 one core:
 
     make layouts
-    signoff sim signoff/taffeta.toml cfpuf_idd --corner tt --at temp=27 -j 1
+    signoff sim signoff/taffeta.toml cfpuf_idd --corner tt --at temp=27 -j 1 --out build/idd_tt27
 
-The nine points with `-j 3` took 6 min 7 s of wall time and 17.9 core-minutes,
-about 2 core-minutes a point at every corner. On the two cores of CI the
-bench adds about 9 minutes to `signoff run`. Every evaluation runs its full
-window, so the cost follows the simulated time (4 x 105.5 ns a point) and not
-the convergence.
+On the two cores of CI the bench adds about 8 to 9 minutes to
+`signoff run`. Every evaluation runs its full window, so the cost follows
+the simulated time (4 x 105.5 ns a point) and not the convergence. The
+timings are from `/usr/bin/time -v`, whose user time includes the ngspice
+runs.
 
 ### Hand estimate
 
@@ -156,19 +171,19 @@ The figure at tt, 27 C for challenge 0 is compared with the charge that the
 switching nets draw from VDD. Each rise of a net charges its capacitance C
 through a pfet, taking C VDD from the supply, so the window's average current
 is VDD times the sum of C times rises over all nets, divided by 100 ns. Every
-net of a loop rises as often as its tap, which the record gives: 9 rises of
-the RO and 18 of the BR, whose two boundaries each pass every node once a
-revolution and which toggled through the whole window.
+net of a loop rises as often as its tap, which the record gives. At tt, 27 C
+challenge 0 shows 10 rises of the RO and 20 of the BR, whose two boundaries
+each pass every node once a revolution and which toggled to 98.3 ns.
 
 At challenge 0 the RO runs through `bi1`, `b1a` and `bi2` to `bi8` (element
 inputs) and `b1` to `b8` (element outputs), and the BR through `ti1` to
 `ti8` and `t1` to `t8`. The wiring of the BR's nets is the sum of
-`benches/net_caps.py`'s top column (67.75 fF), and that of the RO's the sum
-of its bottom column (67.88 fF) and `b1a`, which the script does not list,
+`benches/net_caps.py`'s top column (54.77 fF), and that of the RO's the sum
+of its bottom column (54.85 fF) and `b1a`, which the script does not list,
 
-    python3 benches/net_caps.py build/signoff/taffeta.sim.cfpuf_idd/netlists/cfpuf_core.spice
+    python3 benches/net_caps.py build/idd9/netlists/cfpuf_core.spice
 
-and for each group of nets the wiring (`b1a`'s 0.86 fF among them), gate
+and for each group of nets the wiring (`b1a`'s 0.87 fF among them), gate
 width, and diffusion area and perimeter come from the same netlist with this
 awk program, here for the RO's tap path:
 
@@ -183,35 +198,36 @@ awk program, here for the RO's tap path:
             if ($4 in want) { area += p["as"]; edge += p["ps"] }
         }
         END { printf "wire %.2f fF, gate %.2f um, diffusion %.3f um2 %.2f um\n", wire * 1e15, gate, area, edge }
-    ' build/signoff/taffeta.sim.cfpuf_idd/netlists/cfpuf_core.spice
+    ' build/idd9/netlists/cfpuf_core.spice
 
 The device capacitances are estimated from the kit's lvt models. The gate
 oxide of 4.15 nm gives 8.3 fF/um2, so a gate of L = 0.35 um with its
 overlaps is taken as 3.2 fF a um of width. The drain junctions are taken as
 0.8 fF/um2 of diffusion and 0.1 fF/um of perimeter, the zero-bias values
 (1.21 fF/um2 for the nfet, 0.77 fF/um2 for the pfet) reduced by about a
-fifth over the swing. The two conducting pass gates of each switch block add
-their channels, 1.2 fF each, so 19.5 fF over the eight hops of a loop. The
-10 fF on each port is the bench's own capacitor. C in the table below is
-the sum of these parts, and the charge is C times VDD times the rises.
+fifth over the swing. The two conducting pass gates of each switch block's
+mux on the loop add their channels, 1.2 fF each, so 19.5 fF over the eight
+hops of a loop. The 10 fF on each port is the bench's own capacitor. C in
+the table below is the sum of these parts, and the charge is C times VDD
+times the rises.
 
 | Nets | Wiring (fF) | Gate (um) | Diffusion (um2, um) | C (fF) | Rises | Charge (pC) |
 |---|---|---|---|---|---|---|
-| RO loop, 17 nets | 68.74 | 9.02 | 8.462, 97.80 | 134 | 9 | 1.44 |
-| `ro`, `xtap_ro_ab`, `xport_ro_ab`, `ro_tap` | 13.33 | 15.28 | 3.022, 27.80 | 77 | 9 | 0.84 |
-| BR loop, 16 nets | 67.76 | 8.18 | 8.219, 94.96 | 130 | 18 | 2.80 |
-| `br`, `xtap_br_ab`, `xport_br_ab`, `br_tap`, `xdff_cn`, `xdff_cp` | 20.51 | 20.32 | 3.265, 30.64 | 101 | 18 | 2.19 |
-| `xdff_ma`, `xdff_mb`, `xdff_mf` (follow `ro` while the clock is low) | 4.92 | 1.68 | 1.445, 13.60 | 13 | about 4.5 | 0.07 |
-| all | | | | | | 7.33 |
+| RO loop, 17 nets | 55.72 | 9.02 | 8.462, 97.80 | 121 | 10 | 1.45 |
+| `ro`, `xtap_ro_ab`, `xport_ro_ab`, `ro_tap` | 14.10 | 15.28 | 3.022, 27.80 | 78 | 10 | 0.94 |
+| BR loop, 16 nets | 54.77 | 8.18 | 8.219, 94.96 | 117 | 20 | 2.80 |
+| `br`, `xtap_br_ab`, `xport_br_ab`, `br_tap`, `xdff_cn`, `xdff_cp` | 21.50 | 20.32 | 3.265, 30.64 | 102 | 20 | 2.45 |
+| `xdff_ma`, `xdff_mb`, `xdff_mf` (follow `ro` while the clock is low) | 4.97 | 1.68 | 1.445, 13.60 | 13 | about 5 | 0.08 |
+| all | | | | | | 7.71 |
 
-7.33 pC in 100 ns is 73.3 uA, and the 0.18 uA of leakage makes 73.5 uA,
-against the bench's 71.02 uA. The estimate is 3.5 % above the figure. It
-leaves out the short-circuit current and counts every coupling capacitor as
-a capacitor to ground on both of its nets. About two thirds of the current
-is the BR and its tap path, because the BR's nodes rise twice as often as
-the RO's while it toggles. On the redrawn core the BR should converge well
-within the window, so its share will follow T_BR, and the slowest-converging
-challenge will set the figure.
+7.71 pC in 100 ns is 77.1 uA, and the 0.18 uA of leakage makes 77.3 uA,
+against the bench's 75.84 uA. The estimate is 1.02 times the figure. It
+leaves out the short-circuit current and the inner nodes of the series
+stacks of positions 4 and 8 (`xt4_mid`, `xb4_mid`, `xt8_mid`, `xb8_mid`,
+about 3.6 fF each, 1.3 uA at full swing), and counts every coupling
+capacitor as a capacitor to ground on both of its nets. About two thirds of
+the current is the BR and its tap path, because the BR's nodes rise twice
+as often as the RO's while it toggles.
 
 To rerun the estimate on another core, run the commands above, take the
 rises from challenge 0's `window` record at tt, 27 C, and recompute the
