@@ -714,7 +714,12 @@ extracted core, and gave E1 to E5.
      - high
      - The core is drawn for short hops, with the column pitch set by the
        ring elements, and the RO period target follows from the slow
-       corner (E2; taffeta-ring: architecture, section 2).
+       corner (E2; taffeta-ring: architecture, section 2). Redrawn with
+       4.32 um columns set by a narrower switch block, T_RO is 9.89 ns at
+       tt, 27 C and 13.81 ns at ss, 125 C, about 81 % of the wiring
+       remains, and samples 1 to 6 converged in 83.3 % (tt) and 74.0 %
+       (ss, 125 C) of their evaluations (convergence margin, section The
+       drawn core).
      - Extracted margin runs at tt and at ss, 125 C in the issue that
        redraws the core, and ``cfpuf_mc`` in CI.
      - ``kit:case:ring_wiring``, ``taffeta:spec:convergence``

@@ -60,6 +60,11 @@ section 4.2). Before each record the deck also prints the measures
 
 ## Scripts
 
+The bench `benches/cfpuf_drift.sp` is the same deck with the challenge list
+`tests/cases/challenges_drift.txt` (0 and 1), run without mismatch. At
+challenge 0 the BR runs through T_1 to T_8, and at challenge 1 through T_1
+and B_2 to B_8, so the two show the ring's own drift through both rows.
+
 The post script `benches/cfpuf_margin_post.py` reads the records of one run
 from its `run.log` and prints `conv_frac`, `p1`, `t_br_mean_ns` and
 `t_ro_median_ns`. It fails when a record is missing, repeated, out of the
@@ -73,7 +78,9 @@ is not the corner's. Runs without mismatch get rows of their own. Medians
 and 95th percentiles are numpy's, with linear interpolation. The script also
 lists every evaluation whose `resp` differs from the level of `ro_tap` at the
 last rising edge of `br_tap`, with the width of the last BR pulse where the
-last edge is a fall. Such a difference marks a last BR pulse too narrow for
+last edge is a fall. With `--nominal` it also lists every evaluation of the
+runs without mismatch, and `--bench` reads another bench's runs (with
+`--challenges`, the `cfpuf_drift` runs). Such a difference marks a last BR pulse too narrow for
 `capture_dff` to capture (taffeta-ring: architecture, section 4.2).
 `tests/margin_summary.test` runs both scripts on the cases
 `tests/cases/margin_*.txt`, which include a hand-computed result, a garbled,
@@ -147,3 +154,108 @@ capture of the BR's previous rising edge. In the other four the BR settles
 high after its last rise, which the flip-flop missed because the low pulse
 before it was too short for the master. In four of the 39 the RO tap was
 between the rails at the last BR rise.
+
+## The drawn core
+
+The figures below are of the core drawn for short hops (cfpuf_core, section
+Floorplan), extracted by signoff with wiring capacitance only.
+
+### Without mismatch
+
+Challenge 0 at tt, 27 C and ss, 125 C, from the records of
+
+    signoff sim signoff/characterise.toml cfpuf_margin --schematic --corner tt --at temp=27 --samples 0 --out build/runs/sch_tt27
+    signoff sim signoff/characterise.toml cfpuf_margin --corner tt --at temp=27 --samples 0 --out build/runs/nom_tt27
+
+and the same at ss, 125 C, each followed by
+`build/venv/bin/python benches/margin_summary.py --nominal OUT`.
+
+| Figure | tt, 27 C schematic | tt, 27 C extracted | ss, 125 C schematic | ss, 125 C extracted |
+|---|---|---|---|---|
+| T_RO | 4.107 ns | 9.891 ns | 5.778 ns | 13.811 ns |
+| T_BR (release to the last BR rise) | 12.48 ns | 108.2 ns | 20.09 ns | still toggling at 200 ns |
+| BR's last edge after release | 13.04 ns | 109.56 ns | 21.00 ns | 198.26 ns |
+
+The first drawn core, with 12.96 um columns, had T_RO 11.16 ns at tt, 27 C
+and 15.49 ns at ss, 125 C, and its BR still toggled at 200 ns at challenges
+0 and 27 (design review, D2). Over the 16 challenges of the same runs, the
+extracted core's BR made its last edge within 100 ns in 10 of 16 at tt,
+27 C and 8 of 16 at ss, 125 C, where the schematic's did in all 16. The last
+to settle at tt, 27 C was challenge 36, 197.7 ns after release, which is
+the slow challenge of the `cfpuf_idd` bench.
+
+One 200 ns evaluation of the extracted core takes about 55 s of one core:
+`cfpuf_drift` at tt, 27 C, two evaluations with the extraction, took 112.5 s
+on one core with `taskset -c 7`. The schematic takes about 29 s.
+
+### With mismatch
+
+A first look over samples 1 to 6, from
+
+    signoff sim signoff/characterise.toml cfpuf_margin --corner tt --at temp=27 --samples 6 -j 2 --out build/runs/margin_tt27
+    signoff sim signoff/characterise.toml cfpuf_margin --corner ss --at temp=125 --samples 6 -j 2 --out build/runs/margin_ss125
+    build/venv/bin/python benches/margin_summary.py build/runs/margin_tt27 build/runs/margin_ss125
+
+against the first drawn core's runs of the same bench (design review, D2).
+The kit's mismatch draws follow the order of the devices in the netlist, so
+the redrawn core's samples are new instances and the two drawings are
+compared as populations.
+
+| Figure | tt, 27 C, redrawn | tt, 27 C, first drawn | ss, 125 C, redrawn | ss, 125 C, first drawn |
+|---|---|---|---|---|
+| evaluations | 96 | 96 | 96 | 32 |
+| converged within 100 ns | 83.3 % | 92.7 % | 74.0 % | 87.5 % |
+| T_BR median | 49.15 ns | 43.88 ns | 74.31 ns | 44.9 ns |
+| T_BR 95th percentile | 196.55 ns | 116.82 ns | 196.82 ns | |
+| T_BR longest | 199.86 ns | 197.69 ns | 198.40 ns | |
+| T_RO median | 9.905 ns | 11.16 ns (nominal) | 13.825 ns | 15.49 ns (nominal) |
+| p1 | 0.552 | 0.552 | 0.490 | |
+| `resp` equal to the RO tap's level at the last BR rise | 91 of 96 | | 91 of 96 | |
+
+The redrawn core's RO is 11 % faster, yet its BR converged less often, and
+its median T_BR is 5.0 RO periods at tt, 27 C and 5.4 at ss, 125 C against
+3.9 and 2.9 on the first drawn core. The instances differ widely: the six
+samples converged in 9, 13, 14, 16, 15 and 13 of their 16 evaluations at
+tt, 27 C and in 8, 14, 12, 12, 13 and 12 at ss, 125 C, so sample 1 alone
+holds 7 of the 16 misses at tt. The ring's own drift (below) also differs
+from the first drawing's, whose BR without mismatch still toggled at 200 ns
+at tt, 27 C. The row is judged over 20 samples by `cfpuf_mc` once the drift
+is removed and chosen.
+
+### The ring's own drift
+
+`cfpuf_drift` at the nine points and at sf and fs, -40 and 125 C, from
+
+    signoff sim signoff/characterise.toml cfpuf_drift --corner tt --at temp=-40,27,125 --samples 0 --out build/runs/drift_tt
+
+and the same for ss, ff, sf and fs (sf and fs at -40 and 125 C only),
+followed by
+
+    build/venv/bin/python benches/margin_summary.py --bench cfpuf_drift --challenges tests/cases/challenges_drift.txt --nominal build/runs/drift_tt build/runs/drift_ss build/runs/drift_ff build/runs/drift_sf build/runs/drift_fs
+
+The BR tap's level at the end of a run is the settled state only where the
+last edge lies well before 200 ns.
+
+| Corner | Temp (C) | Challenge 0: last edge (ns) | Settled at | Challenge 1: last edge (ns) | Settled at | T_RO (ns) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 76.64 | 0 | 76.62 | 0 | 9.439 |
+| tt | 27 | 109.56 | 0 | 129.09 | 0 | 9.891 |
+| tt | 125 | 140.45 | 0 | 155.84 | 0 | 10.393 |
+| ss | -40 | 81.02 | 0 | 80.75 | 0 | 13.278 |
+| ss | 27 | 109.41 | 0 | 109.34 | 0 | 13.529 |
+| ss | 125 | 198.26 | toggling | 197.97 | toggling | 13.811 |
+| ff | -40 | 61.19 | 0 | 61.18 | 0 | 7.112 |
+| ff | 27 | 69.14 | 0 | 72.31 | 0 | 7.590 |
+| ff | 125 | 49.66 | 0 | 49.47 | 0 | 8.095 |
+| sf | -40 | 45.74 | 0 | 45.70 | 0 | 11.069 |
+| sf | 125 | 85.95 | 0 | 91.18 | 0 | 10.653 |
+| fs | -40 | 198.78 | toggling | 198.69 | toggling | 9.210 |
+| fs | 125 | 74.69 | 0 | 74.39 | 0 | 10.530 |
+
+T_RO is challenge 0's. Without mismatch the BR settles low at 11 of the 13
+points, within 46 to 156 ns, and keeps toggling to the end of the run at
+ss, 125 C and fs, -40 C. The ring therefore has a systematic drift of its
+own, with one sign wherever it settles, and its size moves with the corner
+(46 ns at sf, -40 C against 199 ns at fs, -40 C). The reset stages and the
+stages before them are to be balanced under the core's load, which removes
+it (`kit:case:reset_stage_balance`).
