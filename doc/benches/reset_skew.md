@@ -72,43 +72,40 @@ the row's 10 ps at every point, for the reason above.
 
 ## Extracted core
 
-From
+From the `reset_skew` runs of
 
     make layouts
-    signoff sim signoff/taffeta.toml reset_skew
+    signoff run signoff/taffeta.toml
 
 Delays are in ps from the release.
 
 | Corner | Temp (C) | `rst` fall | T_4 | T_8 | B_8 | Start skew | First, last | B_4 | Release skew |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 50 ps | 652.0 | 763.9 | 765.7 | 113.7 | T_4, B_8 | 3782 | 3130 |
-| tt | 27 | 50 ps | 697.1 | 798.6 | 799.9 | 102.8 | T_4, B_8 | 3902 | 3205 |
-| tt | 125 | 50 ps | 754.9 | 835.3 | 836.0 | 81.1 | T_4, B_8 | 4039 | 3284 |
-| tt | -40 | 1 ns | 886.7 | 1000.2 | 1002.0 | 115.3 | T_4, B_8 | 4019 | 3132 |
-| tt | 27 | 1 ns | 892.3 | 994.7 | 996.0 | 103.7 | T_4, B_8 | 4099 | 3206 |
-| tt | 125 | 1 ns | 896.0 | 976.5 | 977.1 | 81.2 | T_4, B_8 | 4180 | 3284 |
-| ss | -40 | 50 ps | 817.2 | 978.5 | 980.9 | 163.7 | T_4, B_8 | 5267 | 4450 |
-| ss | 27 | 50 ps | 848.3 | 987.5 | 989.0 | 140.7 | T_4, B_8 | 5253 | 4405 |
-| ss | 125 | 50 ps | 893.7 | 996.2 | 997.0 | 103.2 | T_4, B_8 | 5252 | 4358 |
-| ss | -40 | 1 ns | 1088.0 | 1254.4 | 1256.8 | 168.8 | T_4, B_8 | none | none |
-| ss | 27 | 1 ns | 1080.4 | 1225.5 | 1227.0 | 146.6 | T_4, B_8 | 5491 | 4411 |
-| ss | 125 | 1 ns | 1070.2 | 1177.9 | 1178.6 | 108.4 | T_4, B_8 | 5434 | 4364 |
-| ff | -40 | 50 ps | 541.9 | 628.0 | 629.4 | 87.5 | T_4, B_8 | 2886 | 2344 |
-| ff | 27 | 50 ps | 589.0 | 671.1 | 672.2 | 83.2 | T_4, B_8 | 3044 | 2455 |
-| ff | 125 | 50 ps | 652.3 | 716.8 | 717.4 | 65.0 | T_4, B_8 | 3214 | 2562 |
-| ff | -40 | 1 ns | 735.5 | 817.3 | 818.7 | 83.2 | T_4, B_8 | 3075 | 2340 |
-| ff | 27 | 1 ns | 745.8 | 823.8 | 824.9 | 79.2 | T_4, B_8 | 3197 | 2451 |
-| ff | 125 | 1 ns | 759.7 | 821.9 | 822.4 | 62.7 | T_4, B_8 | 3319 | 2560 |
+| tt | -40 | 50 ps | 652.6 | 724.9 | 735.4 | 82.8 | T_4, B_8 | 3437 | 2784 |
+| tt | 27 | 50 ps | 698.5 | 760.4 | 770.7 | 72.2 | T_4, B_8 | 3570 | 2872 |
+| tt | 125 | 50 ps | 756.4 | 798.6 | 808.5 | 52.2 | T_4, B_8 | 3719 | 2963 |
+| tt | -40 | 1 ns | 887.2 | 961.3 | 971.8 | 84.6 | T_4, B_8 | 3673 | 2786 |
+| tt | 27 | 1 ns | 893.7 | 956.7 | 967.0 | 73.3 | T_4, B_8 | 3766 | 2873 |
+| tt | 125 | 1 ns | 897.4 | 939.9 | 949.9 | 52.4 | T_4, B_8 | 3860 | 2963 |
+| ss | -40 | 50 ps | 817.4 | 927.0 | 941.5 | 124.2 | T_4, B_8 | 4756 | 3939 |
+| ss | 27 | 50 ps | 850.0 | 940.1 | 953.8 | 103.7 | T_4, B_8 | 4783 | 3933 |
+| ss | 125 | 50 ps | 896.3 | 954.0 | 966.7 | 70.5 | T_4, B_8 | 4821 | 3925 |
+| ss | -40 | 1 ns | 1088.1 | 1203.1 | 1217.6 | 129.5 | T_4, B_8 | 5032 | 3944 |
+| ss | 27 | 1 ns | 1082.1 | 1178.2 | 1191.9 | 109.8 | T_4, B_8 | 5021 | 3939 |
+| ss | 125 | 1 ns | 1072.7 | 1135.8 | 1148.5 | 75.8 | T_4, B_8 | 5003 | 3930 |
+| ff | -40 | 50 ps | 542.7 | 595.9 | 603.9 | 61.2 | T_4, B_8 | 2637 | 2094 |
+| ff | 27 | 50 ps | 590.1 | 638.4 | 646.5 | 56.4 | T_4, B_8 | 2797 | 2207 |
+| ff | 125 | 50 ps | 652.6 | 684.1 | 692.1 | 39.5 | T_4, B_8 | 2970 | 2317 |
+| ff | -40 | 1 ns | 736.4 | 785.5 | 793.5 | 57.1 | T_4, B_8 | 2827 | 2090 |
+| ff | 27 | 1 ns | 747.0 | 791.4 | 799.5 | 52.5 | T_4, B_8 | 2950 | 2203 |
+| ff | 125 | 1 ns | 760.2 | 789.4 | 797.4 | 37.2 | T_4, B_8 | 3075 | 2315 |
 
-At ss, -40 C with the 1 ns fall B_4 does not cross within the run, which ends
-5.51 ns after the release, so signoff records no value for that point and the
-row is not measured there. The times of T_4, T_8 and B_8 at that point are
-the measures printed in the run's log, and its start skew is formed from
-them.
-
-On the extracted core T_4 leaves reset first at every point, 62.7 to 168.8 ps
-before B_8, while T_8 and B_8 stay within 2.5 ps of each other. The splitter
-sized on the schematic does not hold the three outputs together after
-extraction, and it is to be sized again on the extracted core (design review,
-S4-17). Where B_4 crosses within the run it first falls 2.9 to 5.5 ns after
-the release, because the RO's first edge arrives later on the extracted core.
+These are the figures of the core drawn for short hops (cfpuf_core, section
+Floorplan). On the extracted core T_4 leaves reset first at every point,
+37.2 to 129.5 ps before B_8, and B_8 follows T_8 by 8.0 to 14.5 ps. The
+splitter sized on the schematic does not hold the three outputs together
+after extraction, and it is to be sized again on the extracted core (design
+review, S4-17). B_4 first falls 2.6 to 5.0 ns after the release, with the
+RO's first edge. On the first drawn core the start skew was 62.7 to
+168.8 ps, and at ss, -40 C with the 1 ns fall B_4 did not cross within the
+run.
