@@ -126,6 +126,7 @@ foreach p $order {
         set ${row}_right [expr {$left + [width $cell]}]
     }
 }
+
 # support strip, on the bottom row's contact grid
 # reset_split stands beside the ring, near the two reset columns.
 set strip_cells {port_buffer capture_dff port_buffer reset_split parity7}
