@@ -3,3 +3,4 @@
 .param b4_shift_ps = 0
 .param t8_shift_ps = 0
 .param b8_shift_ps = 7000
+.param t8_glitch_v = 0

@@ -22,6 +22,12 @@ name = "reset_skew"
 deck = "benches/reset_skew.sp"
 cell = "cfpuf_core"
 
+# t8 of the stand-in ahead of the release, to show that a glitch is there
+[[bench]]
+name = "reset_skew_glitch"
+deck = "tests/cases/reset_skew_glitch.sp"
+cell = "cfpuf_core"
+
 [[spec]]
 name = "reset_release_skew"
 about = "release_skew_ps of the stand-in core"
@@ -32,9 +38,27 @@ unit = "ps"
 at = {temp = [-40, 27, 125], rst_fall = [50e-12, 1e-9]}
 
 [[spec]]
-name = "reset_start_skew"
-about = "start_skew_ps of the stand-in core, without B_4"
-figure = "reset_skew.start_skew_ps"
+name = "reset_skew_challenge_0"
+about = "c0_skew_ps of the stand-in core"
+figure = "reset_skew.c0_skew_ps"
+cell = "cfpuf_core"
+stretch = true
+unit = "ps"
+at = {temp = [-40, 27, 125], rst_fall = [50e-12, 1e-9]}
+
+[[spec]]
+name = "reset_skew_challenge_1"
+about = "c1_skew_ps of the stand-in core"
+figure = "reset_skew.c1_skew_ps"
+cell = "cfpuf_core"
+stretch = true
+unit = "ps"
+at = {temp = [-40, 27, 125], rst_fall = [50e-12, 1e-9]}
+
+[[spec]]
+name = "reset_fall"
+about = "rst_fall_ps that the deck ran with"
+figure = "reset_skew.rst_fall_ps"
 cell = "cfpuf_core"
 stretch = true
 unit = "ps"
