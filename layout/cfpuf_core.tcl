@@ -288,6 +288,16 @@ lassign [pin 2 $bottom_names b$nand_at rst_n] x_nand_bottom
 lassign [pin 3 $top_names t$nor_at rst] x_nor_top
 lassign [pin 2 $bottom_names b$nor_at rst] x_nor_bottom
 
+# reset feeds
+# each reset net rises on met4 at the right edge of its column, clear of the
+# hop to position 1 and of the switch block's select plate, and meets the T
+# and B pins through m3 jogs in the row gaps, so that the feeds of T_p and
+# B_p are alike and neither crosses a ring hop that its partner does not
+set x_nand_line [expr {$x_nand_top + 0.50}]
+set x_nor_line  [expr {[column_x $nor_at] + $pitch - 0.165}]
+set x_nand_bline $x_nand_bottom
+set x_nor_bline  $x_nor_bottom
+
 # nets: pads {instance port}, lines {x y_end}, port 1 for a core port
 set nets [dict create \
     ro       [dict create pads {{port_ro a} {dff d}} lines [list [list $x_ro $y_ro]]] \
@@ -296,8 +306,8 @@ set nets [dict create \
     resp     [dict create pads {{dff q}} port 1] \
     br_tap   [dict create pads {{port_br y}} port 1] \
     ro_tap   [dict create pads {{port_ro y}} port 1] \
-    rst_nand [dict create pads {{split rst_n}} lines [list [list $x_nand_top $gap_top]]] \
-    rst_nor  [dict create pads {{split rst}} lines [list [list $x_nor_top $gap_top]]] \
+    rst_nand [dict create pads {{split rst_n}} lines [list [list $x_nand_line $gap_top] [list $x_nand_bline $gap_bottom]]] \
+    rst_nor  [dict create pads {{split rst}} lines [list [list $x_nor_line $gap_top] [list $x_nor_bline $gap_bottom]]] \
     parity   [dict create pads {{parity p}} lines [list [list [lindex $x_select end] $y_centre]]]]
 for {set p 1} {$p < $positions} {incr p} {
     dict set nets c$p [dict create pads [list [list parity c$p]] \
@@ -441,17 +451,23 @@ foreach line $met4_lines {
 }
 
 # line ends in the rows and on the switch blocks' select bars
-foreach {net x y} [list br $x_br $y_br ro $x_ro $y_ro \
-                       rst_nand $x_nand_top $gap_top rst_nor $x_nor_top $gap_top] {
+foreach {net x y} [list br $x_br $y_br ro $x_ro $y_ro] {
     tf::stack $x $y m1 m4
 }
 for {set p 1} {$p <= $positions} {incr p} {
     tf::via3 [lindex $x_select [expr {$p - 1}]] $y_centre
 }
-foreach {x_bottom_pad x_top_pad} [list $x_nand_bottom $x_nand_top $x_nor_bottom $x_nor_top] {
-    tf::stack $x_bottom_pad $gap_bottom m1 m3
-    tf::wire m3 $x_bottom_pad $gap_bottom $x_top_pad $gap_bottom
-    tf::via3 $x_top_pad $gap_bottom
+foreach {x_lines x_pads} [list [list $x_nand_line $x_nand_bline] [list $x_nand_top $x_nand_bottom] \
+                              [list $x_nor_line $x_nor_bline] [list $x_nor_top $x_nor_bottom]] {
+    foreach x_pad $x_pads x_line $x_lines y [list $gap_top $gap_bottom] {
+        if {abs($x_line - $x_pad) < 1e-6} {
+            tf::stack $x_pad $y m1 m4
+            continue
+        }
+        tf::stack $x_pad $y m1 m3
+        tf::wire m3 $x_pad $y $x_line $y 0.38
+        tf::via3 $x_line $y
+    }
 }
 
 # core box, with room for the VDD straps

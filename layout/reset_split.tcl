@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib draw.tcl]
 source [file join [file dirname [info script]] lib stage.tcl]
+source [file join [file dirname [info script]] lib route.tcl]
 
 set l [tf::param l 0.35]
 
@@ -7,20 +8,32 @@ set l [tf::param l 0.35]
 # (c, d, e), the always-on pass gate and the rst_n path (a, b)
 set stages [dict create \
     in [list [tf::param split_in_wn 0.43] [tf::param split_in_wp 0.84] [tf::param split_in_nf 4]] \
-    c  [list [tf::param split_c_wn 1.07] [tf::param split_c_wp 0.84] [tf::param split_c_nf 2]] \
-    d  [list [tf::param split_d_wn 0.84] [tf::param split_d_wp 1.11] [tf::param split_d_nf 2]] \
-    e  [list [tf::param split_e_wn 0.94] [tf::param split_e_wp 0.84] [tf::param split_e_nf 2]] \
-    a  [list [tf::param split_a_wn 1.06] [tf::param split_a_wp 0.84] [tf::param split_a_nf 2]] \
-    b  [list [tf::param split_b_wn 0.42] [tf::param split_b_wp 1.10] [tf::param split_b_nf 4]]]
+    d  [list [tf::param split_d_wn 0.84] [tf::param split_d_wp 0.84] [tf::param split_d_nf 2]] \
+    e  [list [tf::param split_e_wn 0.98] [tf::param split_e_wp 0.84] [tf::param split_e_nf 2]] \
+    a  [list [tf::param split_a_wn 1.10] [tf::param split_a_wp 0.84] [tf::param split_a_nf 2]]]
+
+# replica stages: c is a copy of the ring's NAND reset stage with its ring
+# input tied high, b a copy of the NOR reset stage with its ring input tied
+# low, each repeated in parallel columns. each path then holds one stage
+# that leaves reset as the other path's reset stages do, so the splitter's
+# offset follows theirs over the corners.
+set replicas [dict create \
+    c [list nand [tf::param split_c_cols 2] [dict create \
+        nr [tf::param split_c_nr 1.07] na [tf::param split_c_na 1.07] \
+        pr [tf::param split_c_pr 0.84] pa [tf::param split_c_pa 0.42]]] \
+    b [list nor [tf::param split_b_cols 4] [dict create \
+        pr [tf::param split_b_pr 1.10] pa [tf::param split_b_pa 1.05] \
+        nr [tf::param split_b_nr 0.42] na [tf::param split_b_na 0.42]]]]
 set pass_wn [tf::param split_pass_wn 1.13]
 set pass_nn [tf::param split_pass_nn 2]
-set pass_wp [tf::param split_pass_wp 1.24]
+set pass_wp [tf::param split_pass_wp 1.38]
 set pass_np [tf::param split_pass_np 1]
 
 set height $tf::row_height
 set ntop   $tf::row_ndiff_top
 set yg     [expr {$ntop + $tf::ndiff_to_pad}]
 set pbot   [expr {$yg + $tf::pad_to_pdiff}]
+set pdiff_bottom [expr {$yg + $tf::pad_to_pdiff}]
 # pass-gate tracks in the gap: rt low, rb high
 set y_lo   2.01
 set y_hi   2.31
@@ -175,16 +188,57 @@ proc pass_column {kind prefix w l nf x0} {
     return [dict create width $width rb [lindex $xs 0] rt [lindex $xs 1]]
 }
 
+# a reset-stage column with its ring input a tied to the rail that holds
+# the stage out of reset, drawn as its mirror image when asked (reset input
+# on the left). the tie joins a's pad to the rail contact beside it.
+proc replica_column {kind prefix widths l x0 mirror} {
+    global yg pdiff_bottom
+    set pitch [expr {$l + 0.29}]
+    set width [expr {2 * [tf::row_width [expr {2 * ($pitch / 2.0 + 0.145 + $tf::diffusion_margin)}]]}]
+    set axis [expr {2 * $x0 + $width}]
+    if {$mirror} {
+        set tf::mirror_x $axis
+    }
+    set g [tf::reset_column $kind $prefix $widths $l $x0]
+    set x_a [box_x [dict get $g a_pad]]
+    if {$kind eq "nand"} {
+        tf::rect m1 [expr {$x_a - 0.115}] $yg [expr {$x_a + 0.115}] $pdiff_bottom
+    } else {
+        tf::rect m1 [expr {$x_a - 0.115}] $tf::row_ndiff_top [expr {$x_a + 0.115}] $yg
+    }
+    set tf::mirror_x ""
+    if {[dict get $g width] != $width} {
+        error "reset_split: $prefix is [dict get $g width] um wide, not $width"
+    }
+    set result [dict create width $width]
+    foreach {key from} {in_pad rst_pad out_strap out_strap a_pad a_pad} {
+        lassign [dict get $g $from] x1 y1 x2 y2
+        if {$mirror} {
+            lassign [list [expr {$axis - $x2}] [expr {$axis - $x1}]] x1 x2
+        }
+        dict set result $key [list $x1 $y1 $x2 $y2]
+    }
+    return $result
+}
+
 tf::new_cell reset_split
 
 # rst path, leftwards from the input stage
 set x 0.0
 set cols [dict create]
-foreach stage {e d c} {
+foreach stage {e d} {
     lassign [dict get $stages $stage] wn wp nf
     dict set cols $stage [mirrored_column reset_split_$stage $wn $wp $l $nf $x]
     set x [expr {$x + [dict get $cols $stage width]}]
 }
+lassign [dict get $replicas c] kind count widths
+set c_columns {}
+for {set k 1} {$k <= $count} {incr k} {
+    set column [replica_column $kind reset_split_c$k $widths $l $x 0]
+    lappend c_columns $column
+    set x [expr {$x + [dict get $column width]}]
+}
+dict set cols c [lindex $c_columns end]
 lassign [dict get $stages in] wn wp nf
 set input [top_gate_column reset_split_in $wn $wp $l $nf $x]
 set x [expr {$x + [dict get $input width]}]
@@ -192,11 +246,17 @@ set pass_n [pass_column n reset_split_pass_n $pass_wn $l $pass_nn $x]
 set x [expr {$x + [dict get $pass_n width]}]
 set pass_p [pass_column p reset_split_pass_p $pass_wp $l $pass_np $x]
 set x [expr {$x + [dict get $pass_p width]}]
-foreach stage {a b} {
-    lassign [dict get $stages $stage] wn wp nf
-    dict set cols $stage [tf::stage_column reset_split_$stage $wn $wp $l $nf $x]
-    set x [expr {$x + [dict get $cols $stage width]}]
+lassign [dict get $stages a] wn wp nf
+dict set cols a [tf::stage_column reset_split_a $wn $wp $l $nf $x]
+set x [expr {$x + [dict get $cols a width]}]
+lassign [dict get $replicas b] kind count widths
+set b_columns {}
+for {set k 1} {$k <= $count} {incr k} {
+    set column [replica_column $kind reset_split_b$k $widths $l $x 1]
+    lappend b_columns $column
+    set x [expr {$x + [dict get $column width]}]
 }
+dict set cols b [lindex $b_columns 0]
 set width $x
 tf::stage_rails $width $height [dict get $input nwell_y]
 
@@ -210,8 +270,51 @@ tf::rect m1 [expr {[dict get $pass_n rb] - 0.115}] [expr {$y_hi - 0.07}] [expr {
 tf::rect m1 [expr {[dict get $pass_n rt] - 0.115}] [expr {$y_lo - 0.07}] [expr {[dict get $pass_p rt] + 0.115}] [expr {$y_lo + 0.07}]
 tf::rect m1 [expr {[dict get $pass_p rt] - 0.115}] [expr {$yg - 0.07}] [box_x [dict get $cols a in_pad]] [expr {$yg + 0.07}]
 
-# inverter to inverter: c to d to e leftwards, a to b rightwards
-foreach {from to} {c d d e a b} {
+# replica columns in parallel on met2
+# c's outputs join low over the nfets and run on to d's pad, c's inputs
+# join in the gap. b's inputs join high over the pfets and its outputs low,
+# so that the port's drop from the gap meets neither.
+set y_low  [expr {$tf::row_ndiff_top - 0.40}]
+set y_high [expr {$pdiff_bottom + 0.50}]
+set x_d [box_x [dict get $cols d in_pad]]
+tf::via1 $x_d $yg
+tf::wire m2 $x_d $yg $x_d $y_low
+set xs [list $x_d]
+foreach column $c_columns {
+    set xo [box_x [dict get $column out_strap]]
+    tf::via1 $xo $y_low
+    lappend xs $xo
+}
+tf::wire m2 [lindex $xs 0] $y_low [lindex $xs end] $y_low
+if {[llength $c_columns] > 1} {
+    set xs {}
+    foreach column $c_columns {
+        set xi [box_x [dict get $column in_pad]]
+        tf::via1 $xi $yg
+        lappend xs $xi
+    }
+    tf::wire m2 [lindex $xs 0] $yg [lindex $xs end] $yg
+}
+if {[llength $b_columns] > 1} {
+    set xs {}
+    foreach column $b_columns {
+        set xi [box_x [dict get $column in_pad]]
+        tf::via1 $xi $yg
+        tf::wire m2 $xi $yg $xi $y_high
+        lappend xs $xi
+    }
+    tf::wire m2 [lindex $xs 0] $y_high [lindex $xs end] $y_high
+    set xs {}
+    foreach column $b_columns {
+        set xo [box_x [dict get $column out_strap]]
+        tf::via1 $xo $y_low
+        lappend xs $xo
+    }
+    tf::wire m2 [lindex $xs 0] $y_low [lindex $xs end] $y_low
+}
+
+# inverter to inverter: d to e leftwards, a to b rightwards
+foreach {from to} {d e a b} {
     set x1 [box_x [dict get $cols $from out_strap]]
     set x2 [box_x [dict get $cols $to in_pad]]
     tf::rect m1 [expr {min($x1, $x2)}] [expr {$yg - 0.07}] [expr {max($x1, $x2)}] [expr {$yg + 0.07}]
