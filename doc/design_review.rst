@@ -124,7 +124,9 @@ project's own cells did not exist yet.
        architecture, sections 2 and 4.1).
      - A bench case that runs one challenge twice after different
        predecessors and must give the same T_BR within the step, at ss and
-       125 C.
+       125 C: ``repeat_challenge``, with ``t_rst_min`` from
+       ``reset_settle`` (``signoff/characterise.toml``, outside CI). It
+       misses in one of two samples (X4).
      - ``kit:case:reset_min_time``
    * - L4
      - The offset bisection probes the latch's metastable point. At ss,
@@ -654,12 +656,11 @@ were folded, the hops padded, the tracks spread and the VDD rails strapped.
        project's row ``reset_release_skew`` over T_4, B_4, T_8 and B_8 can
        therefore not be met by any sizing.
      - high
-     - The row is kept as written. ``reset_skew`` also prints
-       ``start_skew_ps``, the spread of the three outputs that leave reset
-       (T_4, T_8, B_8), on which the splitter was sized. Whether the row
-       should name those three went to the plan's next review.
-     - ``reset_release_skew`` and ``start_skew_ps`` on the extracted core,
-       in ``signoff run signoff/taffeta.toml``.
+     - The plan's row now names the three outputs that leave reset by
+       role, at challenges 0 and 1 (D1, E4), and ``reset_skew`` no longer
+       waits for the RO's NAND stage.
+     - ``reset_release_skew`` on the extracted core, in ``signoff run
+       signoff/taffeta.toml``.
      - ``taffeta:spec:reset_release_skew``
 
 Review of the drawn core
@@ -696,8 +697,11 @@ extracted core, and gave E1 to E5.
      - high
      - The row holds the three outputs that leave their reset level at
        release, named by role (E4). The limit stays 10 ps (taffeta-ring:
-       architecture, section 2).
-     - ``reset_skew`` at nine points with both falls, in CI.
+       architecture, section 2). ``reset_skew`` releases the core at
+       challenges 0 and 1 and takes each output's first crossing after the
+       release. It reads 4.9 to 13.0 ps at the 18 runs (X1).
+     - ``reset_skew`` at nine points with both falls, in CI, and
+       ``tests/reset_skew_bench.test`` on a stand-in core.
      - ``taffeta:spec:reset_release_skew``
    * - D2
      - The drawn ring is 2.7 times slower than its schematic, and its
@@ -848,3 +852,121 @@ extracted core, and gave E1 to E5.
      - The pulse-width bench, and the law row's post-script tests on
        records made for the test.
      - ``kit:case:runt_capture``
+
+Release on the extracted core
+-----------------------------
+
+Met while sizing ``reset_split`` and the reset feeds on the core redrawn for
+short hops, with ``reset_skew`` at the 18 runs. The trials of X1 and X2 ran
+the bench on copies of the extracted netlist with device lines or coupling
+capacitors edited (scripts not committed); the chosen form was then drawn,
+extracted by ``signoff sim signoff/taffeta.toml reset_skew`` and tuned by
+generator parameters in the same way. "Need" is the delay that, added to the
+BR's NAND stage at both challenges, would make the larger spread least.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending row
+   * - X1
+     - A fixed delay in the splitter cannot follow the reset stages. The
+       NOR stage's rise through two series pfets is nearly constant over
+       temperature, while the NAND stage's fall through two series nfets
+       slows with it, so on the extracted core the NAND stage needs 33 to
+       118 ps of extra delay, 3.4 times more at ss, -40 C than at ff,
+       125 C. The splitter as sized on the schematic left the three
+       outputs 37 to 130 ps apart, T_4 first at every point.
+     - high
+     - Candidates, by the range of the need over the 18 runs (the spread
+       of the need is what no single delay removes): the present form,
+       widths from the schematic, 33 to 118 ps (85); a linear fit over its
+       16 widths found no set within the row at widths a row can hold;
+       its last stages as series pairs, -12 to 65 ps (77); its last stages
+       three times stronger, 14 to 147 ps (133); the ring's reset stages
+       with the input device at the rail, 29 to 109 ps (80); c's nfets and
+       b's pfets with L = 0.70 um, -83 to -46 ps (37); copies of the ring's
+       reset stages in each path (a NAND copy first in the NOR path, a NOR
+       copy last in the NAND path), -17 to 7 ps (24), and 18 ps when drawn.
+       The copies were chosen (reset_split) and their sizes tuned on the
+       drawn core to a worst of 13.0 ps; the rest of the need is a
+       difference between ff and ss of about 10 ps that every width tried
+       moves alike.
+     - ``reset_skew`` in CI; its 18 figures are in the reset_skew bench
+       page.
+     - ``taffeta:spec:reset_release_skew``
+   * - X2
+     - The RO's NOR stage leaves reset after the BR's at every point. Its
+       output always drives ``bi1``, B_1a's input, and ``rst_nor`` couples
+       to ``bi1`` through B_8's reset gate, which abuts B_1a's input in the
+       bottom row, while T_8's reset gate faces a ``dummy_end``. At about
+       37 ps a fF of reset-net coupling on a NOR output, 0.23 fF gave a
+       lag of 5.1 to 14.5 ps. The B feeds also ran in the row gap over
+       B_8's and B_4's own pins (``rst_nand`` to ``bi4`` 0.30 fF against
+       0.02 fF to ``ti4``), which made the BR's NAND stage at challenge 1
+       4.3 to 8.5 ps faster than at challenge 0.
+     - high
+     - The reset feeds reach the T and B pins from outside the cells: the
+       B pins straight from the channel, the T pins through a jog to the
+       right, so no feed runs over its partner's pins. With the splitter
+       as drawn, the lag is 3.2 to 7.5 ps and the NAND's difference
+       between the challenges 0.5 to 1.8 ps, with 0.15 fF left on
+       ``bi1``. The rest needs a
+       placement change at position 1 (a fill dummy between B_1a and B_8,
+       or B_1's inverters in the other order), which moves the output
+       alignment of B_1b and was not made.
+     - ``reset_skew`` in CI, ``benches/net_caps.py`` on the extracted
+       core.
+     - ``taffeta:spec:reset_release_skew``
+   * - X3
+     - The reset nets do not match. On the redrawn core ``rst_nor`` carries
+       12.2 fF and ``rst_nand`` 14.7 fF of wiring in all, and both still
+       couple to challenge lines (``rst_nand`` 2.2 fF to ``c3``, 2.0 fF to
+       ``c4`` and 2.0 fF to ``parity``, ``rst_nor`` 3.7 fF to ``parity``),
+       against the plan's rule of well under 1 fF and no challenge line
+       beside them. The channel tracks are still lengthened to one length,
+       but the splitter's output joins and the feeds are not.
+     - medium
+     - None yet. The splitter is tuned with this wiring in place, so the
+       mismatch is inside the 18 figures, but a load that does not move
+       with the reset stages' drive can shift with the corner.
+     - A sum over the extracted netlist of ``signoff run``.
+     - ``taffeta:spec:reset_release_skew``
+   * - X4
+     - A reset stage's inner node keeps the last evaluation. The node
+       between the series pair is set in reset through the ring-input
+       device, which passes the weak level (a pfet passing a low in the NOR
+       stage, an nfet passing a high in the NAND stage), so it stops near a
+       threshold and then moves only by leakage. With ``rst`` held 8 ns,
+       the BR's reset stages started 17 to 29 mV apart in two evaluations
+       of one challenge, and a sample whose BR converged near 100 ns gave
+       T_BR 6 ns apart with opposite responses.
+     - high
+     - Proposed: the reset device at the output side and the ring-input
+       device at the rail, in the ring's reset stages and their copies in
+       the splitter, so that the inner node sits on the rail in reset. A
+       trial of that order on the extracted netlist moved the need by about
+       10 ps and left its spread alone. It changes the stages' balance
+       (R1, R2), so it was not made here.
+     - ``repeat_challenge`` at ss, 125 C (doc/benches/repeat_challenge.md).
+     - ``kit:case:reset_min_time``
+   * - X5
+     - The ring's own drift was not removed. The reset stages and the
+       stages before them were not rebalanced under the core's load.
+     - high
+     - Not done in this step. Without mismatch the BR's low pulses at the
+       tap grow by about 18 to 340 ps every two revolutions over the 13
+       points, with one sign (a trial measure on the netlist extracted at
+       the start of this step, before the feeds and the splitter changed).
+       In trials on it, ``reset_nor``'s ring-input pfet at 0.61 um instead
+       of 0.68 um lowered that growth by 55 to 172 ps, and its nfet at
+       0.50 um instead of 0.56 um raised it by 35 to 129 ps at 12 points
+       (at sf, -40 C the BR settled too soon for the measure), so the two
+       devices set the drift's size and its spread over the corners.
+     - ``cfpuf_drift`` at the 13 points (convergence margin page).
+     - ``kit:case:reset_stage_balance``, ``kit:case:br_drift``

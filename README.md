@@ -81,7 +81,7 @@ figure on them names the command that made it.
 | `doc/benches/stage_balance.md` | the reset stages against `inv_stage` by point, the input load, and the bench's sense |
 | `doc/benches/port_buffer_load.md` | `port_buffer` into 10 fF at the specification's corners |
 | `doc/benches/capture_dff_timing.md` | `capture_dff`'s clock to q, setup and minimum clock widths through the tap buffers, at the nine points |
-| `doc/benches/reset_skew.md` | the release of the four reset stages on the schematic and the extracted core |
+| `doc/benches/reset_skew.md` | the release of the three reset stages that leave reset, by role at challenges 0 and 1, on the extracted core |
 | `doc/benches/convergence_margin.md` | the `cfpuf_margin` and `cfpuf_drift` benches, their records and scripts, the schematic core, and the drawn core with and without mismatch |
 | `doc/benches/cfpuf_idd.md` | the `supply_current` row by point and challenge, the bench's run time, and a hand estimate of the figure |
 | `doc/benches/reset_settle.md` | the settling of the ring nodes and `parity7` after reset and a new challenge, and `t_rst_min` |

@@ -25,7 +25,7 @@ extracted netlist.
 | Port | Direction | What it is |
 |---|---|---|
 | `c1` to `c7` | in | challenge bits (c1 on S_1), set while `rst` is asserted |
-| `rst` | in | reset, asserted high, with transitions of 1 ns or faster |
+| `rst` | in | reset, asserted high, held at least `t_rst_min` (8 ns) with the challenge set, transitions of 1 ns or faster |
 | `resp` | out | the captured response bit |
 | `br_tap`, `ro_tap` | out | buffered taps, 10 fF at most each |
 | `VDD`, `VSS` | supply | 1.2 V |
@@ -143,7 +143,31 @@ ring tracks cross the same met4 (design review, S4-15).
 near the two reset columns, and the shorter of the `rst_nor` and `rst_nand`
 tracks is lengthened to the other's length, because the two reset nets must
 carry the same wiring (reset_split, and design review, S4-10). Each reset
-line rises 1.035 um from the select line of its column.
+net reaches its T and B pins from outside the cells, so that neither feed
+runs over its partner's pins in the row gap: the B pin through a met4 line
+straight from the channel, ending at the bottom row's gap, and the T pin
+through a met4 line 0.50 um (`rst_nand`) or at the column's right edge
+(`rst_nor`) to the right of the pin and a met3 jog in the top row's gap
+(design review, X2).
+
+## Minimum reset time
+
+`t_rst_min` is the time for which `rst` must be held, with the new challenge
+set, before a release. It is the latest settling of every ring node and of
+`parity7` after `rst` is asserted and a new challenge applied together, on
+the extracted core at ss, 125 C and ss, -40 C, plus half again, rounded up to
+a whole ns (taffeta-ring: architecture, section 2). From the `reset_settle`
+bench (reset_settle bench):
+
+| Point | Latest settling | Node | `t_rst_min` |
+|---|---|---|---|
+| ss, 125 C | 5.13 ns | `bi7` | 8 ns |
+| ss, -40 C | 4.83 ns | `bi7` | 8 ns |
+
+The settling of each node is given in the bench's page.
+
+The controller holds `rst` for `t_rst_min` and then until both taps are at
+their reset levels.
 
 ### Supplies and guard ring
 
@@ -186,9 +210,9 @@ From
 |---|---|
 | Magic full DRC (generator) | 0 errors |
 | drc | no violation |
-| lvs | 316 devices and 13 ports match (the shorted dummies are dropped) |
-| area (`cfpuf_core.area_um2`) | 2390.1 um2 (77.45 um by 30.86 um), against the `core_area` limit of 15,000 um2 |
-| wiring (`cfpuf_core.wiring_fF`) | 407.7 fF |
+| lvs | 325 devices and 13 ports match (the shorted dummies are dropped) |
+| area (`cfpuf_core.area_um2`) | 2807.9 um2 (88.97 um by 31.56 um), against the `core_area` limit of 15,000 um2 |
+| wiring (`cfpuf_core.wiring_fF`) | 440.5 fF |
 
 The summed extracted wiring capacitance of each top ring net against its
 bottom copy, in fF, from the same run followed by
@@ -197,24 +221,24 @@ bottom copy, in fF, from the same run followed by
 
 | Pair | Top | Bottom | Top - bottom |
 |---|---|---|---|
-| t1/b1 | 3.637 | 3.471 | 0.166 |
-| t2/b2 | 3.158 | 3.163 | -0.005 |
+| t1/b1 | 3.637 | 3.472 | 0.166 |
+| t2/b2 | 3.162 | 3.167 | -0.005 |
 | t3/b3 | 3.156 | 3.147 | 0.010 |
-| t4/b4 | 3.351 | 3.383 | -0.033 |
-| t5/b5 | 3.047 | 3.149 | -0.102 |
+| t4/b4 | 3.353 | 3.349 | 0.003 |
+| t5/b5 | 3.049 | 3.151 | -0.102 |
 | t6/b6 | 3.143 | 3.156 | -0.013 |
 | t7/b7 | 3.152 | 3.156 | -0.004 |
-| t8/b8 | 3.405 | 3.441 | -0.036 |
-| ti1/bi1 | 2.744 | 2.807 | -0.063 |
-| ti2/bi2 | 3.845 | 3.814 | 0.032 |
-| ti3/bi3 | 4.015 | 3.939 | 0.076 |
-| ti4/bi4 | 3.658 | 3.765 | -0.107 |
-| ti5/bi5 | 2.980 | 3.000 | -0.020 |
-| ti6/bi6 | 3.914 | 3.926 | -0.012 |
+| t8/b8 | 3.398 | 3.394 | 0.004 |
+| ti1/bi1 | 2.744 | 2.781 | -0.037 |
+| ti2/bi2 | 3.858 | 3.824 | 0.034 |
+| ti3/bi3 | 4.025 | 3.939 | 0.085 |
+| ti4/bi4 | 3.657 | 3.686 | -0.028 |
+| ti5/bi5 | 2.988 | 3.028 | -0.040 |
+| ti6/bi6 | 3.921 | 3.924 | -0.003 |
 | ti7/bi7 | 3.805 | 3.822 | -0.018 |
-| ti8/bi8 | 3.755 | 3.715 | 0.040 |
+| ti8/bi8 | 3.785 | 3.695 | 0.089 |
 
-The largest difference is 0.166 fF, on `t1` against `b1`, whose loads differ by design (the taps and B_1a); among the other pairs it is 0.106 fF, on `ti4` against `bi4`. The first drawn core, with 12.96 um columns and 26.56 um hops, carried 2.6 to 3.2 fF on each element output and 5.5 to 5.9 fF on each switch output (design review, D2). The release of
+The largest difference is 0.166 fF, on `t1` against `b1`, whose loads differ by design (the taps and B_1a); among the other pairs it is 0.102 fF, on `t5` against `b5`. The first drawn core, with 12.96 um columns and 26.56 um hops, carried 2.6 to 3.2 fF on each element output and 5.5 to 5.9 fF on each switch output (design review, D2). The release of
 the reset stages on the schematic and on the extracted core is given in
 reset_skew bench, and the convergence of the schematic core in Convergence
 margin (cfpuf_margin bench).

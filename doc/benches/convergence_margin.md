@@ -238,24 +238,27 @@ last edge lies well before 200 ns.
 
 | Corner | Temp (C) | Challenge 0: last edge (ns) | Settled at | Challenge 1: last edge (ns) | Settled at | T_RO (ns) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 76.64 | 0 | 76.62 | 0 | 9.439 |
-| tt | 27 | 109.56 | 0 | 129.09 | 0 | 9.891 |
-| tt | 125 | 140.45 | 0 | 155.84 | 0 | 10.393 |
-| ss | -40 | 81.02 | 0 | 80.75 | 0 | 13.278 |
-| ss | 27 | 109.41 | 0 | 109.34 | 0 | 13.529 |
-| ss | 125 | 198.26 | toggling | 197.97 | toggling | 13.811 |
-| ff | -40 | 61.19 | 0 | 61.18 | 0 | 7.112 |
-| ff | 27 | 69.14 | 0 | 72.31 | 0 | 7.590 |
-| ff | 125 | 49.66 | 0 | 49.47 | 0 | 8.095 |
-| sf | -40 | 45.74 | 0 | 45.70 | 0 | 11.069 |
-| sf | 125 | 85.95 | 0 | 91.18 | 0 | 10.653 |
-| fs | -40 | 198.78 | toggling | 198.69 | toggling | 9.210 |
-| fs | 125 | 74.69 | 0 | 74.39 | 0 | 10.530 |
+| tt | -40 | 76.90 | 0 | 72.03 | 0 | 9.428 |
+| tt | 27 | 100.10 | 0 | 109.72 | 0 | 9.879 |
+| tt | 125 | 120.21 | 0 | 135.37 | 0 | 10.380 |
+| ss | -40 | 81.33 | 0 | 74.71 | 0 | 13.263 |
+| ss | 27 | 109.22 | 0 | 102.88 | 0 | 13.513 |
+| ss | 125 | 198.83 | toggling | 198.10 | toggling | 13.792 |
+| ff | -40 | 57.95 | 0 | 54.32 | 0 | 7.103 |
+| ff | 27 | 65.29 | 0 | 61.66 | 0 | 7.581 |
+| ff | 125 | 49.46 | 0 | 45.50 | 0 | 8.085 |
+| sf | -40 | 40.84 | 0 | 40.62 | 0 | 11.056 |
+| sf | 125 | 70.84 | 0 | 75.55 | 0 | 10.641 |
+| fs | -40 | 199.19 | toggling | 198.74 | toggling | 9.204 |
+| fs | 125 | 74.63 | 0 | 69.36 | 0 | 10.518 |
 
-T_RO is challenge 0's. Without mismatch the BR settles low at 11 of the 13
-points, within 46 to 156 ns, and keeps toggling to the end of the run at
-ss, 125 C and fs, -40 C. The ring therefore has a systematic drift of its
-own, with one sign wherever it settles, and its size moves with the corner
-(46 ns at sf, -40 C against 199 ns at fs, -40 C). The reset stages and the
-stages before them are to be balanced under the core's load, which removes
-it (`kit:case:reset_stage_balance`).
+T_RO is challenge 0's. These runs are of the core with the splitter of
+replica stages (reset_split), whose release is within 13 ps at the nine
+points. Without mismatch the BR settles low at 11 of the 13 points, within
+41 to 135 ns, and keeps toggling to the end of the run at ss, 125 C and
+fs, -40 C. The ring therefore has a systematic drift of its own, with one
+sign wherever it settles, and its size moves with the corner (41 ns at sf,
+-40 C against 199 ns at fs, -40 C). Before the splitter changed, the same
+runs settled within 46 to 156 ns at the same 11 points. The reset stages
+and the stages before them are to be balanced under the core's load, which
+removes it (`kit:case:reset_stage_balance`, design review X5).

@@ -60,57 +60,49 @@ From
 
     signoff sim signoff/characterise.toml repeat_challenge --corner ss --samples 2 -j 2 --out build/runs/repeat_ss125
 
-and the same with `--at t_rst=16e-9`, `40e-9` and `100e-9`, at ss, 125 C with
-the kit's mismatch in signoff's samples 1 and 2. Samples must be 0 or 2 or
-more, so both samples run each time. A run of both samples took 115 to
-250 s of wall time on two cores, including the extraction, depending on how
-many runs shared them.
+at ss, 125 C with the kit's mismatch in signoff's samples 1 and 2, on the
+core with the splitter of replica stages (reset_split). Samples must be 0 or
+2 or more, so both samples run each time. The run of both samples took
+328 s of wall time beside other benches on eight cores, including the
+extraction.
 
 | `t_rst` | Sample | T_BR, first (ns) | T_BR, second (ns) | Difference (ps) | Responses |
 |---|---|---|---|---|---|
-| 8 ns | 2 | 56.346 | 56.338 | -7.6 | 0, 0 |
-| 16 ns | 2 | 56.339 | 56.336 | -3.1 | 0, 0 |
-| 40 ns | 2 | 56.332 | 56.331 | -1.8 | 0, 0 |
-| 100 ns | 2 | 56.326 | 56.325 | -1.1 | 0, 0 |
-| 8 ns | 1 | 100.954 | 106.993 | 6038.5 | 1, 0 |
-| 16 ns | 1 | 106.973 | 107.078 | 105.1 | 1, 0 |
-| 40 ns | 1 | 107.189 | 107.220 | 31.2 | 0, 0 |
-| 100 ns | 1 | 107.297 | 107.312 | 15.0 | 0, 0 |
+| 8 ns | 1 | 87.156 | 87.212 | 55.7 | 0, 0 |
+| 8 ns | 2 | 36.539 | 36.532 | -7.0 | 1, 1 |
 
-In sample 2, X converges 56 ns after release and its two evaluations agree
-to within the 20 ps step with the 8 ns hold, which meets the case. In
-sample 1, X makes its last BR edge 101 to 107 ns after release, just outside
-the 100 ns window of the `convergence` row. With the 8 ns hold its two
-evaluations differ by 6.04 ns and give opposite responses, and the
-difference shrinks only slowly with the hold, to 105 ps at 16 ns and 31 ps
-at 40 ns, still above the step, and to 15 ps at 100 ns. This is a miss of
-the case with the 8 ns hold, and it stands in `signoff/pending` under
-`kit:case:reset_min_time`.
+In sample 2, X converges 37 ns after release and its two evaluations agree
+to within the 20 ps step, which meets the case. In sample 1, X converges
+87 ns after release and its two evaluations differ by 55.7 ps, more than the
+step, with the same response. This is a miss of the case with the 8 ns hold,
+and it stands in `signoff/pending` under `kit:case:reset_min_time`.
 
-The ring nodes themselves have settled 5 ns after the assertion (reset_settle
-bench). What carries the past through the hold is the middle node of each
-reset stage's series pair. In reset the NOR stage's pfet pair is cut off
-from VDD, and its middle node is pulled towards the low output only through
-the pfet gated by the ring, so it ends near a threshold above ground on a
-subthreshold tail. The NAND stage's middle node is likewise charged towards
-VDD less a threshold when the stage's input is high, and floats when it is
-low, as at the RO's NAND stage. The runs with the 16 ns and 40 ns holds were
-made before the deck printed these records. 0.5 ns before the releases of X:
+On the core with the earlier splitter the same run gave, in sample 1, T_BR of
+100.954 and 106.993 ns with opposite responses (8 ns hold), 105.1 ps apart
+with a 16 ns hold, 31.2 ps with 40 ns and 15.0 ps with 100 ns, and in
+sample 2 -7.6, -3.1, -1.8 and -1.1 ps. The splitter changes the release and
+with it each sample's T_BR, so the two cores' figures do not pair.
+
+The ring nodes themselves have settled about 5 ns after the assertion
+(reset_settle bench). What carries the past through the hold is the middle
+node of each reset stage's series pair. In reset the NOR stage's pfet pair is
+cut off from VDD, and its middle node is pulled towards the low output only
+through the pfet gated by the ring, so it ends near a threshold above ground
+on a subthreshold tail. The NAND stage's middle node is likewise charged
+towards VDD less a threshold when the stage's input is high, and floats when
+it is low, as at the RO's NAND stage (design review, X4). 0.5 ns before the
+releases of X:
 
 | `t_rst` | Node | Sample 1, first (mV) | Sample 1, second (mV) | Sample 2, first (mV) | Sample 2, second (mV) |
 |---|---|---|---|---|---|
-| 8 ns | `xt4_mid` (BR's NAND at X) | 726.3 | 753.8 | 732.6 | 761.4 |
-| 8 ns | `xb4_mid` (RO's NAND at X, floating) | -175.3 | 520.4 | -163.1 | 489.9 |
-| 8 ns | `xt8_mid` (BR's NOR at X) | 281.1 | 298.4 | 295.1 | 314.2 |
-| 8 ns | `xb8_mid` (RO's NOR at X) | 296.1 | 291.3 | 267.2 | 263.4 |
-| 100 ns | `xt4_mid` | 859.5 | 860.8 | 865.5 | 866.9 |
-| 100 ns | `xb4_mid` | -105.9 | 517.0 | -96.4 | 485.8 |
-| 100 ns | `xt8_mid` | 266.8 | 266.8 | 285.5 | 285.5 |
-| 100 ns | `xb8_mid` | 281.0 | 281.0 | 253.7 | 253.7 |
+| 8 ns | `xt4_mid` (BR's NAND at X) | 728.0 | 756.6 | 703.1 | 732.2 |
+| 8 ns | `xb4_mid` (RO's NAND at X, floating) | -182.0 | 472.8 | -173.0 | 496.2 |
+| 8 ns | `xt8_mid` (BR's NOR at X) | 343.3 | 363.6 | 286.0 | 309.3 |
+| 8 ns | `xb8_mid` (RO's NOR at X) | 310.7 | 305.0 | 299.5 | 295.8 |
 
 With the 8 ns hold the BR's two reset stages start their release from
-middle nodes 17 to 29 mV apart in the two evaluations, and with the 100 ns
-hold 1.4 mV at most. An evaluation whose BR converges late is the most
+middle nodes 20 to 29 mV apart in the two evaluations. On the earlier core a
+100 ns hold left 1.4 mV at most. An evaluation whose BR converges late is the most
 sensitive to the BR's starting spacing, which is consistent with the spread
 of sample 1 and with its slow decrease with the hold. The middle node of the
 RO's NAND stage floats through every hold and keeps about 0.6 V of its past,

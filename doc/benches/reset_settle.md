@@ -86,13 +86,14 @@ From
     signoff sim signoff/characterise.toml reset_settle --corner ss --at temp=125 --samples 0 --out build/runs/settle_ss125
     signoff sim signoff/characterise.toml reset_settle --corner ss --at temp=-40 --samples 0 --out build/runs/settle_ss-40
 
-each run on two cores of the shared machine with `taskset -c 6,7`, the two
-at once, in 125 s and 118 s of wall time including the extraction.
+on the core with the splitter of replica stages, each run beside other
+benches on eight cores, in 333 s and 344 s of wall time including the
+extraction.
 
 | Point | RO half period | `settle_ps` | Node | Pair, phase | `t_rst_min_ns` |
 |---|---|---|---|---|---|
-| ss, 125 C | 6.92 ns | 4970 | `parity` | 0 to 1, second | 8 |
-| ss, -40 C | 6.64 ns | 4690 | `ti4` | 1 to 0, first | 8 |
+| ss, 125 C | 6.90 ns | 5130 | `bi7` | 0 to 1, second | 8 |
+| ss, -40 C | 6.64 ns | 4830 | `bi7` | 0 to 1, second | 8 |
 
 `t_rst_min` is therefore 8 ns.
 
@@ -100,37 +101,38 @@ The latest node of each run, in ps from the assertion:
 
 | Pair | Phase | ss, 125 C | ss, -40 C |
 |---|---|---|---|
-| 0 to 127 | first | `parity` 3750 | `bi4` 3930 |
-| 0 to 127 | second | `ti4` 4770 | `ti7` 4310 |
-| 127 to 0 | first | `ti4` 3590 | `ti4` 3270 |
-| 127 to 0 | second | `bi4` 4770 | `bi3` 4270 |
-| 0 to 1 | first | `parity` 4950 | `parity` 4570 |
-| 0 to 1 | second | `parity` 4970 | `bi7` 4670 |
+| 0 to 127 | first | `parity` 3890 | `parity` 3730 |
+| 0 to 127 | second | `ti4` 4850 | `ti7` 4550 |
+| 127 to 0 | first | `ti4` 3610 | `ti4` 3090 |
+| 127 to 0 | second | `bi4` 4890 | `ti7` 4450 |
+| 0 to 1 | first | `parity` 5010 | `parity` 4630 |
+| 0 to 1 | second | `bi7` 5130 | `bi7` 4830 |
 | 1 to 0 | first | `parity` 4370 | `ti4` 4690 |
-| 1 to 0 | second | `ti7` 4870 | `ti7` 4650 |
+| 1 to 0 | second | `ti7` 5090 | `ti7` 4790 |
 
 Each node's settling time in ps, the latest over the eight runs:
 
 | Net | ss, 125 C | ss, -40 C | Net | ss, 125 C | ss, -40 C |
 |---|---|---|---|---|---|
-| `t1` | 2050 | 3130 | `ti1` | 2650 | 2630 |
-| `t2` | 4490 | 3990 | `ti2` | 3170 | 3430 |
-| `t3` | 4730 | 4510 | `ti3` | 4830 | 4210 |
-| `t4` | 2970 | 2790 | `ti4` | 4830 | 4690 |
-| `t5` | 3170 | 2830 | `ti5` | 3310 | 3050 |
-| `t6` | 4530 | 4330 | `ti6` | 3290 | 2890 |
-| `t7` | 4750 | 4470 | `ti7` | 4870 | 4650 |
-| `t8` | 2090 | 1650 | `ti8` | 4850 | 4510 |
-| `b1a` | 2270 | 1950 | `bi1` | 2830 | 1710 |
-| `b1` | 3030 | 2430 | `bi2` | 3130 | 3090 |
-| `b2` | 4470 | 3970 | `bi3` | 4810 | 4290 |
-| `b3` | 4730 | 4230 | `bi4` | 4830 | 4390 |
-| `b4` | 3030 | 2830 | `bi5` | 3350 | 3090 |
-| `b5` | 3210 | 2850 | `bi6` | 3330 | 2910 |
-| `b6` | 4570 | 4350 | `bi7` | 4910 | 4670 |
-| `b7` | 4810 | 4490 | `bi8` | 4890 | 4530 |
-| `b8` | 2090 | 1650 | `parity` | 4970 | 4590 |
+| `t1` | 2030 | 3130 | `ti1` | 2790 | 2790 |
+| `t2` | 4610 | 4030 | `ti2` | 3270 | 3450 |
+| `t3` | 4850 | 4510 | `ti3` | 4950 | 4330 |
+| `t4` | 3190 | 2950 | `ti4` | 4950 | 4690 |
+| `t5` | 3370 | 2970 | `ti5` | 3510 | 3210 |
+| `t6` | 4750 | 4490 | `ti6` | 3510 | 3050 |
+| `t7` | 4970 | 4630 | `ti7` | 5090 | 4790 |
+| `t8` | 2210 | 1790 | `ti8` | 5070 | 4670 |
+| `b1a` | 2390 | 2090 | `bi1` | 2790 | 1850 |
+| `b1` | 3150 | 2570 | `bi2` | 3250 | 2790 |
+| `b2` | 4590 | 4130 | `bi3` | 4930 | 4490 |
+| `b3` | 4830 | 4250 | `bi4` | 4930 | 4310 |
+| `b4` | 3250 | 3010 | `bi5` | 3570 | 3270 |
+| `b5` | 3410 | 3010 | `bi6` | 3550 | 3070 |
+| `b6` | 4790 | 4510 | `bi7` | 5130 | 4830 |
+| `b7` | 5030 | 4650 | `bi8` | 5110 | 4690 |
+| `b8` | 2190 | 1790 | `parity` | 5030 | 4650 |
 
-The select of S_8 settles last at ss, 125 C. The ends of the paths from the
-reset stages, the inputs of position 4 and of position 8, settle within
-0.3 ns of the latest node at both points.
+The input of B_7 settles last at both points, with the select of S_8
+within 0.2 ns of it. The ends of the paths from the reset stages, the inputs
+of position 4 and of position 8, settle within 0.2 ns of the latest node at
+ss, 125 C and 0.2 to 0.6 ns before it at ss, -40 C.
