@@ -276,41 +276,27 @@ tf::rect m1 [expr {[dict get $pass_p rt] - 0.115}] [expr {$yg - 0.07}] [box_x [d
 # so that the port's drop from the gap meets neither.
 set y_low  [expr {$tf::row_ndiff_top - 0.40}]
 set y_high [expr {$pdiff_bottom + 0.50}]
+proc met2_join {columns key y_via y_join {xs {}}} {
+    foreach column $columns {
+        set x [box_x [dict get $column $key]]
+        tf::via1 $x $y_via
+        if {$y_via != $y_join} {
+            tf::wire m2 $x $y_via $x $y_join
+        }
+        lappend xs $x
+    }
+    tf::wire m2 [tcl::mathfunc::min {*}$xs] $y_join [tcl::mathfunc::max {*}$xs] $y_join
+}
 set x_d [box_x [dict get $cols d in_pad]]
 tf::via1 $x_d $yg
 tf::wire m2 $x_d $yg $x_d $y_low
-set xs [list $x_d]
-foreach column $c_columns {
-    set xo [box_x [dict get $column out_strap]]
-    tf::via1 $xo $y_low
-    lappend xs $xo
-}
-tf::wire m2 [lindex $xs 0] $y_low [lindex $xs end] $y_low
+met2_join $c_columns out_strap $y_low $y_low [list $x_d]
 if {[llength $c_columns] > 1} {
-    set xs {}
-    foreach column $c_columns {
-        set xi [box_x [dict get $column in_pad]]
-        tf::via1 $xi $yg
-        lappend xs $xi
-    }
-    tf::wire m2 [lindex $xs 0] $yg [lindex $xs end] $yg
+    met2_join $c_columns in_pad $yg $yg
 }
 if {[llength $b_columns] > 1} {
-    set xs {}
-    foreach column $b_columns {
-        set xi [box_x [dict get $column in_pad]]
-        tf::via1 $xi $yg
-        tf::wire m2 $xi $yg $xi $y_high
-        lappend xs $xi
-    }
-    tf::wire m2 [lindex $xs 0] $y_high [lindex $xs end] $y_high
-    set xs {}
-    foreach column $b_columns {
-        set xo [box_x [dict get $column out_strap]]
-        tf::via1 $xo $y_low
-        lappend xs $xo
-    }
-    tf::wire m2 [lindex $xs 0] $y_low [lindex $xs end] $y_low
+    met2_join $b_columns in_pad $yg $y_high
+    met2_join $b_columns out_strap $y_low $y_low
 }
 
 # inverter to inverter: d to e leftwards, a to b rightwards
