@@ -289,10 +289,10 @@ lassign [pin 3 $top_names t$nor_at rst] x_nor_top
 lassign [pin 2 $bottom_names b$nor_at rst] x_nor_bottom
 
 # reset feeds
-# each reset net rises on met4 at the right edge of its column, clear of the
-# hop to position 1 and of the switch block's select plate, and meets the T
-# and B pins through m3 jogs in the row gaps, so that the feeds of T_p and
-# B_p are alike and neither crosses a ring hop that its partner does not
+# a B pin takes a met4 line of its own straight up from the channel, and a T
+# pin a line right of the pin with an m3 jog in the top row's gap, so that no
+# feed runs over its partner's pins in a row gap. rst_nor's T line stands at
+# the column's right edge, clear of the hop to position 1.
 set x_nand_line [expr {$x_nand_top + 0.50}]
 set x_nor_line  [expr {[column_x $nor_at] + $pitch - 0.165}]
 set x_nand_bline $x_nand_bottom
