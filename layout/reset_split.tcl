@@ -221,6 +221,19 @@ proc replica_column {kind prefix widths l x0 mirror} {
     return $result
 }
 
+# the parallel columns of a replica stage, placed rightwards from x
+proc replica_columns {stage mirror} {
+    global replicas l x
+    lassign [dict get $replicas $stage] kind count widths
+    set columns {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set column [replica_column $kind reset_split_$stage$k $widths $l $x $mirror]
+        lappend columns $column
+        set x [expr {$x + [dict get $column width]}]
+    }
+    return $columns
+}
+
 tf::new_cell reset_split
 
 # rst path, leftwards from the input stage
@@ -231,13 +244,7 @@ foreach stage {e d} {
     dict set cols $stage [mirrored_column reset_split_$stage $wn $wp $l $nf $x]
     set x [expr {$x + [dict get $cols $stage width]}]
 }
-lassign [dict get $replicas c] kind count widths
-set c_columns {}
-for {set k 1} {$k <= $count} {incr k} {
-    set column [replica_column $kind reset_split_c$k $widths $l $x 0]
-    lappend c_columns $column
-    set x [expr {$x + [dict get $column width]}]
-}
+set c_columns [replica_columns c 0]
 dict set cols c [lindex $c_columns end]
 lassign [dict get $stages in] wn wp nf
 set input [top_gate_column reset_split_in $wn $wp $l $nf $x]
@@ -249,13 +256,7 @@ set x [expr {$x + [dict get $pass_p width]}]
 lassign [dict get $stages a] wn wp nf
 dict set cols a [tf::stage_column reset_split_a $wn $wp $l $nf $x]
 set x [expr {$x + [dict get $cols a width]}]
-lassign [dict get $replicas b] kind count widths
-set b_columns {}
-for {set k 1} {$k <= $count} {incr k} {
-    set column [replica_column $kind reset_split_b$k $widths $l $x 1]
-    lappend b_columns $column
-    set x [expr {$x + [dict get $column width]}]
-}
+set b_columns [replica_columns b 1]
 dict set cols b [lindex $b_columns 0]
 set width $x
 tf::stage_rails $width $height [dict get $input nwell_y]
