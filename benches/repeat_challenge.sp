@@ -1,6 +1,6 @@
 * repeat_challenge: one challenge evaluated twice after two different predecessors
-* vdd and t_rst have no default here, because a default would win over
-* signoff's value in the lines derived from them. the spec row gives t_rst.
+* vdd and t_rst have no default here. signoff writes their .param lines,
+* and the spec row gives t_rst.
 .csparam v_high = {vdd}
 .csparam vh = {vdd/2}
 .csparam hold = {t_rst}

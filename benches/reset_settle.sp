@@ -1,5 +1,5 @@
 * reset_settle: settling of the ring nodes and parity7 after reset and a new challenge applied together
-* vdd gets no default here, because a default would win over signoff's value.
+* vdd gets no default here. signoff writes its .param line.
 .csparam v_high = {vdd}
 .csparam vh = {vdd/2}
 

@@ -24,9 +24,8 @@ challenge bits at the same instant as `rst`.
 
 A and B differ in every switch block, and B runs 7 ns longer than A, about
 half an RO period at ss, so the RO is also in the other phase when X is
-asserted the second time. `t_rst` has no default in the deck, because a
-default would win over signoff's value in the lines derived from it. The
-row `repeat_challenge_t_br` sets it to 8 ns, the measured `t_rst_min`
+asserted the second time. `t_rst` has no default in the deck, and signoff
+writes its `.param` line. The row `repeat_challenge_t_br` sets it to 8 ns, the measured `t_rst_min`
 (reset_settle bench), and `--at t_rst=...` sets another hold.
 
 T_BR is the time from a release (the 50 % point of the fall of `rst`) to the
