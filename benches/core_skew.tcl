@@ -1,39 +1,10 @@
-# core_skew: systematic skew between the two paths of each switch block in
-# place, in the extracted cfpuf_core, no mismatch.
-#
-# signoff runs this once a point (command bench, cell cfpuf_core). It reads
-# the extracted core from $SIGNOFF_NETLIST and writes two opened copies:
-#
-#   opening 1  T_1's and B_1b's inputs (ti1, b1a) cut; counts S_1 to S_7
-#   opening 3  T_3's and B_3's inputs (ti3, bi3) cut; counts S_3 to S_8
-#
-# A cut moves the gates of the element's two devices to a net of their own,
-# driven through two inv_stages from a 1 kOhm source with 100 ps edges, and
-# the cut net keeps one inv_stage gate as its load. Everything else runs as
-# built: rst low, the challenge static, parity7, both tap_buffers and
-# port_buffers, 10 fF on br_tap and on ro_tap. Both drives start low, so
-# both inputs of every counted block start at the same level; the top drive
-# then moves away and back, and after it the bottom drive, one edge in the
-# ring at a time, so each path of a block moves while the other stands still.
-#
-# A block is counted only from an opening that leaves its drivers and loads
-# as in the ring: not the block whose outputs are cut (a stand-in load), not
-# S_1 from opening 3 (its inputs come from S_8 and B_1a, unequal by the
-# architecture), and not a block past position 1 from opening 3 (B_1a
-# inverts once more, so its two inputs rest at opposite levels).
-#
-# The delay of a path is from its input net (t<q> or b<q>) to its output net
-# (ti<q+1> or bi<q+1> as the block steers it) at vdd/2, same edge. The skew
-# is the top path's delay less the bottom path's; the figure skew_ps is the
-# largest magnitude over the counted blocks, both edges, challenges 0 (every
-# block straight) and 127 (every block crossed) and both openings.
-#
-# usage: tclsh benches/core_skew.tcl
-#   reads SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD, and
-#   prints "name = value" lines; exits 1 with a message on any failure.
+# core_skew: the two paths of each switch block in place in the extracted
+# cfpuf_core, a command bench of signoff (doc/benches/core_skew.md)
 
 namespace eval core_skew {
     variable positions 8
+    # the order in which the deck wires the core
+    variable ports {c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS}
     # opening: {cut nets (top bottom), counted blocks}
     variable openings {
         1 {{ti1 b1a} {1 2 3 4 5 6 7}}
@@ -46,7 +17,7 @@ namespace eval core_skew {
     variable edge 0.1
     variable t_stop 36.2
     # the step is capped at 5 ps: at tt, 27 C on the extracted core, 2 ps
-    # moved no skew by more than 0.02 ps
+    # and 1 ps moved no skew by more than 0.02 ps
     variable step 5
 }
 
@@ -107,6 +78,10 @@ proc core_skew::open_core {lines cuts path} {
         lappend body "xload_$net $net load_$net VDD VSS inv_stage"
     }
     set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    variable ports
+    if {[lrange $header 2 end] ne $ports} {
+        error "core_skew: $path: cfpuf_core's ports are [lrange $header 2 end], not $ports"
+    }
     lset header 1 cfpuf_core_open
     set drives {}
     foreach net $cuts {
@@ -258,7 +233,8 @@ proc core_skew::worst {skews} {
     return [list $by_block $figure]
 }
 
-proc core_skew::run_deck {dir name text} {
+# a failed measure is left to skews, which names the crossing
+proc core_skew::run_deck {dir name text netlist} {
     set path [file join $dir $name.sp]
     set f [open $path w]
     puts -nonewline $f $text
@@ -270,8 +246,13 @@ proc core_skew::run_deck {dir name text} {
     set f [open [file join $dir $name.log]]
     set log [read $f]
     close $f
-    if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted} $log]} {
-        error "core_skew: ngspice failed on $path (see $name.log)"
+    set errors [regexp -all -inline -line {^.*(?:\m(?:Error|ERROR|Fatal)\M|Timestep too small|simulation\(s\) aborted|unknown subckt).*$} $log]
+    set errors [lsearch -all -inline -not -regexp $errors {(?i)measure}]
+    if {[llength $errors]} {
+        error "core_skew: ngspice failed on $path with the core from $netlist: [string trim [lindex $errors 0]]"
+    }
+    if {$code} {
+        error "core_skew: ngspice exited with an error on $path with the core from $netlist (see $name.log)"
     }
     return $log
 }
@@ -286,9 +267,11 @@ proc core_skew::main {} {
     if {[auto_execok ngspice] eq ""} {
         error "core_skew: ngspice is not on PATH"
     }
-    set dir $::env(SIGNOFF_DIR)
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist $::env(SIGNOFF_NETLIST)
     set vdd $::env(SIGNOFF_VDD)
-    set lines [statements $::env(SIGNOFF_NETLIST)]
+    set lines [statements $netlist]
     # one thread, and the kit's BSIM behaviour
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
@@ -298,10 +281,10 @@ proc core_skew::main {} {
     set all {}
     dict for {opening spec} $openings {
         lassign $spec cuts blocks
-        set core [open_core $lines $cuts $::env(SIGNOFF_NETLIST)]
+        set core [open_core $lines $cuts $netlist]
         foreach challenge {0 127} {
             set name open${opening}_c$challenge
-            set log [run_deck $dir $name [deck $::env(SIGNOFF_HEADER) $core $cuts $blocks $challenge $vdd]]
+            set log [run_deck $dir $name [deck $header $core $cuts $blocks $challenge $vdd] $netlist]
             foreach item [skews [values $log] $blocks $name.sp] {
                 lassign $item q e skew
                 puts [format "s%d_%s_c%d_open%d_ps = %.3f" $q $e $challenge $opening $skew]

@@ -303,12 +303,19 @@ test core_skew-6.2 {a garbled device on a cut net stops the bench, naming the ne
     list $code [string match "*$copy*ti1*" $out]
 } -result {1 1}
 
-tf::listed_miss core_skew-6.3 "the bench names only its own deck and log when ngspice fails, not the netlist or the line"
 test core_skew-6.3 {a garbled device off the cut nets stops the bench, naming the netlist or the device} -body {
     set copy [standin_copy core_skew-6.3 "S_4's straight top nfet line cut short" [list \
         "X74 ti5 s4_sel_b t4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35" "X74 ti5 s4_sel_b t4"]]
     lassign [bench_run core_skew-6.3 $copy] code out
     list $code [expr {[string match "*$copy*" $out] || [string match -nocase "*X74*" $out]}]
+} -result {1 1}
+
+test core_skew-6.4 {a core whose ports come in another order stops the bench, naming the ports} -body {
+    set copy [standin_copy core_skew-6.4 "VDD and VSS swapped in the port list" [list \
+        ".subckt cfpuf_core c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS" \
+        ".subckt cfpuf_core c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VSS VDD"]]
+    lassign [bench_run core_skew-6.4 $copy] code out
+    list $code [string match "*$copy*ports*VSS VDD*" $out]
 } -result {1 1}
 
 cleanupTests
