@@ -185,67 +185,57 @@ for {set p 1} {$p <= $positions} {incr p} {
 }
 
 # hops
-# a hop leaves its switch block on out_t's riser and ends on the next
-# element's input pad. each hop's top and bottom tracks are drawn equally
-# long, the shorter one running on past its end.
+# a hop leaves its switch block on out_t's riser (out_b's below the band) and
+# ends on the next element's input pad. its top and bottom met3 tracks both
+# span the whole of its two end columns and every column between, so they
+# are equally long and pass over the same elements, risers, drops and met4
+# lines.
+set track_end 0.33
 set hops {}
 for {set p 1} {$p <= $positions} {incr p} {
     set next [expr {$p % $positions + 1}]
     set x [column_x $p]
+    set x_next [column_x $next]
     lassign [pin 3 $top_names t$next a] x_top_input
     lassign [pin 2 $bottom_names [expr {$next == 1 ? "b1a" : "b$next"}] a] x_bottom_input
-    set x_top_riser [expr {$x + $switch_out_t}]
-    set x_bottom_riser [expr {$x + $switch_out_b}]
-    set length [expr {max(abs($x_top_input - $x_top_riser), abs($x_bottom_input - $x_bottom_riser))}]
-    set spans {}
-    foreach {riser input} [list $x_top_riser $x_top_input $x_bottom_riser $x_bottom_input] {
-        set x1 [expr {min($riser, $input)}]
-        set x2 [expr {max($riser, $input)}]
-        # run on away from the riser
-        if {$input > $riser} {
-            set x2 [expr {$x1 + $length}]
-        } else {
-            set x1 [expr {$x2 - $length}]
+    set x1 [expr {min($x, $x_next) + $track_end}]
+    set x2 [expr {max($x, $x_next) + $pitch - $track_end}]
+    foreach input [list $x_top_input $x_bottom_input] {
+        if {$input < $x1 || $input > $x2} {
+            error "cfpuf_core: the input pad of the hop from position $p at $input um lies outside its tracks from $x1 to $x2 um"
         }
-        lappend spans $x1 $x2
     }
-    lappend hops [list $p $next $x_top_riser $x_top_input $x_bottom_riser $x_bottom_input {*}$spans]
+    lappend hops [list $p $next [expr {$x + $switch_out_t}] $x_top_input [expr {$x + $switch_out_b}] $x_bottom_input $x1 $x2]
 }
 
-# hop tracks by the left-edge rule, top and bottom apart
-# a riser and its drop add up to the same length on every track, so a hop's
-# top and bottom wires stay equal whichever tracks they take.
+# hop tracks by the left-edge rule; a hop's bottom track takes the same
+# distance from the band as its top track.
 set tracks {0.45 1.10 1.75}
-foreach {side index} {top 6 bottom 8} {
-    set spans {}
-    foreach hop $hops {
-        lappend spans [list [lindex $hop 0] [lindex $hop $index] [lindex $hop [expr {$index + 1}]]]
+set ends {}
+foreach hop [lsort -real -index 6 $hops] {
+    lassign $hop p - - - - - x1 x2
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.65} {
+        incr k
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span p x1 x2
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.65} {
-            incr k
-        }
-        if {$k >= [llength $tracks]} {
-            error "cfpuf_core: the $side hop from position $p needs a track more than the [llength $tracks] beside the band"
-        }
-        if {$k == [llength $ends]} {
-            lappend ends $x2
-        } else {
-            lset ends $k $x2
-        }
-        dict set track_of $side $p [lindex $tracks $k]
+    if {$k >= [llength $tracks]} {
+        error "cfpuf_core: the hop from position $p needs a track more than the [llength $tracks] beside the band"
     }
+    if {$k == [llength $ends]} {
+        lappend ends $x2
+    } else {
+        lset ends $k $x2
+    }
+    dict set track_of top $p [lindex $tracks $k]
+    dict set track_of bottom $p [lindex $tracks $k]
 }
 foreach hop $hops {
-    lassign $hop p next x_top_riser x_top_input x_bottom_riser x_bottom_input t1 t2 b1 b2
+    lassign $hop p next x_top_riser x_top_input x_bottom_riser x_bottom_input x1 x2
     set y_top_track [expr {$y_band_top + [dict get $track_of top $p]}]
     set y_bottom_track [expr {$y_switch - [dict get $track_of bottom $p]}]
-    foreach {x_riser y_edge y_track x1 x2 x_input y_gap net} [list \
-            $x_top_riser $y_band_top $y_top_track $t1 $t2 $x_top_input $gap_top ti$next \
-            $x_bottom_riser $y_switch $y_bottom_track $b1 $b2 $x_bottom_input $gap_bottom bi$next] {
+    foreach {x_riser y_edge y_track x_input y_gap net} [list \
+            $x_top_riser $y_band_top $y_top_track $x_top_input $gap_top ti$next \
+            $x_bottom_riser $y_switch $y_bottom_track $x_bottom_input $gap_bottom bi$next] {
         tf::wire m2 $x_riser $y_edge $x_riser $y_track
         tf::via2 $x_riser $y_track
         tf::wire m3 $x1 $y_track $x2 $y_track
@@ -257,10 +247,16 @@ foreach hop $hops {
 }
 
 # B_1a to B_1, and the tap jogs
+# b1a rises in met2 at B_1b's input, so that b1 runs beside its element's
+# input as t1 runs beside ti1's drop. it stops 0.40 short of the outer hop
+# track, because under bi1's track it would couple S_8's bottom output to
+# B_1a's output, which T_1's side has no counterpart for.
 lassign [pin 2 $bottom_names b1a y] x1
 lassign [pin 2 $bottom_names b1 a] x2
 tf::wire m1 $x1 $gap_bottom $x2 $gap_bottom
 tf::net_label b1a m1 $x1 $gap_bottom
+tf::via1 $x2 $gap_bottom
+tf::wire m2 $x2 $gap_bottom $x2 [expr {$y_switch - [lindex $tracks end] - 0.40}]
 lassign [pin 3 $top_names tap_br a] x1
 tf::wire m1 [expr {[column_x 1] + $top_out}] $gap_top $x1 $gap_top
 lassign [pin 2 $bottom_names tap_ro a] x1
@@ -288,20 +284,35 @@ lassign [pin 2 $bottom_names b$nand_at rst_n] x_nand_bottom
 lassign [pin 3 $top_names t$nor_at rst] x_nor_top
 lassign [pin 2 $bottom_names b$nor_at rst] x_nor_bottom
 
+# lines up to the rows
+# the taps' lines stand in position 1's column, each joined to its tap by a
+# met3 jog in its row.
+set x_br_line [expr {[column_x 1] + $pitch - 0.65}]
+set x_ro_line [expr {[column_x 1] + 0.65}]
+
+# a VDD stub beside T_1's input, at the spacing of rst_nor's stack from
+# B_1a's input, so that ti1 and bi1 both land beside a static stack
+lassign [pin 3 $top_names t1 a] x_t1_input
+lassign [pin 2 $bottom_names b1a a] x_b1a_input
+set x_stub [expr {$x_t1_input - ($x_nor_bottom - $x_b1a_input)}]
+tf::stack $x_stub $gap_top m2 m3
+tf::wire m3 $x_stub $gap_top $x_stub $y_end
+tf::stack $x_stub $y_end m1 m3
+
 # reset feeds
-# a B pin takes a met4 line of its own straight up from the channel, and a T
-# pin a line right of the pin with an m3 jog in the top row's gap, so that no
-# feed runs over its partner's pins in a row gap. rst_nor's T line stands at
-# the column's right edge, clear of the hop to position 1.
-set x_nand_line [expr {$x_nand_top + 0.50}]
-set x_nor_line  [expr {[column_x $nor_at] + $pitch - 0.165}]
+# a B pin takes a met4 line of its own straight up from the channel, ending
+# in the bottom row's gap below the hop tracks, and a T pin a line at its
+# column's right edge with a met4 jog in the top row's gap, so that no feed
+# runs over its partner's pins or beside a hop track.
+set x_nand_line  [expr {[column_x $nand_at] + $pitch}]
+set x_nor_line   [expr {[column_x $nor_at] + $pitch}]
 set x_nand_bline $x_nand_bottom
 set x_nor_bline  $x_nor_bottom
 
 # nets: pads {instance port}, lines {x y_end}, port 1 for a core port
 set nets [dict create \
-    ro       [dict create pads {{port_ro a} {dff d}} lines [list [list $x_ro $y_ro]]] \
-    br       [dict create pads {{port_br a} {dff clk}} lines [list [list $x_br $y_br]]] \
+    ro       [dict create pads {{port_ro a} {dff d}} lines [list [list $x_ro_line $y_ro]]] \
+    br       [dict create pads {{port_br a} {dff clk}} lines [list [list $x_br_line $y_br]]] \
     rst      [dict create pads {{split rst_in} {dff clr}} port 1] \
     resp     [dict create pads {{dff q}} port 1] \
     br_tap   [dict create pads {{port_br y}} port 1] \
@@ -451,8 +462,10 @@ foreach line $met4_lines {
 }
 
 # line ends in the rows and on the switch blocks' select bars
-foreach {net x y} [list br $x_br $y_br ro $x_ro $y_ro] {
-    tf::stack $x $y m1 m4
+foreach {x y x_line} [list $x_br $y_br $x_br_line $x_ro $y_ro $x_ro_line] {
+    tf::stack $x $y m1 m3
+    tf::wire m3 $x $y $x_line $y 0.38
+    tf::via3 $x_line $y
 }
 for {set p 1} {$p <= $positions} {incr p} {
     tf::via3 [lindex $x_select [expr {$p - 1}]] $y_centre
@@ -464,9 +477,8 @@ foreach {x_lines x_pads} [list [list $x_nand_line $x_nand_bline] [list $x_nand_t
             tf::stack $x_pad $y m1 m4
             continue
         }
-        tf::stack $x_pad $y m1 m3
-        tf::wire m3 $x_pad $y $x_line $y 0.38
-        tf::via3 $x_line $y
+        tf::stack $x_pad $y m1 m4
+        tf::wire m4 $x_pad $y $x_line $y
     }
 }
 
