@@ -126,7 +126,7 @@ project's own cells did not exist yet.
        predecessors and must give the same T_BR within the step, at ss and
        125 C: ``repeat_challenge``, with ``t_rst_min`` from
        ``reset_settle`` (``signoff/characterise.toml``, outside CI). It
-       misses in one of two samples (X4).
+       meets the case in both of its two samples with the 10 ns hold.
      - ``kit:case:reset_min_time``
    * - L4
      - The offset bisection probes the latch's metastable point. At ss,
@@ -970,3 +970,24 @@ BR's NAND stage at both challenges, would make the larger spread least.
        devices set the drift's size and its spread over the corners.
      - ``cfpuf_drift`` at the 13 points (convergence margin page).
      - ``kit:case:reset_stage_balance``, ``kit:case:br_drift``
+
+Switch blocks in the extracted core
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending row
+   * - W1
+     - Unequal top and bottom hop wiring put S_2 to S_8 over 2 ps in place.
+     - high
+     - Paired hop tracks over the same columns. S_8 and S_1 still miss, at
+       position 1's asymmetry.
+     - ``core_skew``
+     - ``taffeta:spec:core_skew``

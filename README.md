@@ -13,7 +13,7 @@ its cells: the matched inverter stage `inv_stage`, the reset stages
 `switch_block`, the challenge parity `parity7`, the reset splitter
 `reset_split`, the `tap_buffer` and `port_buffer`, and the flip-flop
 `capture_dff`. The benches of the sign-off are `switch_skew`,
-`stage_balance`, `reset_skew` and `cfpuf_idd`, and `cfpuf_margin`,
+`core_skew`, `stage_balance`, `reset_skew` and `cfpuf_idd`, and `cfpuf_margin`,
 `cfpuf_drift`, `reset_settle`, `repeat_challenge`, `port_buffer_load` and
 `capture_dff_timing` are run outside it while designing.
 `doc/cfpuf_core.md` describes the core. Every other block of
@@ -77,7 +77,8 @@ figure on them names the command that made it.
 | `doc/parity7.md` | the challenge parity that selects S_8 |
 | `doc/capture_dff.md` | the flip-flop that captures the response |
 | `doc/reset_split.md` | the splitter of the reset port into `rst_nor` and `rst_nand` |
-| `doc/benches/switch_skew.md` | the `skew` row by point, and the bench's sense |
+| `doc/benches/switch_skew.md` | the `skew` row by point on `switch_block` alone, and the bench's sense |
+| `doc/benches/core_skew.md` | the `skew` row held on the switch blocks in place in the extracted core (`core_skew`), by point and block |
 | `doc/benches/stage_balance.md` | the reset stages against `inv_stage` by point, the input load, and the bench's sense |
 | `doc/benches/port_buffer_load.md` | `port_buffer` into 10 fF at the specification's corners |
 | `doc/benches/capture_dff_timing.md` | `capture_dff`'s clock to q, setup and minimum clock widths through the tap buffers, at the nine points |

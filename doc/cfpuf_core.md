@@ -25,7 +25,7 @@ extracted netlist.
 | Port | Direction | What it is |
 |---|---|---|
 | `c1` to `c7` | in | challenge bits (c1 on S_1), set while `rst` is asserted |
-| `rst` | in | reset, asserted high, held at least `t_rst_min` (8 ns) with the challenge set, transitions of 1 ns or faster |
+| `rst` | in | reset, asserted high, held at least `t_rst_min` (10 ns) with the challenge set, transitions of 1 ns or faster |
 | `resp` | out | the captured response bit |
 | `br_tap`, `ro_tap` | out | buffered taps, 10 fF at most each |
 | `VDD`, `VSS` | supply | 1.2 V |
@@ -110,8 +110,12 @@ term for the orientation, which stays a silicon risk (design review, S4-1).
 
 The two `tap_buffer`s stand in the ring rows, `tap_br` right of T_1 and
 `tap_ro` left of B_1b, each joined to its node by a 0.80 um met1 jog and
-placed as each other's image, so that the two inputs of S_1 carry equal loads
-including the wire. B_1a stands right of B_1b and abuts B_8.
+placed as each other's image. B_1a stands right of B_1b and abuts B_8, in
+the place of the fill dummy left of T_1. Its output `b1a` reaches B_1b's
+input in met1 and rises there in met2 beside `b1`, as `ti1` drops beside
+`t1` to T_1's input, stopping 0.40 um short of the outer hop track so that
+it stays clear of `bi1`'s track. A met3 stub on VDD stands beside T_1's
+input at the spacing at which `rst_nor`'s stack stands beside B_1a's input.
 
 ### Ring wiring
 
@@ -120,14 +124,14 @@ its switch block. A switch output leaves the block on its turned-aside pin,
 rises (falls) in met2 to a met3 track beside the band and runs to the next
 position's column, where it rises (falls) to the element's input pad. The
 tracks lie 0.45, 1.10 and 1.75 um out from the band's edge, 0.65 um apart,
-between the band and the row's gap, and each half takes its tracks by the
-left-edge rule. A riser and its drop add up to the same length on every
-track, so the top and bottom wires of a hop are equally long whichever tracks
-they take. Because the riser stands 0.50 um left of the input pad in the top
-row and 0.50 um right of it in the bottom row, the top and bottom tracks of a
-hop differ by 1.00 um, and the shorter one runs on by that much past its end.
-The 0.45 um gaps keep the outer track clear of the met3 where the reset
-lines land at the row gap.
+between the band and the row's gap. The top and bottom tracks of a hop both
+span its two end columns and every column between, ending 0.33 um inside the
+outer column edges, so they are equally long and pass over the same
+elements, risers, drops and met4 lines. The hops take their tracks by the
+left-edge rule, and a hop's bottom track lies as far below the band as its
+top track lies above it. A riser and its drop add up to the same length on
+every track. The 0.45 um gaps keep the outer track clear of the metal where
+the reset lines land at the row gap.
 
 ### Strip wiring
 
@@ -137,17 +141,19 @@ met4 lines rise from it to the rows (`br`, `ro`, `rst_nand` to T_4 and B_4,
 `parity` on S_8), or end at the lower edge as a port. The lines that stop at
 the switch band's centre run on above it as far as they reach below it, and
 the `ro` line runs as far up as `br` comes down, so that the top and bottom
-ring tracks cross the same met4 (design review, S4-15).
+ring tracks cross the same met4 (design review, S4-15). The `br` and `ro`
+lines stand in position 1's column, `br` 0.65 um left of its right edge and
+`ro` 0.65 um right of its left edge, each joined to its tap's output by a
+met3 jog in its row, so that the two jogs are each other's image.
 
 `reset_split` stands beside the ring, between the port buffers and `parity7`,
 near the two reset columns, and the shorter of the `rst_nor` and `rst_nand`
 tracks is lengthened to the other's length, because the two reset nets must
 carry the same wiring (reset_split, and design review, S4-10). Each reset
-net reaches its T and B pins from outside the cells, so that neither feed
-runs over its partner's pins in the row gap: the B pin through a met4 line
-straight from the channel, ending at the bottom row's gap, and the T pin
-through a met4 line 0.50 um (`rst_nand`) or at the column's right edge
-(`rst_nor`) to the right of the pin and a met3 jog in the top row's gap
+net reaches its B pin through a met4 line straight from the channel, ending
+in the bottom row's gap below the hop tracks, and its T pin through a met4
+line at the right edge of the pin's column with a met4 jog in the top row's
+gap. No feed then runs over its partner's pins or beside a hop track
 (design review, X2).
 
 ## Minimum reset time
@@ -161,8 +167,10 @@ bench (reset_settle bench):
 
 | Point | Latest settling | Node | `t_rst_min` |
 |---|---|---|---|
-| ss, 125 C | 5.13 ns | `bi7` | 8 ns |
-| ss, -40 C | 4.83 ns | `bi7` | 8 ns |
+| ss, 125 C | 6.01 ns | `bi4` | 10 ns |
+| ss, -40 C | 5.55 ns | `ti4` | 9 ns |
+
+`t_rst_min` is 10 ns, the larger of the two.
 
 The settling of each node is given in the bench's page.
 
@@ -210,9 +218,9 @@ From
 |---|---|
 | Magic full DRC (generator) | 0 errors |
 | drc | no violation |
-| lvs | 325 devices and 13 ports match (the shorted dummies are dropped) |
+| lvs | 336 devices and 13 ports match (the shorted dummies are dropped) |
 | area (`cfpuf_core.area_um2`) | 2807.9 um2 (88.97 um by 31.56 um), against the `core_area` limit of 15,000 um2 |
-| wiring (`cfpuf_core.wiring_fF`) | 440.5 fF |
+| wiring (`cfpuf_core.wiring_fF`) | 449.4 fF |
 
 The summed extracted wiring capacitance of each top ring net against its
 bottom copy, in fF, from the same run followed by
@@ -221,24 +229,34 @@ bottom copy, in fF, from the same run followed by
 
 | Pair | Top | Bottom | Top - bottom |
 |---|---|---|---|
-| t1/b1 | 3.637 | 3.472 | 0.166 |
-| t2/b2 | 3.162 | 3.167 | -0.005 |
-| t3/b3 | 3.156 | 3.147 | 0.010 |
-| t4/b4 | 3.353 | 3.349 | 0.003 |
-| t5/b5 | 3.049 | 3.151 | -0.102 |
-| t6/b6 | 3.143 | 3.156 | -0.013 |
-| t7/b7 | 3.152 | 3.156 | -0.004 |
-| t8/b8 | 3.398 | 3.394 | 0.004 |
-| ti1/bi1 | 2.744 | 2.781 | -0.037 |
-| ti2/bi2 | 3.858 | 3.824 | 0.034 |
-| ti3/bi3 | 4.025 | 3.939 | 0.085 |
-| ti4/bi4 | 3.657 | 3.686 | -0.028 |
-| ti5/bi5 | 2.988 | 3.028 | -0.040 |
-| ti6/bi6 | 3.921 | 3.924 | -0.003 |
-| ti7/bi7 | 3.805 | 3.822 | -0.018 |
-| ti8/bi8 | 3.785 | 3.695 | 0.089 |
+| t1/b1 | 3.665 | 3.592 | 0.074 |
+| t2/b2 | 3.186 | 3.187 | -0.002 |
+| t3/b3 | 3.174 | 3.175 | -0.001 |
+| t4/b4 | 3.372 | 3.374 | -0.002 |
+| t5/b5 | 3.115 | 3.152 | -0.037 |
+| t6/b6 | 3.171 | 3.173 | -0.002 |
+| t7/b7 | 3.181 | 3.180 | 0.000 |
+| t8/b8 | 3.418 | 3.415 | 0.003 |
+| ti1/bi1 | 3.812 | 3.827 | -0.015 |
+| ti2/bi2 | 4.719 | 4.703 | 0.016 |
+| ti3/bi3 | 5.145 | 5.126 | 0.019 |
+| ti4/bi4 | 4.435 | 4.399 | 0.036 |
+| ti5/bi5 | 3.701 | 3.693 | 0.008 |
+| ti6/bi6 | 4.862 | 4.861 | 0.001 |
+| ti7/bi7 | 4.571 | 4.582 | -0.011 |
+| ti8/bi8 | 4.528 | 4.497 | 0.031 |
 
-The largest difference is 0.166 fF, on `t1` against `b1`, whose loads differ by design (the taps and B_1a); among the other pairs it is 0.102 fF, on `t5` against `b5`. The first drawn core, with 12.96 um columns and 26.56 um hops, carried 2.6 to 3.2 fF on each element output and 5.5 to 5.9 fF on each switch output (design review, D2). The release of
-the reset stages on the schematic and on the extracted core is given in
+The largest difference is 0.074 fF, on `t1` against `b1`, whose loads
+differ by design (the taps, and `b1a` beside `b1` against `ti1` beside
+`t1`). Among the other pairs it is 0.037 fF, on `t5` against `b5`. A net's
+total is not the whole of its load, because a coupling to a net that moves
+with it counts differently from one to a static net. The switch blocks'
+skew in place, from the ring wiring, is measured by the core_skew bench:
+the `skew` row is met on `switch_block` alone (switch_skew bench) and
+missed in the core, by S_8 and S_1 (core_skew bench). The first drawn core,
+with 12.96 um columns and 26.56 um hops, carried 2.6 to 3.2 fF on each
+element output and 5.5 to 5.9 fF on each switch output (design review, D2).
+The release of the reset stages on the schematic and on the extracted core
+is given in
 reset_skew bench, and the convergence of the schematic core in Convergence
 margin (cfpuf_margin bench).

@@ -55,7 +55,10 @@ them.
 
 The outputs cross together because the upper half of the layout is the lower
 half turned by 180 degrees, so the extraction gives both paths the same
-devices and the same wiring capacitance (switch_block, section Layout).
+devices and the same wiring capacitance (switch_block, section Layout). In
+the core the two outputs of a block carry the ring wiring, which is not
+equal, and the row is held there by the project's row `core_skew` (core_skew
+bench). It is met here and missed in the core.
 
 ## Sense of the bench
 
