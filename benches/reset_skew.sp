@@ -6,7 +6,7 @@
 .csparam rst_fall_ps = {rst_fall * 1e12}
 
 * rst is high from the start and falls once, from 0.3 ns. the last reset
-* output crosses at most about 1.35 ns after the release on the extracted core
+* output crosses at most about 1.37 ns after the release on the extracted core
 * (ss, -40 C, 1 ns fall), so the run ends 2 ns after the end of the fall,
 * off the 5 ps step grid, because a stop on the grid can end the run on
 * "Timestep too small".

@@ -97,9 +97,8 @@ the cases hold for any list. It checks that
 
 ## Figures
 
-The figures are those of the core redrawn for short hops (doc/cfpuf_core.md,
-Floorplan). On the first drawn core the row read 48.9 to 121.9 uA, with the
-BR still toggling at the window's end at most points.
+The figures are those of the core with paired hop tracks (doc/cfpuf_core.md,
+Floorplan).
 
 ### Extracted core at the nine points
 
@@ -116,30 +115,26 @@ Transient Solution" in the run's log), the leakage with both rings held.
 
 | Corner | Temp (C) | 0 | 27 | 36 | 127 | `idd_ua` | BR's last edge (ns) | BR rises | RO rises | In reset (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 64.97 | 61.38 | 75.83 | 75.72 | 75.83 | 71.4 to 99.3 | 15 to 21 | 11 | 0.001 |
-| tt | 27 | 75.84 | 71.79 | 75.75 | 75.68 | 75.84 | 89.7 to 98.8 | 18 to 20 | 10 | 0.18 |
-| tt | 125 | 87.22 | 87.37 | 86.98 | 87.37 | 87.37 | 97.8 to 99.4 | 19 | 10 | 9.4 |
-| ss | -40 | 46.65 | 44.68 | 52.92 | 52.11 | 52.92 | 74.4 to 99.8 | 11 to 15 | 8 | 0.000 |
-| ss | 27 | 53.76 | 53.66 | 53.85 | 53.80 | 53.85 | 95.9 to 97.7 | 14 | 8 | 0.007 |
-| ss | 125 | 57.72 | 57.68 | 58.07 | 57.74 | 58.07 | 98.5 to 99.6 | 14 | 7 to 8 | 1.2 |
-| ff | -40 | 76.82 | 70.40 | 103.43 | 81.71 | 103.43 | 50.6 to 99.8 | 14 to 28 | 14 | 0.07 |
-| ff | 27 | 85.51 | 76.96 | 105.56 | 82.96 | 105.56 | 57.6 to 98.7 | 15 to 26 | 13 | 3.1 |
-| ff | 125 | 111.77 | 107.91 | 116.55 | 112.76 | 116.55 | 45.3 to 58.0 | 11 to 14 | 13 | 43.3 |
+| tt | -40 | 72.75 | 72.72 | 72.91 | 72.91 | 72.91 | 97.1 to 99.8 | 19 | 10 | 0.001 |
+| tt | 27 | 73.31 | 73.17 | 73.51 | 73.43 | 73.51 | 98.4 to 99.6 | 18 | 9 to 10 | 0.18 |
+| tt | 125 | 76.76 | 85.10 | 77.23 | 82.50 | 85.10 | 82.9 to 99.8 | 15 to 18 | 9 | 9.2 |
+| ss | -40 | 50.77 | 50.55 | 50.71 | 50.60 | 50.77 | 96.7 to 98.6 | 13 | 7 | 0.000 |
+| ss | 27 | 51.98 | 51.92 | 52.06 | 51.99 | 52.06 | 98.2 to 99.9 | 13 | 7 | 0.007 |
+| ss | 125 | 55.56 | 55.83 | 55.56 | 55.90 | 55.90 | 95.6 to 99.7 | 13 | 7 | 1.2 |
+| ff | -40 | 100.23 | 99.84 | 100.15 | 78.46 | 100.23 | 68.4 to 99.8 | 18 to 26 | 13 | 0.07 |
+| ff | 27 | 89.29 | 102.12 | 89.07 | 85.26 | 102.12 | 72.8 to 99.9 | 18 to 24 | 12 | 3.1 |
+| ff | 125 | 142.40 | 120.17 | 141.70 | 144.34 | 144.34 | 66.0 to 99.9 | 15 to 23 | 12 | 42.7 |
 
-The row is met at every point. The largest figure is 116.5 uA at ff, 125 C,
-for challenge 36, and 43 uA of it flows in reset as well. Challenge 36 sets
-`idd_ua` at seven of the nine points and lies within 0.1 uA (tt, 27 C) and
-0.4 uA (tt, 125 C) of it at the other two.
+The row is met at every point. The largest figure is 144.3 uA at ff,
+125 C, for challenge 127, 3.8 % under the limit, and 43 uA of it flows in
+reset as well.
 
-The current follows the time that the BR keeps toggling. At tt and ss at
-27 and 125 C nearly every BR toggles to the window's end, and the four
-challenges differ by 1 % or less. The exception is challenge 27 at tt, 27 C,
-whose BR stops at 89.7 ns and which draws 5 % less. At -40 C and at ff,
-27 C some BRs settle well inside the window. There challenge 36 toggles to
-the end and draws the most, 23 % to 47 % more than the others at ff, -40 C
-and ff, 27 C (103.4 uA against 70.4 to 81.7 uA at ff, -40 C). At ff, 125 C
-every BR settles by 58 ns, and the leakage makes this the worst point
-rather than ff, -40 C.
+The current follows the time that the BR keeps toggling. At ss nearly every
+BR toggles to the window's end, and the four challenges differ by 1 % or
+less. Where a BR settles inside the window its challenge draws less, as
+challenge 127 at ff, -40 C (78.5 uA against about 100 uA) and challenge 27
+at ff, 125 C (120.2 uA against 141.7 to 144.3 uA). At ff, 125 C the leakage
+adds 43 uA, which makes it the worst point.
 
 The schematic core at tt, 27 C, from
 
@@ -167,7 +162,9 @@ runs.
 
 ### Hand estimate
 
-The figure at tt, 27 C for challenge 0 is compared with the charge that the
+The estimate below was made on the netlist of the drawing before the hop
+tracks were paired, with the same bench. The figure at tt, 27 C for
+challenge 0 is compared with the charge that the
 switching nets draw from VDD. Each rise of a net charges its capacitance C
 through a pfet, taking C VDD from the supply, so the window's average current
 is VDD times the sum of C times rises over all nets, divided by 100 ns. Every

@@ -25,8 +25,9 @@ challenge bits at the same instant as `rst`.
 A and B differ in every switch block, and B runs 7 ns longer than A, about
 half an RO period at ss, so the RO is also in the other phase when X is
 asserted the second time. `t_rst` has no default in the deck, and signoff
-writes its `.param` line. The row `repeat_challenge_t_br` sets it to 8 ns, the measured `t_rst_min`
-(reset_settle bench), and `--at t_rst=...` sets another hold.
+writes its `.param` line. The row `repeat_challenge_t_br` sets it to
+10 ns, the measured `t_rst_min` (reset_settle bench), and `--at t_rst=...`
+sets another hold.
 
 T_BR is the time from a release (the 50 % point of the fall of `rst`) to the
 last crossing of VDD/2 by `br_tap` before the next assertion. The response
@@ -60,29 +61,21 @@ From
     signoff sim signoff/characterise.toml repeat_challenge --corner ss --samples 2 -j 2 --out build/runs/repeat_ss125
 
 at ss, 125 C with the kit's mismatch in signoff's samples 1 and 2, on the
-core with the splitter of replica stages (reset_split). Samples must be 0 or
-2 or more, so both samples run each time. The run of both samples took
-328 s of wall time beside other benches on eight cores, including the
-extraction.
+core with paired hop tracks. Samples must be 0 or 2 or more, so both
+samples run each time. Each sample took about 2 min of wall time beside
+other benches on eight cores, including the extraction.
 
 | `t_rst` | Sample | T_BR, first (ns) | T_BR, second (ns) | Difference (ps) | Responses |
 |---|---|---|---|---|---|
-| 8 ns | 1 | 87.156 | 87.212 | 55.7 | 0, 0 |
-| 8 ns | 2 | 36.539 | 36.532 | -7.0 | 1, 1 |
+| 10 ns | 1 | 72.220 | 72.212 | -7.9 | 0, 0 |
+| 10 ns | 2 | 39.570 | 39.571 | 1.1 | 1, 1 |
 
-In sample 2, X converges 37 ns after release and its two evaluations agree
-to within the 20 ps step, which meets the case. In sample 1, X converges
-87 ns after release and its two evaluations differ by 55.7 ps, more than the
-step, with the same response. This is a miss of the case with the 8 ns hold,
-and it stands in `signoff/pending` under `kit:case:reset_min_time`.
+In both samples the two evaluations of X agree within the 20 ps step and
+give the same response, which meets the case in these two samples. Two
+samples at one point do not close it, and it stands in `signoff/pending`
+under `kit:case:reset_min_time` with the controller's reset hold.
 
-On the core with the earlier splitter the same run gave, in sample 1, T_BR of
-100.954 and 106.993 ns with opposite responses (8 ns hold), 105.1 ps apart
-with a 16 ns hold, 31.2 ps with 40 ns and 15.0 ps with 100 ns, and in
-sample 2 -7.6, -3.1, -1.8 and -1.1 ps. The splitter changes the release and
-with it each sample's T_BR, so the two cores' figures do not pair.
-
-The ring nodes themselves have settled about 5 ns after the assertion
+The ring nodes themselves have settled about 6 ns after the assertion
 (reset_settle bench). What carries the past through the hold is the middle
 node of each reset stage's series pair. In reset the NOR stage's pfet pair is
 cut off from VDD, and its middle node is pulled towards the low output only
@@ -94,15 +87,14 @@ releases of X:
 
 | `t_rst` | Node | Sample 1, first (mV) | Sample 1, second (mV) | Sample 2, first (mV) | Sample 2, second (mV) |
 |---|---|---|---|---|---|
-| 8 ns | `xt4_mid` (BR's NAND at X) | 728.0 | 756.6 | 703.1 | 732.2 |
-| 8 ns | `xb4_mid` (RO's NAND at X, floating) | -182.0 | 472.8 | -173.0 | 496.2 |
-| 8 ns | `xt8_mid` (BR's NOR at X) | 343.3 | 363.6 | 286.0 | 309.3 |
-| 8 ns | `xb8_mid` (RO's NOR at X) | 310.7 | 305.0 | 299.5 | 295.8 |
+| 10 ns | `xt4_mid` (BR's NAND at X) | 737.4 | 728.2 | 706.3 | 700.0 |
+| 10 ns | `xb4_mid` (RO's NAND at X, floating) | 458.1 | 557.7 | 405.3 | 555.0 |
+| 10 ns | `xt8_mid` (BR's NOR at X) | 345.9 | 339.9 | 288.7 | 280.2 |
+| 10 ns | `xb8_mid` (RO's NOR at X) | 314.3 | 312.3 | 306.7 | 304.6 |
 
-With the 8 ns hold the BR's two reset stages start their release from
-middle nodes 20 to 29 mV apart in the two evaluations. On the earlier core a
-100 ns hold left 1.4 mV at most. An evaluation whose BR converges late is the most
-sensitive to the BR's starting spacing, which is consistent with the spread
-of sample 1 and with its slow decrease with the hold. The middle node of the
-RO's NAND stage floats through every hold and keeps about 0.6 V of its past,
-so the RO's first edge after release also depends on the predecessor.
+With the 10 ns hold the BR's two reset stages start their release from
+middle nodes 6 to 9 mV apart in the two evaluations. An evaluation whose BR
+converges late is the most sensitive to the BR's starting spacing. The
+middle node of the RO's NAND stage floats through the hold, and its two
+evaluations start 100 to 150 mV apart, so the RO's first edge after release
+also depends on the predecessor.

@@ -86,53 +86,52 @@ From
     signoff sim signoff/characterise.toml reset_settle --corner ss --at temp=125 --samples 0 --out build/runs/settle_ss125
     signoff sim signoff/characterise.toml reset_settle --corner ss --at temp=-40 --samples 0 --out build/runs/settle_ss-40
 
-on the core with the splitter of replica stages, each run beside other
-benches on eight cores, in 333 s and 344 s of wall time including the
-extraction.
+on the core with paired hop tracks, each run beside other benches on eight
+cores, in 313 s and 319 s of wall time including the extraction.
 
 | Point | RO half period | `settle_ps` | Node | Pair, phase | `t_rst_min_ns` |
 |---|---|---|---|---|---|
-| ss, 125 C | 6.90 ns | 5130 | `bi7` | 0 to 1, second | 8 |
-| ss, -40 C | 6.64 ns | 4830 | `bi7` | 0 to 1, second | 8 |
+| ss, 125 C | 7.50 ns | 6010 | `bi4` | 0 to 1, second | 10 |
+| ss, -40 C | 7.14 ns | 5550 | `ti4` | 127 to 0, second | 9 |
 
-`t_rst_min` is therefore 8 ns.
+`t_rst_min` is therefore 10 ns.
 
 The latest node of each run, in ps from the assertion:
 
 | Pair | Phase | ss, 125 C | ss, -40 C |
 |---|---|---|---|
-| 0 to 127 | first | `parity` 3890 | `parity` 3730 |
-| 0 to 127 | second | `ti4` 4850 | `ti7` 4550 |
-| 127 to 0 | first | `ti4` 3610 | `ti4` 3090 |
-| 127 to 0 | second | `bi4` 4890 | `ti7` 4450 |
-| 0 to 1 | first | `parity` 5010 | `parity` 4630 |
-| 0 to 1 | second | `bi7` 5130 | `bi7` 4830 |
-| 1 to 0 | first | `parity` 4370 | `ti4` 4690 |
-| 1 to 0 | second | `ti7` 5090 | `ti7` 4790 |
+| 0 to 127 | first | `ti7` 5410 | `bi4` 5070 |
+| 0 to 127 | second | `bi4` 5890 | `bi4` 5470 |
+| 127 to 0 | first | `ti4` 5570 | `ti4` 5230 |
+| 127 to 0 | second | `ti4` 5990 | `ti4` 5550 |
+| 0 to 1 | first | `bi4` 5770 | `bi4` 5250 |
+| 0 to 1 | second | `bi4` 6010 | `bi4` 5290 |
+| 1 to 0 | first | `ti4` 5750 | `ti4` 5110 |
+| 1 to 0 | second | `ti4` 5910 | `ti4` 4670 |
 
 Each node's settling time in ps, the latest over the eight runs:
 
 | Net | ss, 125 C | ss, -40 C | Net | ss, 125 C | ss, -40 C |
 |---|---|---|---|---|---|
-| `t1` | 2030 | 3130 | `ti1` | 2790 | 2790 |
-| `t2` | 4610 | 4030 | `ti2` | 3270 | 3450 |
-| `t3` | 4850 | 4510 | `ti3` | 4950 | 4330 |
-| `t4` | 3190 | 2950 | `ti4` | 4950 | 4690 |
-| `t5` | 3370 | 2970 | `ti5` | 3510 | 3210 |
-| `t6` | 4750 | 4490 | `ti6` | 3510 | 3050 |
-| `t7` | 4970 | 4630 | `ti7` | 5090 | 4790 |
-| `t8` | 2210 | 1790 | `ti8` | 5070 | 4670 |
-| `b1a` | 2390 | 2090 | `bi1` | 2790 | 1850 |
-| `b1` | 3150 | 2570 | `bi2` | 3250 | 2790 |
-| `b2` | 4590 | 4130 | `bi3` | 4930 | 4490 |
-| `b3` | 4830 | 4250 | `bi4` | 4930 | 4310 |
-| `b4` | 3250 | 3010 | `bi5` | 3570 | 3270 |
-| `b5` | 3410 | 3010 | `bi6` | 3550 | 3070 |
-| `b6` | 4790 | 4510 | `bi7` | 5130 | 4830 |
-| `b7` | 5030 | 4650 | `bi8` | 5110 | 4690 |
-| `b8` | 2190 | 1790 | `parity` | 5030 | 4650 |
+| `t1` | 4190 | 3850 | `ti1` | 2490 | 2790 |
+| `t2` | 5230 | 4550 | `ti2` | 4590 | 4170 |
+| `t3` | 5770 | 5350 | `ti3` | 5650 | 4810 |
+| `t4` | 3450 | 2130 | `ti4` | 5990 | 5550 |
+| `t5` | 3650 | 2630 | `ti5` | 3830 | 2770 |
+| `t6` | 5070 | 4310 | `ti6` | 3810 | 2710 |
+| `t7` | 5390 | 4430 | `ti7` | 5430 | 4630 |
+| `t8` | 2330 | 1850 | `ti8` | 5490 | 4470 |
+| `b1a` | 2470 | 2170 | `bi1` | 3010 | 1930 |
+| `b1` | 3270 | 2610 | `bi2` | 4590 | 3890 |
+| `b2` | 5130 | 4530 | `bi3` | 5610 | 4810 |
+| `b3` | 5810 | 5110 | `bi4` | 6010 | 5470 |
+| `b4` | 3450 | 2910 | `bi5` | 3850 | 3150 |
+| `b5` | 3650 | 2810 | `bi6` | 3810 | 2890 |
+| `b6` | 5070 | 4310 | `bi7` | 5450 | 4610 |
+| `b7` | 5390 | 4410 | `bi8` | 5490 | 4470 |
+| `b8` | 2290 | 1830 | `parity` | 4950 | 4570 |
 
-The input of B_7 settles last at both points, with the select of S_8
-within 0.2 ns of it. The ends of the paths from the reset stages, the inputs
-of position 4 and of position 8, settle within 0.2 ns of the latest node at
-ss, 125 C and 0.2 to 0.6 ns before it at ss, -40 C.
+The inputs of position 4 (`ti4`, `bi4`), where the chains from the NOR
+stages' outputs end, settle last at both points, and `parity` about 1 ns
+before them.
+

@@ -32,7 +32,7 @@ used. The outputs are probed as the core's labelled nets `t4`, `b4`, `t8` and
 crossing before the release is never taken for the release crossing.
 
 Each transient has a maximum step of 5 ps and ends 2.0013 ns after the end
-of the fall, off the step grid. The last output crosses at most 1.35 ns
+of the fall, off the step grid. The last output crosses at most 1.37 ns
 after the release (ss, -40 C, 1 ns fall). One point, both challenges, takes
 about 5 s on one core, and the 18 points with the extraction took 1 min 41 s
 of CPU time in `signoff sim signoff/taffeta.toml reset_skew -j 6` (21 s wall
@@ -72,36 +72,37 @@ Delays are in ps from the release.
 
 | Corner | Temp (C) | `rst` fall | T_4 | T_8 | B_8 | Skew, challenge 0 | B_4 | B_8 | T_8 | Skew, challenge 1 | `release_skew_ps` |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 50 ps | 847.3 | 837.7 | 841.9 | 9.6 | 846.5 | 836.9 | 842.2 | 9.7 | 9.7 |
-| tt | 27 | 50 ps | 894.5 | 888.7 | 893.1 | 5.8 | 893.5 | 888.2 | 893.2 | 5.3 | 5.8 |
-| tt | 125 | 50 ps | 950.7 | 942.1 | 946.7 | 8.7 | 949.4 | 942.1 | 946.4 | 7.3 | 8.7 |
-| tt | -40 | 1 ns | 1083.8 | 1075.8 | 1080.0 | 8.0 | 1083.1 | 1075.0 | 1080.3 | 8.1 | 8.1 |
-| tt | 27 | 1 ns | 1091.8 | 1087.1 | 1091.5 | 4.7 | 1090.8 | 1086.7 | 1091.6 | 4.9 | 4.9 |
-| tt | 125 | 1 ns | 1093.5 | 1085.2 | 1089.8 | 8.2 | 1092.1 | 1085.2 | 1089.5 | 6.9 | 8.2 |
-| ss | -40 | 50 ps | 1075.0 | 1068.7 | 1074.5 | 6.3 | 1074.0 | 1067.5 | 1074.9 | 7.5 | 7.5 |
-| ss | 27 | 50 ps | 1100.3 | 1099.3 | 1105.3 | 5.9 | 1098.8 | 1098.7 | 1105.3 | 6.6 | 6.6 |
-| ss | 125 | 50 ps | 1134.9 | 1130.0 | 1136.1 | 6.1 | 1133.1 | 1130.1 | 1135.5 | 5.4 | 6.1 |
-| ss | -40 | 1 ns | 1346.9 | 1344.8 | 1350.6 | 5.9 | 1345.9 | 1343.6 | 1351.0 | 7.5 | 7.5 |
-| ss | 27 | 1 ns | 1334.0 | 1337.8 | 1343.8 | 9.8 | 1332.5 | 1337.2 | 1343.8 | 11.3 | 11.3 |
-| ss | 125 | 1 ns | 1313.2 | 1312.5 | 1318.5 | 6.1 | 1311.4 | 1312.5 | 1318.0 | 6.5 | 6.5 |
-| ff | -40 | 50 ps | 696.8 | 687.9 | 691.1 | 8.9 | 696.3 | 687.3 | 691.3 | 9.0 | 9.0 |
-| ff | 27 | 50 ps | 749.5 | 743.3 | 746.7 | 6.2 | 748.8 | 742.9 | 746.8 | 5.9 | 6.2 |
-| ff | 125 | 50 ps | 815.3 | 803.2 | 806.7 | 12.1 | 814.3 | 803.1 | 806.6 | 11.3 | 12.1 |
-| ff | -40 | 1 ns | 892.6 | 880.6 | 883.8 | 11.9 | 892.1 | 880.0 | 884.1 | 12.1 | 12.1 |
-| ff | 27 | 1 ns | 908.3 | 899.3 | 902.7 | 9.0 | 907.6 | 898.9 | 902.8 | 8.7 | 9.0 |
-| ff | 125 | 1 ns | 923.6 | 910.6 | 914.1 | 13.0 | 922.7 | 910.4 | 913.9 | 12.2 | 13.0 |
+| tt | -40 | 50 ps | 845.4 | 853.3 | 856.8 | 11.4 | 846.2 | 853.4 | 856.3 | 10.1 | 11.4 |
+| tt | 27 | 50 ps | 892.7 | 903.6 | 906.8 | 14.1 | 893.3 | 903.6 | 906.5 | 13.2 | 14.1 |
+| tt | 125 | 50 ps | 949.4 | 955.9 | 958.7 | 9.3 | 949.8 | 955.8 | 958.6 | 8.8 | 9.3 |
+| tt | -40 | 1 ns | 1081.9 | 1091.5 | 1094.9 | 12.9 | 1082.7 | 1091.5 | 1094.4 | 11.6 | 12.9 |
+| tt | 27 | 1 ns | 1090.0 | 1102.0 | 1105.3 | 15.3 | 1090.6 | 1102.0 | 1104.9 | 14.3 | 15.3 |
+| tt | 125 | 1 ns | 1092.2 | 1099.0 | 1101.8 | 9.7 | 1092.5 | 1098.9 | 1101.7 | 9.2 | 9.7 |
+| ss | -40 | 50 ps | 1072.2 | 1090.0 | 1094.8 | 22.6 | 1073.4 | 1090.1 | 1094.0 | 20.7 | 22.6 |
+| ss | 27 | 50 ps | 1097.5 | 1118.5 | 1122.8 | 25.4 | 1098.3 | 1118.5 | 1122.3 | 24.0 | 25.4 |
+| ss | 125 | 50 ps | 1132.5 | 1146.4 | 1150.0 | 17.5 | 1133.2 | 1146.2 | 1149.8 | 16.7 | 17.5 |
+| ss | -40 | 1 ns | 1344.1 | 1366.1 | 1370.9 | 26.8 | 1345.2 | 1366.2 | 1370.1 | 24.9 | 26.8 |
+| ss | 27 | 1 ns | 1331.2 | 1357.0 | 1361.3 | 30.2 | 1332.0 | 1357.0 | 1360.8 | 28.9 | 30.2 |
+| ss | 125 | 1 ns | 1311.0 | 1328.8 | 1332.5 | 21.5 | 1311.5 | 1328.7 | 1332.3 | 20.7 | 21.5 |
+| ff | -40 | 50 ps | 695.5 | 700.4 | 703.0 | 7.6 | 696.1 | 700.4 | 702.6 | 6.6 | 7.6 |
+| ff | 27 | 50 ps | 748.4 | 755.8 | 758.3 | 9.9 | 748.9 | 755.8 | 758.0 | 9.1 | 9.9 |
+| ff | 125 | 50 ps | 814.7 | 815.2 | 817.4 | 2.7 | 815.0 | 815.1 | 817.3 | 2.3 | 2.7 |
+| ff | -40 | 1 ns | 891.3 | 893.2 | 895.8 | 4.5 | 891.9 | 893.2 | 895.4 | 3.5 | 4.5 |
+| ff | 27 | 1 ns | 907.1 | 911.8 | 914.3 | 7.1 | 907.6 | 911.8 | 914.0 | 6.4 | 7.1 |
+| ff | 125 | 1 ns | 923.0 | 922.6 | 924.8 | 2.1 | 923.4 | 922.4 | 924.7 | 2.2 | 2.2 |
 
-`release_skew_ps` is 4.9 to 13.0 ps, over the row's 10 ps at four points:
-ff, 125 C with both falls, ff, -40 C with the 1 ns fall and ss, 27 C with
-the 1 ns fall. The row stands unmet in `signoff/pending`.
+`release_skew_ps` is 2.2 to 30.2 ps, over the row's 10 ps at ten points:
+every ss point, tt at -40 and 27 C with both falls, and none at ff. The row
+stands unmet in `signoff/pending`.
 
-Two parts make up the spread. The RO's NOR stage crosses 3.2 to 7.5 ps after
-the BR's NOR stage at every point and both challenges. Its output always
-drives `bi1`, the input of B_1a, and `rst_nor` couples 0.15 fF to `bi1`
-through B_8's reset gate beside B_1a's input in the bottom row, against
-nothing on `ti1`. The BR's NAND stage then lands at a place that moves
-with the corner. At challenge 0 it crosses 2.8 to 9.5 ps after the later NOR
-stage at ff, and between 9.8 ps before and 0.5 ps after it at ss. The
+The BR's NOR stage crosses up to 25.8 ps after the BR's NAND stage (0.4 ps
+before it at ff, 125 C with the 1 ns fall), and the RO's NOR stage 2.2 to
+4.8 ps after the BR's. A
+reset stage's output drives its switch block and, through it, the next hop,
+so the NOR stages carry `ti1` and `bi1` (3.81 and 3.83 fF of wiring) and the
+NAND stages `ti5` and `bi5` (3.70 and 3.69 fF). The splitter was sized on a
+drawing whose `ti1` carried 2.74 fF and `ti5` 2.99 fF, and the NOR stage,
+which rises through two series pfets, slows the more with its load. The
 splitter's sizing and the candidates tried are in the design review (section
 Release on the extracted core).
 
@@ -122,17 +123,17 @@ From
 
 | Corner | Temp (C) | `rst` fall | Skew, challenge 0 | Skew, challenge 1 | `release_skew_ps` |
 |---|---|---|---|---|---|
-| sf | -40 | 50 ps | 69.7 | 70.1 | 70.1 |
-| sf | -40 | 1 ns | 72.9 | 73.3 | 73.3 |
-| sf | 125 | 50 ps | 76.5 | 77.4 | 77.4 |
-| sf | 125 | 1 ns | 79.7 | 80.5 | 80.5 |
-| fs | -40 | 50 ps | 56.8 | 55.6 | 56.8 |
-| fs | -40 | 1 ns | 55.9 | 54.6 | 55.9 |
-| fs | 125 | 50 ps | 91.2 | 89.1 | 91.2 |
-| fs | 125 | 1 ns | 90.0 | 88.0 | 90.0 |
+| sf | -40 | 50 ps | 99.9 | 97.1 | 99.9 |
+| sf | -40 | 1 ns | 103.1 | 100.3 | 103.1 |
+| sf | 125 | 50 ps | 97.2 | 96.0 | 97.2 |
+| sf | 125 | 1 ns | 100.4 | 99.2 | 100.4 |
+| fs | -40 | 50 ps | 45.4 | 45.9 | 45.9 |
+| fs | -40 | 1 ns | 44.4 | 44.9 | 44.9 |
+| fs | 125 | 50 ps | 81.3 | 81.8 | 81.8 |
+| fs | 125 | 1 ns | 80.1 | 80.6 | 80.6 |
 
 The BR's NAND stage crosses first at sf and last at fs (at sf, 125 C with
-the 1 ns fall T_4 crosses at 1154.9 ps and T_8 at 1229.3 ps). The copies in
+the 1 ns fall T_4 crosses at 1153.0 ps and T_8 at 1249.4 ps). The copies in
 the splitter follow a skew between nfets and pfets more strongly than the
 ring's reset stages do. These crossings lie outside the row's nine points,
 and the case stands in `signoff/pending` (`kit:case:reset_skew_crossings`).
