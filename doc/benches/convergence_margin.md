@@ -238,27 +238,26 @@ last edge lies well before 200 ns.
 
 | Corner | Temp (C) | Challenge 0: last edge (ns) | Settled at | Challenge 1: last edge (ns) | Settled at | T_RO (ns) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 76.90 | 0 | 72.03 | 0 | 9.428 |
-| tt | 27 | 100.10 | 0 | 109.72 | 0 | 9.879 |
-| tt | 125 | 120.21 | 0 | 135.37 | 0 | 10.380 |
-| ss | -40 | 81.33 | 0 | 74.71 | 0 | 13.263 |
-| ss | 27 | 109.22 | 0 | 102.88 | 0 | 13.513 |
-| ss | 125 | 198.83 | toggling | 198.10 | toggling | 13.792 |
-| ff | -40 | 57.95 | 0 | 54.32 | 0 | 7.103 |
-| ff | 27 | 65.29 | 0 | 61.66 | 0 | 7.581 |
-| ff | 125 | 49.46 | 0 | 45.50 | 0 | 8.085 |
-| sf | -40 | 40.84 | 0 | 40.62 | 0 | 11.056 |
-| sf | 125 | 70.84 | 0 | 75.55 | 0 | 10.641 |
-| fs | -40 | 199.19 | toggling | 198.74 | toggling | 9.204 |
-| fs | 125 | 74.63 | 0 | 69.36 | 0 | 10.518 |
+| tt | -40 | 198.31 | toggling | 199.32 | toggling | 10.312 |
+| tt | 27 | 122.11 | 1 | 185.09 | 1 | 10.776 |
+| tt | 125 | 83.04 | 1 | 138.15 | 1 | 11.279 |
+| ss | -40 | 196.74 | toggling | 198.97 | toggling | 14.570 |
+| ss | 27 | 199.19 | toggling | 197.50 | toggling | 14.786 |
+| ss | 125 | 131.92 | 1 | 176.17 | 1 | 15.034 |
+| ff | -40 | 114.39 | 1 | 199.31 | toggling | 7.746 |
+| ff | 27 | 80.95 | 1 | 141.60 | 1 | 8.254 |
+| ff | 125 | 124.30 | 0 | 80.14 | 0 | 8.793 |
+| sf | -40 | 198.27 | toggling | 98.48 | 0 | 12.162 |
+| sf | 125 | 125.74 | 1 | 164.49 | 1 | 11.590 |
+| fs | -40 | 84.04 | 1 | 142.74 | 1 | 10.062 |
+| fs | 125 | 161.33 | 0 | 126.11 | 0 | 11.446 |
 
-T_RO is challenge 0's. These runs are of the core with the splitter of
-replica stages (reset_split), whose release is within 13 ps at the nine
-points. Without mismatch the BR settles low at 11 of the 13 points, within
-41 to 135 ns, and keeps toggling to the end of the run at ss, 125 C and
-fs, -40 C. The ring therefore has a systematic drift of its own, with one
-sign wherever it settles, and its size moves with the corner (41 ns at sf,
--40 C against 199 ns at fs, -40 C). Before the splitter changed, the same
-runs settled within 46 to 156 ns at the same 11 points. The reset stages
-and the stages before them are to be balanced under the core's load, which
-removes it (`kit:case:reset_stage_balance`, design review X5).
+T_RO is challenge 0's. These runs are of the core with paired hop tracks.
+Without mismatch the BR settles within 200 ns at 8 of the 13 points with
+both challenges, high at six and low at ff, 125 C and fs, 125 C, and keeps
+toggling to the end of the run with both challenges at tt, -40 C, ss,
+-40 C and ss, 27 C, and with one at ff, -40 C and sf, -40 C. The ring's own
+drift therefore changes sign with the
+corner, and where it settles it does so within 80 to 185 ns. The reset
+stages and the stages before them are still to be balanced under the
+core's load (`kit:case:reset_stage_balance`, design review X5).
