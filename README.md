@@ -29,7 +29,7 @@ Both commands install what they use on a fresh machine: the Debian packages
 tcl, tcllib, patch and python3-venv (through apt-get, only where they are
 missing) and numpy, pinned, in a venv under `build/`. The tests run the
 project's benches on the schematics through `signoff sim`, build small
-arrays with Magic, write only under `build/`, and take about four minutes on
+arrays with Magic, write only under `build/`, and take about 12 minutes on
 two cores. The suite ends with the line `N passed, N failed` and exits
 non-zero on a failure.
 

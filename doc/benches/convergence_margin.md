@@ -157,8 +157,9 @@ between the rails at the last BR rise.
 
 ## The drawn core
 
-The figures below are of the core drawn for short hops (cfpuf_core, section
-Floorplan), extracted by signoff with wiring capacitance only.
+The figures below are of the core drawn for short hops with paired hop
+tracks (cfpuf_core, section Floorplan), extracted by signoff with wiring
+capacitance only.
 
 ### Without mismatch
 
@@ -172,17 +173,17 @@ and the same at ss, 125 C, each followed by
 
 | Figure | tt, 27 C schematic | tt, 27 C extracted | ss, 125 C schematic | ss, 125 C extracted |
 |---|---|---|---|---|
-| T_RO | 4.107 ns | 9.891 ns | 5.778 ns | 13.811 ns |
-| T_BR (release to the last BR rise) | 12.48 ns | 108.2 ns | 20.09 ns | still toggling at 200 ns |
-| BR's last edge after release | 13.04 ns | 109.56 ns | 21.00 ns | 198.26 ns |
+| T_RO | 4.107 ns | 10.776 ns | 5.778 ns | 15.034 ns |
+| T_BR (release to the last BR rise) | 12.48 ns | 122.115 ns | 20.09 ns | 131.916 ns |
+| BR's last edge after release | 13.04 ns | 122.11 ns | 21.00 ns | 131.92 ns |
 
-The first drawn core, with 12.96 um columns, had T_RO 11.16 ns at tt, 27 C
-and 15.49 ns at ss, 125 C, and its BR still toggled at 200 ns at challenges
-0 and 27 (design review, D2). Over the 16 challenges of the same runs, the
-extracted core's BR made its last edge within 100 ns in 10 of 16 at tt,
-27 C and 8 of 16 at ss, 125 C, where the schematic's did in all 16. The last
-to settle at tt, 27 C was challenge 36, 197.7 ns after release, which is
-the slow challenge of the `cfpuf_idd` bench.
+The extracted core's BR settles high at challenge 0 at both points. The
+first drawn core, with 12.96 um columns, had T_RO 11.16 ns at tt, 27 C and
+15.49 ns at ss, 125 C (design review, D2). Over the 16 challenges of the
+same runs, the extracted core's BR made its last edge within 100 ns in 10
+of 16 at tt, 27 C and 5 of 16 at ss, 125 C, where the schematic's did in all
+16. The last to settle at tt, 27 C was challenge 27, 198.96 ns after
+release, and at ss, 125 C challenge 27 as well, 198.56 ns after release.
 
 One 200 ns evaluation of the extracted core takes about 55 s of one core:
 `cfpuf_drift` at tt, 27 C, two evaluations with the extraction, took 112.5 s
@@ -192,34 +193,32 @@ on one core with `taskset -c 7`. The schematic takes about 29 s.
 
 A first look over samples 1 to 6, from
 
-    signoff sim signoff/characterise.toml cfpuf_margin --corner tt --at temp=27 --samples 6 -j 2 --out build/runs/margin_tt27
-    signoff sim signoff/characterise.toml cfpuf_margin --corner ss --at temp=125 --samples 6 -j 2 --out build/runs/margin_ss125
+    signoff sim signoff/characterise.toml cfpuf_margin --corner tt --at temp=27 --samples 6 -j 4 --out build/runs/margin_tt27
+    signoff sim signoff/characterise.toml cfpuf_margin --corner ss --at temp=125 --samples 6 -j 4 --out build/runs/margin_ss125
     build/venv/bin/python benches/margin_summary.py build/runs/margin_tt27 build/runs/margin_ss125
 
 against the first drawn core's runs of the same bench (design review, D2).
 The kit's mismatch draws follow the order of the devices in the netlist, so
-the redrawn core's samples are new instances and the two drawings are
+the present core's samples are new instances and the two drawings are
 compared as populations.
 
-| Figure | tt, 27 C, redrawn | tt, 27 C, first drawn | ss, 125 C, redrawn | ss, 125 C, first drawn |
+| Figure | tt, 27 C | tt, 27 C, first drawn | ss, 125 C | ss, 125 C, first drawn |
 |---|---|---|---|---|
 | evaluations | 96 | 96 | 96 | 32 |
-| converged within 100 ns | 83.3 % | 92.7 % | 74.0 % | 87.5 % |
-| T_BR median | 49.15 ns | 43.88 ns | 74.31 ns | 44.9 ns |
-| T_BR 95th percentile | 196.55 ns | 116.82 ns | 196.82 ns | |
-| T_BR longest | 199.86 ns | 197.69 ns | 198.40 ns | |
-| T_RO median | 9.905 ns | 11.16 ns (nominal) | 13.825 ns | 15.49 ns (nominal) |
-| p1 | 0.552 | 0.552 | 0.490 | |
-| `resp` equal to the RO tap's level at the last BR rise | 91 of 96 | | 91 of 96 | |
+| converged within 100 ns | 80.2 % | 92.7 % | 69.8 % | 87.5 % |
+| T_BR median | 55.25 ns | 43.88 ns | 72.11 ns | 44.9 ns |
+| T_BR 95th percentile | 195.18 ns | 116.82 ns | 194.66 ns | |
+| T_BR longest | 199.75 ns | 197.69 ns | 197.59 ns | |
+| T_RO median | 10.714 ns | 11.16 ns (nominal) | 14.928 ns | 15.49 ns (nominal) |
+| p1 | 0.521 | 0.552 | 0.469 | |
+| `resp` equal to the RO tap's level at the last BR rise | 94 of 96 | | 96 of 96 | |
 
-The redrawn core's RO is 11 % faster, yet its BR converged less often, and
-its median T_BR is 5.0 RO periods at tt, 27 C and 5.4 at ss, 125 C against
-3.9 and 2.9 on the first drawn core. The instances differ widely: the six
-samples converged in 9, 13, 14, 16, 15 and 13 of their 16 evaluations at
-tt, 27 C and in 8, 14, 12, 12, 13 and 12 at ss, 125 C, so sample 1 alone
-holds 7 of the 16 misses at tt. The ring's own drift (below) also differs
-from the first drawing's, whose BR without mismatch still toggled at 200 ns
-at tt, 27 C. The row is judged over 20 samples by `cfpuf_mc` once the drift
+The present core's RO is about 4 % faster than the first drawn core's, yet
+its BR converged less often, and its median T_BR is 5.2 RO periods at tt,
+27 C and 4.8 at ss, 125 C against 3.9 and 2.9 on the first drawn core. The
+instances differ widely: the six samples converged in 15, 13, 11, 14, 11 and
+13 of their 16 evaluations at tt, 27 C and in 14, 12, 9, 12, 7 and 13 at
+ss, 125 C. The row is judged over 20 samples by `cfpuf_mc` once the drift
 is removed and chosen.
 
 ### The ring's own drift
