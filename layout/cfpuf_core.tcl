@@ -188,8 +188,8 @@ for {set p 1} {$p <= $positions} {incr p} {
 # a hop leaves its switch block on out_t's riser (out_b's below the band) and
 # ends on the next element's input pad. its top and bottom met3 tracks both
 # span the whole of its two end columns and every column between, so they
-# are equally long and pass over the same elements, risers, drops and met4
-# lines.
+# are equally long, pass over the elements, risers and drops of the same
+# columns, and cross the same met4 lines.
 set track_end 0.33
 set hops {}
 for {set p 1} {$p <= $positions} {incr p} {

@@ -126,8 +126,8 @@ position's column, where it rises (falls) to the element's input pad. The
 tracks lie 0.45, 1.10 and 1.75 um out from the band's edge, 0.65 um apart,
 between the band and the row's gap. The top and bottom tracks of a hop both
 span its two end columns and every column between, ending 0.33 um inside the
-outer column edges, so they are equally long and pass over the same
-elements, risers, drops and met4 lines. The hops take their tracks by the
+outer column edges, so they are equally long, pass over the elements,
+risers and drops of the same columns, and cross the same met4 lines. The hops take their tracks by the
 left-edge rule, and a hop's bottom track lies as far below the band as its
 top track lies above it. A riser and its drop add up to the same length on
 every track. The 0.45 um gaps keep the outer track clear of the metal where
