@@ -272,7 +272,7 @@ test core_skew-5.3 {0.095 fF on ti5 reads just over 2 ps and fails the row} -bod
     list $code [expr {$value > 2.0 && $value <= 2.5}] [regexp {row core_skew, missed} $log]
 } -result {1 1 1}
 
-# the plain deck reads a copy cut by hand and measures with trig and targ
+# the plain deck reads a copy written with the cut, and measures with trig and targ
 test core_skew-5.4 {S_4's skews at challenge 0 from opening 3 agree with a plain deck} -body {
     set values [sense_run]
     lassign [tf::plain_run core_skew-5.4 tests/cases/core_skew_plain.sp {} 1] dir log

@@ -1,5 +1,5 @@
 * Deliberate test bug: 1 fF on ti5. A copy of core_skew_standin.spice with
-* T_3's and B_3's gates moved by hand to ti3_drive and bi3_drive, the ring's
+* T_3's and B_3's gates written on ti3_drive and bi3_drive, not moved by the bench, the ring's
 * ti3 and bi3 each left with one inverter gate as load.
 .subckt cfpuf_core_cut3 c1 c2 c3 c4 c5 c6 c7 rst resp br_tap ro_tap VDD VSS ti3_drive bi3_drive
 X0 t1 ti1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35

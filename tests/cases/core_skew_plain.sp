@@ -1,4 +1,4 @@
-* core_skew stand-in cut by hand at T_3 and B_3, S_4's path delays at challenge 0, tt, 27 C
+* core_skew stand-in cut at T_3 and B_3 in its text, not by the bench, S_4's path delays at challenge 0, tt, 27 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/cells/inv_stage.spice
 .include $ROOT/tests/cases/core_skew_cut3.spice

@@ -100,7 +100,7 @@ The bench is checked on a stand-in core by `tests/core_skew_bench.test`
 core of inverters and transmission gates written by
 `tests/cases/core_skew_standin.tcl`, whose switch blocks all read within
 0.2 ps. With 1 fF added on `ti5` S_4 reads about +22 to +24 ps straight and
--22 to -24 ps crossed, and a plain ngspice deck on a copy cut by hand
+-22 to -24 ps crossed, and a plain ngspice deck on a copy written with the cut
 (`tests/cases/core_skew_plain.sp`) measures S_4's straight skews within
 0.1 ps of the bench (23.987 ps from both rising, 21.678 and 21.683
 ps falling).
