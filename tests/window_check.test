@@ -3,6 +3,12 @@ namespace import -force tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set python build/venv/bin/python
+set plain_deck tests/cases/window_plain.sp
+
+# end of the window (release at 5.5 ns plus 100 ns) and tap threshold, the
+# same in the bench, the stand-in and the plain deck
+set t_window_end 105.5e-9
+set vh 0.6
 
 # the lines that the window bench prints for each challenge
 proc records {dir} {
@@ -173,6 +179,185 @@ test window_check-2.3 {the post script fails on the read past the run's end, nam
 test window_check-2.4 {the post script fails on the RO tap with one rise, naming the challenge} -body {
     post [standin_run] --challenges tests/cases/window_challenges_0_8_10.txt
 } -match glob -result {1 {cfpuf_margin_post: error: *run.log: no record of challenge 10}}
+
+# a project that signoff can run from: the files that PATCH changes, patched,
+# and unchanged copies of the rest that the window bench reads
+proc project_copy {name patch} {
+    if {![file executable $::python]} {
+        error "$::python is missing: make test sets up the venv"
+    }
+    set dir [tf::patched_copy $name $patch]
+    set paths [concat [glob signoff/*.toml cells/*.spice benches/*.sp benches/*.py] tests/cases/challenges16.txt]
+    foreach path $paths {
+        set copy [file join $dir $path]
+        if {![file exists $copy]} {
+            file mkdir [file dirname $copy]
+            file copy $path $copy
+        }
+    }
+    file mkdir [file join $dir build]
+    file link -symbolic [file join $dir build venv] [file normalize build/venv]
+    return $dir
+}
+
+# the window bench on the schematics at tt, 27 C without mismatch, run by
+# signoff in the copy DIR; returns the run's folder
+proc window_run {dir} {
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [tf::signoff sim signoff/characterise.toml cfpuf_window --schematic --corner tt \
+                     --at temp=27 --samples 0 -j 1 --out out] code log
+    } finally {
+        cd $here
+    }
+    set run [file join $dir out spec cfpuf_window tt_temp_27.0]
+    if {$code ni {0 1}} {
+        error "signoff sim of cfpuf_window in $dir exited $code:\n$log"
+    }
+    if {![file exists [file join $run run.log]]} {
+        error "signoff sim of cfpuf_window in $dir left no $run/run.log:\n$log"
+    }
+    return $run
+}
+
+# every crossing of LEVEL by SIGNAL as {time rise|fall}, interpolated linearly
+# between the samples on either side; high is above LEVEL, as in the bench
+proc crossings {wave signal level} {
+    set times [dict get $wave time]
+    set values [dict get $wave $signal]
+    set found {}
+    set high [expr {[lindex $values 0] > $level}]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set now [expr {[lindex $values $i] > $level}]
+        if {$now != $high} {
+            set start [lindex $times [expr {$i - 1}]]
+            set end [lindex $times $i]
+            set before [lindex $values [expr {$i - 1}]]
+            set after [lindex $values $i]
+            set time [expr {$start + ($level - $before) * ($end - $start) / ($after - $before)}]
+            lappend found [list $time [expr {$now ? "rise" : "fall"}]]
+        }
+        set high $now
+    }
+    return $found
+}
+
+# SIGNAL at TIME, interpolated linearly
+proc level_at {wave signal time} {
+    set times [dict get $wave time]
+    set values [dict get $wave $signal]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set end [lindex $times $i]
+        if {$end >= $time} {
+            set start [lindex $times [expr {$i - 1}]]
+            set before [lindex $values [expr {$i - 1}]]
+            set after [lindex $values $i]
+            return [expr {$before + ($after - $before) * ($time - $start) / ($end - $start)}]
+        }
+    }
+    error "level_at: $signal in [dict get $wave path] ends before [expr {1e9 * $time}] ns"
+}
+
+# the plain deck run by ngspice alone, and the record's figures measured here
+# from its waveforms, times in seconds
+proc plain_run {name} {
+    global t_window_end vh
+    lassign [tf::plain_run $name $::plain_deck {} 1] dir
+    set names {v(br_tap) v(ro_tap) v(resp) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)}
+    set wave [tf::wave_read [file join $dir taps.txt] $names]
+
+    set challenge 0
+    foreach bit {v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)} weight {1 2 4 8 16 32 64} {
+        if {[lindex [dict get $wave $bit] 0] > $vh} {
+            incr challenge $weight
+        }
+    }
+
+    set ro_rises {}
+    foreach crossing [crossings $wave v(ro_tap) $vh] {
+        lassign $crossing time direction
+        if {$direction eq "rise" && $time <= $t_window_end} {
+            lappend ro_rises $time
+        }
+    }
+    if {[llength $ro_rises] < 2} {
+        error "plain_run: the RO tap rose [llength $ro_rises] times in the window"
+    }
+    set period [expr {([lindex $ro_rises end] - [lindex $ro_rises 0]) / ([llength $ro_rises] - 1)}]
+    set t_read [expr {$t_window_end + 0.75 * $period}]
+
+    set last_rise -1
+    set last_edge -1
+    foreach crossing [crossings $wave v(br_tap) $vh] {
+        lassign $crossing time direction
+        if {$time > $t_read} {
+            break
+        }
+        set last_edge $time
+        if {$direction eq "rise"} {
+            set last_rise $time
+        }
+    }
+
+    return [dict create challenge $challenge ro_first [lindex $ro_rises 0] period $period t_read $t_read \
+                last_rise $last_rise converged [expr {$last_edge <= $t_window_end}] \
+                response [expr {[level_at $wave v(resp) $t_read] > $vh}] \
+                br_final [expr {[level_at $wave v(br_tap) $t_read] > $vh}]]
+}
+
+# both evaluations of challenge 45, run once for the tests below; a failed
+# run fails every test without being run again
+proc both_runs {} {
+    global check_bench check_plain check_error
+    if {[info exists check_error]} {
+        error $check_error
+    }
+    if {[info exists check_plain]} {
+        return
+    }
+    try {
+        set found [records [window_run [project_copy window_check-bench tests/faults/window_one_challenge.patch]]]
+        if {[llength $found] != 1} {
+            error "the one-challenge bench printed [llength $found] records, not 1: $found"
+        }
+        set check_bench [lindex $found 0]
+        set check_plain [plain_run window_check-plain]
+    } on error message {
+        set check_error $message
+        error $message
+    }
+}
+
+test window_check-3.1 {the bench and the plain deck evaluate the same challenge} -body {
+    both_runs
+    list [lindex $check_bench 1] [dict get $check_plain challenge]
+} -result {45 45}
+
+test window_check-3.2 {T_RO agrees within 2 ps} -body {
+    both_runs
+    set period [expr {1e12 * [dict get $check_plain period]}]
+    expr {abs([lindex $check_bench 8] - $period) <= 2 ? "agree" : "bench [lindex $check_bench 8] ps, plain $period ps"}
+} -result agree
+
+test window_check-3.3 {the last BR rise up to the read agrees within the 20 ps step} -body {
+    both_runs
+    set rise [expr {1e12 * [dict get $check_plain last_rise]}]
+    expr {abs([lindex $check_bench 6] - $rise) <= 20 ? "agree" : "bench [lindex $check_bench 6] ps, plain $rise ps"}
+} -result agree
+
+test window_check-3.4 {the converged flag, the response and the BR level at the read agree} -body {
+    both_runs
+    set plain [lmap name {response converged br_final} {dict get $check_plain $name}]
+    set bench [lrange $check_bench 2 4]
+    expr {$bench eq $plain ? "agree" : "bench $bench, plain $plain"}
+} -result agree
+
+test window_check-3.5 {the release and the first RO rise agree} -body {
+    both_runs
+    set first [expr {1e12 * [dict get $check_plain ro_first]}]
+    list [lindex $check_bench 5] [expr {abs([lindex $check_bench 7] - $first) <= 20}]
+} -result {5500 1}
 
 # missing input
 test window_check-4.1 {the post script of a copy whose challenge list is missing fails, naming the list} -body {
