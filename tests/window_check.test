@@ -55,12 +55,12 @@ proc post {dir args} {
 # set as signoff sets it; returns the folder that holds its run.log. a failed
 # run fails every test that reads it without being run again.
 proc standin_run {} {
-    global standin_dir standin_error
-    if {[info exists standin_error]} {
-        error $standin_error
+    global window_standin_dir window_standin_error
+    if {[info exists window_standin_error]} {
+        error $window_standin_error
     }
-    if {[info exists standin_dir]} {
-        return $standin_dir
+    if {[info exists window_standin_dir]} {
+        return $window_standin_dir
     }
     try {
         set exe [auto_execok ngspice]
@@ -92,10 +92,10 @@ proc standin_run {} {
             error "standin_run: ngspice exited $code on the stand-in deck:\n$log"
         }
     } on error message {
-        set standin_error $message
+        set window_standin_error $message
         error $message
     }
-    set standin_dir $dir
+    set window_standin_dir $dir
     return $dir
 }
 
@@ -309,11 +309,11 @@ proc plain_run {name} {
 # both evaluations of challenge 45, run once for the tests below; a failed
 # run fails every test without being run again
 proc both_runs {} {
-    global check_bench check_plain check_error
-    if {[info exists check_error]} {
-        error $check_error
+    global window_record window_plain window_runs_error
+    if {[info exists window_runs_error]} {
+        error $window_runs_error
     }
-    if {[info exists check_plain]} {
+    if {[info exists window_plain]} {
         return
     }
     try {
@@ -321,42 +321,42 @@ proc both_runs {} {
         if {[llength $found] != 1} {
             error "the one-challenge bench printed [llength $found] records, not 1: $found"
         }
-        set check_bench [lindex $found 0]
-        set check_plain [plain_run window_check-plain]
+        set window_record [lindex $found 0]
+        set window_plain [plain_run window_check-plain]
     } on error message {
-        set check_error $message
+        set window_runs_error $message
         error $message
     }
 }
 
 test window_check-3.1 {the bench and the plain deck evaluate the same challenge} -body {
     both_runs
-    list [lindex $check_bench 1] [dict get $check_plain challenge]
+    list [lindex $window_record 1] [dict get $window_plain challenge]
 } -result {45 45}
 
 test window_check-3.2 {T_RO agrees within 2 ps} -body {
     both_runs
-    set period [expr {1e12 * [dict get $check_plain period]}]
-    expr {abs([lindex $check_bench 8] - $period) <= 2 ? "agree" : "bench [lindex $check_bench 8] ps, plain $period ps"}
+    set period [expr {1e12 * [dict get $window_plain period]}]
+    expr {abs([lindex $window_record 8] - $period) <= 2 ? "agree" : "bench [lindex $window_record 8] ps, plain $period ps"}
 } -result agree
 
 test window_check-3.3 {the last BR rise up to the read agrees within the 20 ps step} -body {
     both_runs
-    set rise [expr {1e12 * [dict get $check_plain last_rise]}]
-    expr {abs([lindex $check_bench 6] - $rise) <= 20 ? "agree" : "bench [lindex $check_bench 6] ps, plain $rise ps"}
+    set rise [expr {1e12 * [dict get $window_plain last_rise]}]
+    expr {abs([lindex $window_record 6] - $rise) <= 20 ? "agree" : "bench [lindex $window_record 6] ps, plain $rise ps"}
 } -result agree
 
 test window_check-3.4 {the converged flag, the response and the BR level at the read agree} -body {
     both_runs
-    set plain [lmap name {response converged br_final} {dict get $check_plain $name}]
-    set bench [lrange $check_bench 2 4]
+    set plain [lmap name {response converged br_final} {dict get $window_plain $name}]
+    set bench [lrange $window_record 2 4]
     expr {$bench eq $plain ? "agree" : "bench $bench, plain $plain"}
 } -result agree
 
 test window_check-3.5 {the release and the first RO rise agree} -body {
     both_runs
-    set first [expr {1e12 * [dict get $check_plain ro_first]}]
-    list [lindex $check_bench 5] [expr {abs([lindex $check_bench 7] - $first) <= 20}]
+    set first [expr {1e12 * [dict get $window_plain ro_first]}]
+    list [lindex $window_record 5] [expr {abs([lindex $window_record 7] - $first) <= 20}]
 } -result {5500 1}
 
 # missing input
