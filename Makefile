@@ -5,7 +5,7 @@ VENV     := build/venv
 NUMPY    := 2.4.6
 PACKAGES := $(VENV)/installed-numpy-$(NUMPY)
 
-CELLS    := inv_stage switch_block reset_nor reset_nand dummy_end \
+CELLS    := inv_stage inv_drift switch_block reset_nor reset_nand dummy_end \
             tap_buffer port_buffer parity7 reset_split capture_dff
 BLOCKS   := cfpuf_core
 LIB_TCL  := $(wildcard layout/lib/*.tcl)
