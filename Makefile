@@ -15,7 +15,7 @@ MAGS     := $(CELLS:%=build/mag/%.mag)
 # their rows
 CHECKED_BLOCKS := cfpuf_core
 comma := ,
-ROW_CELLS_cfpuf_core := inv_stage reset_nor reset_nand tap_buffer
+ROW_CELLS_cfpuf_core := inv_stage inv_drift reset_nor reset_nand tap_buffer
 ROW_CELLS = $(subst $(space),$(comma),$(strip $(or $(ROW_CELLS_$(1)),inv_stage reset_nor reset_nand)))
 space := $(subst ,, )
 

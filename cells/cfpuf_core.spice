@@ -4,16 +4,16 @@
 xt1 ti1 t1 VDD VSS inv_stage
 xb1a bi1 b1a VDD VSS inv_stage
 xb1 b1a b1 VDD VSS inv_stage
-xt2 ti2 t2 VDD VSS inv_stage
-xb2 bi2 b2 VDD VSS inv_stage
+xt2 ti2 t2 VDD VSS inv_drift
+xb2 bi2 b2 VDD VSS inv_drift
 xt3 ti3 t3 VDD VSS inv_stage
 xb3 bi3 b3 VDD VSS inv_stage
 xt4 ti4 rst_nand t4 VDD VSS reset_nand
 xb4 bi4 rst_nand b4 VDD VSS reset_nand
 xt5 ti5 t5 VDD VSS inv_stage
 xb5 bi5 b5 VDD VSS inv_stage
-xt6 ti6 t6 VDD VSS inv_stage
-xb6 bi6 b6 VDD VSS inv_stage
+xt6 ti6 t6 VDD VSS inv_drift
+xb6 bi6 b6 VDD VSS inv_drift
 xt7 ti7 t7 VDD VSS inv_stage
 xb7 bi7 b7 VDD VSS inv_stage
 xt8 ti8 rst_nor t8 VDD VSS reset_nor

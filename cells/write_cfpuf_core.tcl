@@ -4,11 +4,13 @@
 set positions 8
 set nand_at 4
 set nor_at 8
+set drift_at {2 6}
 
 proc element {p} {
-    global nand_at nor_at
+    global nand_at nor_at drift_at
     if {$p == $nand_at} { return reset_nand }
     if {$p == $nor_at} { return reset_nor }
+    if {$p in $drift_at} { return inv_drift }
     return inv_stage
 }
 

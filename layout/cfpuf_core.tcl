@@ -7,10 +7,11 @@ source [file join [file dirname [info script]] lib route.tcl]
 set positions 8
 set nand_at   4
 set nor_at    8
+set drift_at  {2 6}
 # the positions are folded so that every hop spans two columns except 4 to 5
 # and 8 to 1, which span one. no wire runs the width of the core.
 set order {1 8 2 7 3 6 4 5}
-set unit      1.44    ;# inv_stage and dummy_end width
+set unit      1.44    ;# inv_stage, inv_drift and dummy_end width
 
 # switch block size and ports
 # the switch blocks abut, so the column pitch is the block's width.
@@ -72,9 +73,10 @@ proc column_x {p} {
 
 # ring rows
 proc element {p} {
-    global nand_at nor_at
+    global nand_at nor_at drift_at
     if {$p == $nand_at} { return reset_nand }
     if {$p == $nor_at} { return reset_nor }
+    if {$p in $drift_at} { return inv_drift }
     return inv_stage
 }
 proc fill {count} {
@@ -88,7 +90,7 @@ proc top_output {cell} {
     return 1.04
 }
 proc bottom_output {cell} {
-    return [expr {$cell eq "inv_stage" ? 0.40 : 1.84}]
+    return [expr {$cell in {inv_stage inv_drift} ? 0.40 : 1.84}]
 }
 
 set top_cells {}

@@ -1,6 +1,7 @@
 * cfpuf_core schematic, one evaluation at tt, 27 C, measured apart from the margin bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/cells/inv_stage.spice
+.include $ROOT/cells/inv_drift.spice
 .include $ROOT/cells/reset_nand.spice
 .include $ROOT/cells/reset_nor.spice
 .include $ROOT/cells/switch_block.spice
