@@ -8,14 +8,15 @@ is laid out whole, is clean in DRC and LVS, and meets its specification
 mismatch.
 
 Built so far is the coin-flipping core `cfpuf_core`, laid out whole with
-its cells: the matched inverter stage `inv_stage`, the reset stages
-`reset_nor` and `reset_nand`, the end cell `dummy_end`, the switch block
-`switch_block`, the challenge parity `parity7`, the reset splitter
-`reset_split`, the `tap_buffer` and `port_buffer`, and the flip-flop
-`capture_dff`. The benches of the sign-off are `switch_skew`,
-`core_skew`, `stage_balance`, `reset_skew` and `cfpuf_idd`, and `cfpuf_margin`,
-`cfpuf_drift`, `reset_settle`, `repeat_challenge`, `port_buffer_load` and
-`capture_dff_timing` are run outside it while designing.
+its cells: the matched inverter stage `inv_stage`, the drift stage
+`inv_drift`, the reset stages `reset_nor` and `reset_nand`, the end cell
+`dummy_end`, the switch block `switch_block`, the challenge parity
+`parity7`, the reset splitter `reset_split`, the `tap_buffer` and
+`port_buffer`, and the flip-flop `capture_dff`. The benches of the
+sign-off are `switch_skew`, `core_skew`, `stage_balance`, `reset_skew` and
+`cfpuf_idd`, and `cfpuf_margin`, `cfpuf_drift`, `reset_settle`,
+`repeat_challenge`, `port_buffer_load` and `capture_dff_timing` are run
+outside it while designing.
 `doc/cfpuf_core.md` describes the core. Every other block of
 the plan, and every row not met yet, stands in `signoff/pending`.
 
@@ -69,6 +70,7 @@ figure on them names the command that made it.
 | `doc/design_review.rst` | the design review table: each finding with its failing case, severity, fix and the test or run that covers it |
 | `doc/cfpuf_core.md` | the core: ports, nets, instances, operation, floorplan, wiring, the layout check and its faults, area and the T/B net capacitances |
 | `doc/inv_stage.md` | the matched inverter, and the row geometry that every row cell follows |
+| `doc/inv_drift.md` | the inverter with the wider nfet at positions 2 and 6, and the BR's drift |
 | `doc/switch_block.md` | the straight or crossed multiplexer pair |
 | `doc/reset_nor.md`, `doc/reset_nand.md` | the reset stages of positions 8 and 4 |
 | `doc/dummy_end.md` | the end cell of the matched rows |
@@ -94,8 +96,8 @@ figure on them names the command that made it.
 
 checks the GDS of each block in `CHECKED_BLOCKS` (`cfpuf_core`) with
 `checks/check_layout.py` (KLayout). Every device row of the block's matched
-cells (for the core `inv_stage`, `reset_nor`, `reset_nand` and
-`tap_buffer`) must end in a `dummy_end` device within one device pitch at
+cells (for the core `inv_stage`, `inv_drift`, `reset_nor`, `reset_nand`
+and `tap_buffer`) must end in a `dummy_end` device within one device pitch at
 both ends, and a closed ring of contacted p+ substrate tap with metal over
 it must enclose every device. It names the row or the place where the ring
 is open, and it fails on a missing or unreadable GDS, an unknown cell or a

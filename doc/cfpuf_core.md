@@ -6,9 +6,11 @@ a bottom element B_p followed by the switch block S_p. The loop through T_1
 is the bistable ring (BR, eight elements), and the loop through B_1 is the
 ring oscillator (RO, nine elements, because B_1 is two inverters, B_1a and
 B_1b). Both elements of position 4 are `reset_nand`, both of position 8
-`reset_nor`, and all others `inv_stage`. S_1 to S_7 take c1 to c7, and S_8
-takes their parity from `parity7`, so the crossings are even for every
-challenge and the elements always form the two loops.
+`reset_nor`, both of positions 2 and 6 `inv_drift`, and all others
+`inv_stage`. `inv_drift` is `inv_stage` with a wider nfet, which gives the BR
+a drift that is the same on both paths (inv_drift). S_1 to S_7 take c1 to
+c7, and S_8 takes their parity from `parity7`, so the crossings are even for
+every challenge and the elements always form the two loops.
 
 After reset is released the RO oscillates while the BR's two boundaries move
 until they meet and the BR settles. `capture_dff` samples the RO tap at each
@@ -50,7 +52,7 @@ vector index.
 
 | Instance | Cell | Role |
 |---|---|---|
-| `xt1` to `xt8`, `xb1a`, `xb1` to `xb8` | `inv_stage`, `reset_nand` (`xt4`, `xb4`), `reset_nor` (`xt8`, `xb8`) | ring elements |
+| `xt1` to `xt8`, `xb1a`, `xb1` to `xb8` | `inv_stage`, `inv_drift` (`xt2`, `xb2`, `xt6`, `xb6`), `reset_nand` (`xt4`, `xb4`), `reset_nor` (`xt8`, `xb8`) | ring elements |
 | `xs1` to `xs8` | `switch_block` | S_1 to S_8 |
 | `xparity` | `parity7` | select of S_8 |
 | `xsplit` | `reset_split` | `rst` to `rst_nor` and `rst_nand` |
@@ -187,11 +189,11 @@ S4-13).
 
 ## Layout check and faults
 
-`make check-layout` checks `cfpuf_core` with `inv_stage`, `reset_nor`,
-`reset_nand` and `tap_buffer` as the cells of its matched rows. Every device
-row of those cells must end in a `dummy_end` device within one device pitch
-at both ends, and a closed ring of contacted p+ tap with met1 over it must
-enclose every device. On the core as built it prints
+`make check-layout` checks `cfpuf_core` with `inv_stage`, `inv_drift`,
+`reset_nor`, `reset_nand` and `tap_buffer` as the cells of its matched rows.
+Every device row of those cells must end in a `dummy_end` device within one
+device pitch at both ends, and a closed ring of contacted p+ tap with met1
+over it must enclose every device. On the core as built it prints
 `check_layout: cfpuf_core: pass (4 rows, 391 gates)`.
 
 Two faults of signoff's faults check plant a layout error in a copy of the
@@ -230,21 +232,21 @@ bottom copy, in fF, from the same run followed by
 | Pair | Top | Bottom | Top - bottom |
 |---|---|---|---|
 | t1/b1 | 3.665 | 3.592 | 0.074 |
-| t2/b2 | 3.186 | 3.187 | -0.002 |
+| t2/b2 | 3.191 | 3.192 | -0.001 |
 | t3/b3 | 3.174 | 3.175 | -0.001 |
 | t4/b4 | 3.372 | 3.374 | -0.002 |
 | t5/b5 | 3.115 | 3.152 | -0.037 |
-| t6/b6 | 3.171 | 3.173 | -0.002 |
+| t6/b6 | 3.176 | 3.179 | -0.002 |
 | t7/b7 | 3.181 | 3.180 | 0.000 |
 | t8/b8 | 3.418 | 3.415 | 0.003 |
 | ti1/bi1 | 3.812 | 3.827 | -0.015 |
-| ti2/bi2 | 4.719 | 4.703 | 0.016 |
+| ti2/bi2 | 4.721 | 4.705 | 0.016 |
 | ti3/bi3 | 5.145 | 5.126 | 0.019 |
-| ti4/bi4 | 4.435 | 4.399 | 0.036 |
+| ti4/bi4 | 4.436 | 4.400 | 0.036 |
 | ti5/bi5 | 3.701 | 3.693 | 0.008 |
-| ti6/bi6 | 4.862 | 4.861 | 0.001 |
+| ti6/bi6 | 4.864 | 4.863 | 0.001 |
 | ti7/bi7 | 4.571 | 4.582 | -0.011 |
-| ti8/bi8 | 4.528 | 4.497 | 0.031 |
+| ti8/bi8 | 4.528 | 4.498 | 0.031 |
 
 The largest difference is 0.074 fF, on `t1` against `b1`, whose loads
 differ by design (the taps, and `b1a` beside `b1` against `ti1` beside

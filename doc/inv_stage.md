@@ -1,14 +1,14 @@
 # inv_stage
 
 `inv_stage` is the matched inverter of the two rings. In `cfpuf_core` it is
-every ring element except the reset stages of positions 4 and 8, and B_1 is
-two of them in series (B_1a and B_1b), so the bistable ring holds six and the
-ring oscillator seven (taffeta-ring: architecture, section 2). Its devices
-are of minimum size (W 0.42 um at L 0.35 um), because their mismatch is what
-the PUF reads. The nfet and pfet are of equal width, as the lvt pfet
-at L = 0.35 um is about as strong as the nfet. The same cell drives and loads
-the switch block in `switch_skew` and is the reference stage of
-`stage_balance`.
+every ring element except the reset stages of positions 4 and 8 and the
+`inv_drift` stages of positions 2 and 6, and B_1 is two of them in series
+(B_1a and B_1b), so the bistable ring holds four and the ring oscillator
+five (taffeta-ring: architecture, section 2). Its devices are of minimum
+size (W 0.42 um at L 0.35 um), because their mismatch is what the PUF reads.
+The nfet and pfet are of equal width, as the lvt pfet at L = 0.35 um is about
+as strong as the nfet. The same cell drives and loads the switch block in
+`switch_skew` and is the reference stage of `stage_balance`.
 
 The cell also fixes the row geometry that every other row cell of the kit
 follows (see Row geometry below).
@@ -48,9 +48,9 @@ and met1 are used.
 
 ### Row geometry
 
-Every cell that stands in a stage row (`inv_stage`, `dummy_end`, `reset_nor`,
-`reset_nand`, `tap_buffer`, `port_buffer`, `parity7`, `capture_dff` and
-`reset_split`) keeps the same vertical plan, so that the cells abut in any
+Every cell that stands in a stage row (`inv_stage`, `inv_drift`,
+`dummy_end`, `reset_nor`, `reset_nand`, `tap_buffer`, `port_buffer`,
+`parity7`, `capture_dff` and `reset_split`) keeps the same vertical plan, so that the cells abut in any
 order, flipped or mirrored, with one n-well edge and the rail contacts in the
 same places:
 
