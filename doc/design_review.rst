@@ -991,3 +991,24 @@ Switch blocks in the extracted core
        position 1's asymmetry.
      - ``core_skew``
      - ``taffeta:spec:core_skew``
+
+Response as the controller reads it
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending row
+   * - V1
+     - At ss, 125 C a third of the BRs still toggle at the read, and their
+       captures share one RO phase, so p1 fell to 0.353.
+     - high
+     - ``inv_drift`` at positions 2 and 6 adds a systematic drift.
+     - ``cfpuf_window``
+     - ``taffeta:spec:bias``

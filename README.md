@@ -14,7 +14,7 @@ its cells: the matched inverter stage `inv_stage`, the drift stage
 `parity7`, the reset splitter `reset_split`, the `tap_buffer` and
 `port_buffer`, and the flip-flop `capture_dff`. The benches of the
 sign-off are `switch_skew`, `core_skew`, `stage_balance`, `reset_skew` and
-`cfpuf_idd`, and `cfpuf_margin`, `cfpuf_drift`, `reset_settle`,
+`cfpuf_idd`, and `cfpuf_margin`, `cfpuf_window`, `cfpuf_drift`, `reset_settle`,
 `repeat_challenge`, `port_buffer_load` and `capture_dff_timing` are run
 outside it while designing.
 `doc/cfpuf_core.md` describes the core. Every other block of
@@ -86,6 +86,7 @@ figure on them names the command that made it.
 | `doc/benches/capture_dff_timing.md` | `capture_dff`'s clock to q, setup and minimum clock widths through the tap buffers, at the nine points |
 | `doc/benches/reset_skew.md` | the release of the three reset stages that leave reset, by role at challenges 0 and 1, on the extracted core |
 | `doc/benches/convergence_margin.md` | the `cfpuf_margin` and `cfpuf_drift` benches, their records and scripts, the schematic core, and the drawn core with and without mismatch |
+| `doc/benches/cfpuf_window.md` | the responses as the controller reads them, at the end of the evaluation window, and the `bias` row held on them at ss, 125 C (`window_bias`) |
 | `doc/benches/cfpuf_idd.md` | the `supply_current` row by point and challenge, the bench's run time, and a hand estimate of the figure |
 | `doc/benches/reset_settle.md` | the settling of the ring nodes and `parity7` after reset and a new challenge, and `t_rst_min` |
 | `doc/benches/repeat_challenge.md` | one challenge evaluated twice after different predecessors, by reset hold and sample |

@@ -194,7 +194,7 @@ S4-13).
 Every device row of those cells must end in a `dummy_end` device within one
 device pitch at both ends, and a closed ring of contacted p+ tap with met1
 over it must enclose every device. On the core as built it prints
-`check_layout: cfpuf_core: pass (4 rows, 391 gates)`.
+`check_layout: cfpuf_core: pass (4 rows, 403 gates)`.
 
 Two faults of signoff's faults check plant a layout error in a copy of the
 project, rebuild the layouts with `make layouts`, and require

@@ -158,8 +158,8 @@ between the rails at the last BR rise.
 ## The drawn core
 
 The figures below are of the core drawn for short hops with paired hop
-tracks (cfpuf_core, section Floorplan), extracted by signoff with wiring
-capacitance only.
+tracks (cfpuf_core, section Floorplan) and `inv_drift` at positions 2 and 6,
+extracted by signoff with wiring capacitance only.
 
 ### Without mismatch
 
@@ -173,17 +173,18 @@ and the same at ss, 125 C, each followed by
 
 | Figure | tt, 27 C schematic | tt, 27 C extracted | ss, 125 C schematic | ss, 125 C extracted |
 |---|---|---|---|---|
-| T_RO | 4.107 ns | 10.776 ns | 5.778 ns | 15.034 ns |
-| T_BR (release to the last BR rise) | 12.48 ns | 122.115 ns | 20.09 ns | 131.916 ns |
-| BR's last edge after release | 13.04 ns | 122.11 ns | 21.00 ns | 131.92 ns |
+| T_RO | 4.107 ns | 10.761 ns | 5.778 ns | 14.980 ns |
+| T_BR (release to the last BR rise) | 12.48 ns | 57.963 ns | 20.09 ns | 65.523 ns |
+| BR's last edge after release | 13.04 ns | 57.96 ns | 21.00 ns | 65.52 ns |
 
 The extracted core's BR settles high at challenge 0 at both points. The
 first drawn core, with 12.96 um columns, had T_RO 11.16 ns at tt, 27 C and
 15.49 ns at ss, 125 C (design review, D2). Over the 16 challenges of the
-same runs, the extracted core's BR made its last edge within 100 ns in 10
-of 16 at tt, 27 C and 5 of 16 at ss, 125 C, where the schematic's did in all
-16. The last to settle at tt, 27 C was challenge 27, 198.96 ns after
-release, and at ss, 125 C challenge 27 as well, 198.56 ns after release.
+same runs, the extracted core's BR made its last edge within 100 ns in 15
+of 16 at tt, 27 C and 8 of 16 at ss, 125 C, where the schematic's did in all
+16. The last to settle at tt, 27 C was challenge 18, 112.66 ns after
+release, and at ss, 125 C six challenges still toggled near the end of the
+200 ns run.
 
 One 200 ns evaluation of the extracted core takes about 55 s of one core:
 `cfpuf_drift` at tt, 27 C, two evaluations with the extraction, took 112.5 s
@@ -198,11 +199,14 @@ A first look over samples 1 to 6, from
     build/venv/bin/python benches/margin_summary.py build/runs/margin_tt27 build/runs/margin_ss125
 
 against the first drawn core's runs of the same bench (design review, D2).
-The kit's mismatch draws follow the order of the devices in the netlist, so
-the present core's samples are new instances and the two drawings are
-compared as populations.
+These runs are of the core with paired hop tracks before `inv_drift` took
+positions 2 and 6, and the bench has not been run over samples since. The
+present core's convergence and p1 over 20 samples, with `resp` read at the
+end of the window, are those of the cfpuf_window bench. The kit's mismatch
+draws follow the order of the devices in the netlist, so each drawing's
+samples are new instances and drawings are compared as populations.
 
-| Figure | tt, 27 C | tt, 27 C, first drawn | ss, 125 C | ss, 125 C, first drawn |
+| Figure | tt, 27 C, paired tracks | tt, 27 C, first drawn | ss, 125 C, paired tracks | ss, 125 C, first drawn |
 |---|---|---|---|---|
 | evaluations | 96 | 96 | 96 | 32 |
 | converged within 100 ns | 80.2 % | 92.7 % | 69.8 % | 87.5 % |
@@ -213,8 +217,8 @@ compared as populations.
 | p1 | 0.521 | 0.552 | 0.469 | |
 | `resp` equal to the RO tap's level at the last BR rise | 94 of 96 | | 96 of 96 | |
 
-The present core's RO is about 4 % faster than the first drawn core's, yet
-its BR converged less often, and its median T_BR is 5.2 RO periods at tt,
+The core with paired tracks has an RO about 4 % faster than the first drawn
+core's, yet its BR converged less often, and its median T_BR is 5.2 RO periods at tt,
 27 C and 4.8 at ss, 125 C against 3.9 and 2.9 on the first drawn core. The
 instances differ widely: the six samples converged in 15, 13, 11, 14, 11 and
 13 of their 16 evaluations at tt, 27 C and in 14, 12, 9, 12, 7 and 13 at
@@ -237,26 +241,25 @@ last edge lies well before 200 ns.
 
 | Corner | Temp (C) | Challenge 0: last edge (ns) | Settled at | Challenge 1: last edge (ns) | Settled at | T_RO (ns) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 198.31 | toggling | 199.32 | toggling | 10.312 |
-| tt | 27 | 122.11 | 1 | 185.09 | 1 | 10.776 |
-| tt | 125 | 83.04 | 1 | 138.15 | 1 | 11.279 |
-| ss | -40 | 196.74 | toggling | 198.97 | toggling | 14.570 |
-| ss | 27 | 199.19 | toggling | 197.50 | toggling | 14.786 |
-| ss | 125 | 131.92 | 1 | 176.17 | 1 | 15.034 |
-| ff | -40 | 114.39 | 1 | 199.31 | toggling | 7.746 |
-| ff | 27 | 80.95 | 1 | 141.60 | 1 | 8.254 |
-| ff | 125 | 124.30 | 0 | 80.14 | 0 | 8.793 |
-| sf | -40 | 198.27 | toggling | 98.48 | 0 | 12.162 |
-| sf | 125 | 125.74 | 1 | 164.49 | 1 | 11.590 |
-| fs | -40 | 84.04 | 1 | 142.74 | 1 | 10.062 |
-| fs | 125 | 161.33 | 0 | 126.11 | 0 | 11.446 |
+| tt | -40 | 80.82 | 1 | 115.58 | 1 | 10.302 |
+| tt | 27 | 57.96 | 1 | 73.12 | 1 | 10.761 |
+| tt | 125 | 43.94 | 1 | 54.37 | 1 | 11.238 |
+| ss | -40 | 199.34 | toggling | 197.48 | toggling | 14.524 |
+| ss | 27 | 129.88 | 1 | 172.07 | 1 | 14.748 |
+| ss | 125 | 65.52 | 1 | 72.12 | 1 | 14.980 |
+| ff | -40 | 49.52 | 1 | 71.86 | 1 | 7.744 |
+| ff | 27 | 44.41 | 1 | 60.20 | 1 | 8.239 |
+| ff | 125 | 46.89 | 1 | 85.78 | 1 | 8.750 |
+| sf | -40 | 197.48 | toggling | 198.04 | toggling | 12.128 |
+| sf | 125 | 56.22 | 1 | 61.69 | 1 | 11.565 |
+| fs | -40 | 48.98 | 1 | 63.24 | 1 | 10.039 |
+| fs | 125 | 50.14 | 1 | 99.84 | 1 | 11.386 |
 
-T_RO is challenge 0's. These runs are of the core with paired hop tracks.
-Without mismatch the BR settles within 200 ns at 8 of the 13 points with
-both challenges, high at six and low at ff, 125 C and fs, 125 C, and keeps
-toggling to the end of the run with both challenges at tt, -40 C, ss,
--40 C and ss, 27 C, and with one at ff, -40 C and sf, -40 C. The ring's own
-drift therefore changes sign with the
-corner, and where it settles it does so within 80 to 185 ns. The reset
-stages and the stages before them are still to be balanced under the
-core's load (`kit:case:reset_stage_balance`, design review X5).
+T_RO is challenge 0's. These runs are of the core with `inv_drift` at
+positions 2 and 6. Without mismatch the BR settles high within 200 ns at 11
+of the 13 points with both challenges, within 44 to 172 ns, and keeps
+toggling to the end of the run with both challenges at ss, -40 C and sf,
+-40 C. The drift therefore has one sign wherever the BR settles, and it is
+weakest at the two points with slow nfets at -40 C. The reset stages and the stages before
+them are still to be balanced under the core's load
+(`kit:case:reset_stage_balance`, design review X5).
