@@ -1,9 +1,6 @@
-* cfpuf_window: the core over the 16 challenges, resp read where the controller reads it
-* each challenge is released from reset and watched to the end of the 100 ns
-* window plus Q = 0.75 T_RO (architecture, section 4.1, step 4): a converged
-* evaluation's resp no longer moves by then, and a BR still toggling is read
-* there. vdd gets no default here, because a default would win over
-* signoff's value in v_high and vh.
+* cfpuf_window: the core over the 16 challenges, resp read at the end of the window plus 0.75 T_RO
+* vdd gets no default here, because a default would win over signoff's
+* value in v_high and vh.
 .csparam v_high = {vdd}
 .csparam vh = {vdd/2}
 

@@ -133,6 +133,21 @@ proc tf::stage_rails {width height nwell_y} {
     tf::rail ntap 0 $width $height $tf::row_grid
 }
 
+# a ring inverter cell: one stage column with its rails, pins and abutment
+proc tf::inverter_cell {name wn wp l nf} {
+    tf::new_cell $name
+    set g [tf::stage_column $name $wn $wp $l $nf 0.0]
+    set width [dict get $g width]
+    set height [dict get $g height]
+    tf::stage_rails $width $height [dict get $g nwell_y]
+    tf::pin a m1 {*}[dict get $g in_pad] 1
+    tf::pin y m1 {*}[dict get $g out_strap] 2
+    tf::pin VDD m1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] 3 power
+    tf::pin VSS m1 0 -0.24 $width 0.24 4 ground
+    tf::abutment $width $height
+    tf::save $name
+}
+
 # reset stage at x0: two single-finger columns, a (ring input devices) and
 # r (reset devices)
 # nand: series nfets with r at VSS and a at y, parallel pfets. nor: the dual.
