@@ -336,3 +336,35 @@ proc tf::off_tolerance {names bench own tolerance} {
     }
     return $off
 }
+
+# a project that signoff can run from: the files that PATCH changes, patched,
+# and unchanged copies of the rest that the margin and window benches read
+proc tf::project_copy {name patch} {
+    if {![file executable $::python]} {
+        error "$::python is missing: make test sets up the venv"
+    }
+    set dir [tf::patched_copy $name $patch]
+    set paths [concat [glob signoff/*.toml cells/*.spice benches/*.sp benches/*.py] tests/cases/challenges16.txt]
+    foreach path $paths {
+        set copy [file join $dir $path]
+        if {![file exists $copy]} {
+            file mkdir [file dirname $copy]
+            file copy $path $copy
+        }
+    }
+    file mkdir [file join $dir build]
+    file link -symbolic [file join $dir build venv] [file normalize build/venv]
+    return $dir
+}
+
+# the crp records of the run.log in DIR, each a list of its fields after "crp"
+proc tf::crp_records {dir} {
+    set f [open [file join $dir run.log]]
+    set text [read $f]
+    close $f
+    set found {}
+    foreach line [regexp -all -inline -line {^crp,.*$} $text] {
+        lappend found [lrange [split $line ,] 1 end]
+    }
+    return $found
+}

@@ -5,26 +5,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set python build/venv/bin/python
 set plain_deck tests/cases/margin_plain.sp
 
-# a project that signoff can run from: the files that PATCH changes, patched,
-# and unchanged copies of the rest that the margin bench reads
-proc project_copy {name patch} {
-    if {![file executable $::python]} {
-        error "$::python is missing: make test sets up the venv"
-    }
-    set dir [tf::patched_copy $name $patch]
-    set paths [concat [glob signoff/*.toml cells/*.spice benches/*.sp benches/*.py] tests/cases/challenges16.txt]
-    foreach path $paths {
-        set copy [file join $dir $path]
-        if {![file exists $copy]} {
-            file mkdir [file dirname $copy]
-            file copy $path $copy
-        }
-    }
-    file mkdir [file join $dir build]
-    file link -symbolic [file join $dir build venv] [file normalize build/venv]
-    return $dir
-}
-
 # the margin bench on the schematics at tt, 27 C without mismatch, run by
 # signoff in the copy DIR; returns the run's folder
 proc margin_run {dir} {
@@ -44,18 +24,6 @@ proc margin_run {dir} {
         error "signoff sim of cfpuf_margin in $dir left no $run/run.log:\n$log"
     }
     return $run
-}
-
-# the crp records of a run's log, each a list of its fields after "crp"
-proc records {run} {
-    set f [open [file join $run run.log]]
-    set text [read $f]
-    close $f
-    set found {}
-    foreach line [regexp -all -inline -line {^crp,.*$} $text] {
-        lappend found [lrange [split $line ,] 1 end]
-    }
-    return $found
 }
 
 # the plain deck, run by ngspice alone in a folder of its own; returns a dict
@@ -125,7 +93,7 @@ proc both_runs {} {
         return
     }
     try {
-        set found [records [margin_run [project_copy margin_check-bench tests/faults/margin_one_challenge.patch]]]
+        set found [tf::crp_records [margin_run [tf::project_copy margin_check-bench tests/faults/margin_one_challenge.patch]]]
         if {[llength $found] != 1} {
             error "the one-challenge bench printed [llength $found] records, not 1: $found"
         }
@@ -209,7 +177,7 @@ proc standin_run {name} {
 # last BR edge 99.9 ns after release: 0 a rise, 2 a fall after a rise at 97.9 ns;
 # 100.1 ns: 1 a rise, 3 a fall after a rise at 98.1 ns
 test margin_check-2.1 {a last BR edge at 99.9 ns after release is converged, at 100.1 ns it is not} -body {
-    records [standin_run margin_check-2.1]
+    tf::crp_records [standin_run margin_check-2.1]
 } -result {{xdut 0 1 1 1 5500 105400 7025 4000} {xdut 1 1 0 1 5500 105600 7025 4000} {xdut 2 0 1 0 5500 103400 7025 5000} {xdut 3 1 0 0 5500 103600 7025 5000}}
 
 test margin_check-2.2 {the post script reads the stand-in's records as written} -body {

@@ -10,20 +10,8 @@ set plain_deck tests/cases/window_plain.sp
 set t_window_end 105.5e-9
 set vh 0.6
 
-# the lines that the window bench prints for each challenge
-proc records {dir} {
-    set f [open [file join $dir run.log]]
-    set text [read $f]
-    close $f
-    set found {}
-    foreach line [regexp -all -inline -line {^crp,.*$} $text] {
-        lappend found [lrange [split $line ,] 1 end]
-    }
-    return $found
-}
-
 proc record_of {dir challenge} {
-    foreach record [records $dir] {
+    foreach record [tf::crp_records $dir] {
         if {[lindex $record 1] == $challenge} {
             return $record
         }
@@ -153,7 +141,7 @@ test window_check-1.6 {an RO tap that rises once in the window gives an error li
 
 test window_check-1.7 {the stand-in prints a record of challenges 0 to 8 in order, and two error lines} -body {
     set dir [standin_run]
-    list [lmap record [records $dir] {lindex $record 1}] [llength [error_lines $dir]]
+    list [lmap record [tf::crp_records $dir] {lindex $record 1}] [llength [error_lines $dir]]
 } -result {{0 1 2 3 4 5 6 7 8} 2}
 
 # over challenges 0 to 8: converged at 0, 2, 5, 6 and 7, 5 / 9 = 0.555556;
@@ -179,26 +167,6 @@ test window_check-2.3 {the post script fails on the read past the run's end, nam
 test window_check-2.4 {the post script fails on the RO tap with one rise, naming the challenge} -body {
     post [standin_run] --challenges tests/cases/window_challenges_0_8_10.txt
 } -match glob -result {1 {cfpuf_margin_post: error: *run.log: no record of challenge 10}}
-
-# a project that signoff can run from: the files that PATCH changes, patched,
-# and unchanged copies of the rest that the window bench reads
-proc project_copy {name patch} {
-    if {![file executable $::python]} {
-        error "$::python is missing: make test sets up the venv"
-    }
-    set dir [tf::patched_copy $name $patch]
-    set paths [concat [glob signoff/*.toml cells/*.spice benches/*.sp benches/*.py] tests/cases/challenges16.txt]
-    foreach path $paths {
-        set copy [file join $dir $path]
-        if {![file exists $copy]} {
-            file mkdir [file dirname $copy]
-            file copy $path $copy
-        }
-    }
-    file mkdir [file join $dir build]
-    file link -symbolic [file join $dir build venv] [file normalize build/venv]
-    return $dir
-}
 
 # the window bench on the schematics at tt, 27 C without mismatch, run by
 # signoff in the copy DIR; returns the run's folder
@@ -317,7 +285,7 @@ proc both_runs {} {
         return
     }
     try {
-        set found [records [window_run [project_copy window_check-bench tests/faults/window_one_challenge.patch]]]
+        set found [tf::crp_records [window_run [tf::project_copy window_check-bench tests/faults/window_one_challenge.patch]]]
         if {[llength $found] != 1} {
             error "the one-challenge bench printed [llength $found] records, not 1: $found"
         }
